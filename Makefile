@@ -1,0 +1,55 @@
+# SIRET: views, layouts and sign-off of one target at a time
+NAME    ?= gc2t_85c
+TARGETS ?= gc2t_85c
+SIZES   := sizes/$(NAME).tcl
+
+export PDK := ihp-sg13g2
+export KLAYOUT_PATH := $(PDK_ROOT)/$(PDK)/libs.tech/klayout
+KLAYOUT := klayout -zz
+VENV    := build/venv
+
+LAYOUT_SOURCES := layout/bitcell.py layout/rules.py layout/sizes.py
+VIEW_SOURCES   := siret/xschem.tcl xschemrc
+
+.PHONY: all views layout signoff test unit update-views clean kit
+
+all: signoff
+
+kit:
+	@test -n "$(PDK_ROOT)" && test -d "$(PDK_ROOT)/$(PDK)" || { echo "PDK_ROOT must point at a folder holding $(PDK)" >&2; exit 1; }
+
+# schematics, symbols and netlists, written to build/cells and compared with cells/ by signoff
+views: build/cells/$(NAME)_bit.spice
+
+build/cells/$(NAME)_bit.spice: $(SIZES) $(VIEW_SOURCES) | kit
+	tclsh siret/siret.tcl schematic $(SIZES) build/cells
+
+# copy the views just built over the committed ones, after a change of sizes or writer
+update-views: views
+	cp build/cells/$(NAME)_* cells/
+
+layout: build/gds/$(NAME)_bit.gds build/gds/$(NAME)_array8.gds
+
+build/gds/$(NAME)_bit.gds: $(SIZES) $(LAYOUT_SOURCES) | kit
+	$(KLAYOUT) -r layout/bitcell.py -rd sizes=$(SIZES) -rd out=$@
+
+build/gds/$(NAME)_array8.gds: $(SIZES) $(LAYOUT_SOURCES) layout/array.py | kit
+	$(KLAYOUT) -r layout/array.py -rd sizes=$(SIZES) -rd out=$@
+
+signoff: views layout
+	signoff run signoff/$(NAME).toml
+
+$(VENV)/.done:
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install -q pytest==8.3.4 klayout==0.30.8
+	touch $@
+
+unit: $(VENV)/.done | kit
+	tclsh tests/all.tcl
+	$(VENV)/bin/python -m pytest -q tests
+
+test: $(VENV)/.done | kit
+	sh tests/run.sh $(TARGETS)
+
+clean:
+	rm -rf build

@@ -1,0 +1,306 @@
+# 2T gain-cell bit cell from the kit's SG13_dev PCells.
+#
+# Run as: klayout -zz -r layout/bitcell.py -rd sizes=sizes/NAME.tcl -rd out=build/gds/NAME_bit.gds
+#
+# MR (core PMOS) sits at the bottom with its RBL contact on the cell's lower edge, MW
+# (thick-oxide PMOS) above it with its WBL contact on the upper edge. Both edge contacts
+# are shared with the row mirrored across that edge. The WWL runs in gate poly along
+# the row, RWL on a Metal1 strap, WBL on Metal4 and RBL on Metal5. SN is a comb finger
+# on Metal2 and Metal3 between VDD lines on the cell's side edges.
+
+import os
+import sys
+
+import pya
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import rules as kit  # noqa: E402
+import sizes as sizefile  # noqa: E402
+
+GRID = 5  # nm
+
+
+class LayoutError(Exception):
+    pass
+
+
+def nm(value_um):
+    """um to database units (1 nm), snapped to the 5 nm grid."""
+    return int(round(value_um * 1000 / GRID)) * GRID
+
+
+class Geometry:
+    """Every coordinate of the cell, in um, from the sizes file and the kit's rules."""
+
+    def __init__(self, sizes, path, rules):
+        self.cell = sizes.get("cell")
+        if not self.cell:
+            raise LayoutError(f"{path}: cell is missing")
+        for name, model in (("mw_model", "sg13_hv_pmos"), ("mr_model", "sg13_lv_pmos")):
+            if sizes.get(name) != model:
+                raise LayoutError(f"{path}: {name} {sizes.get(name)} is not {model}, the only device this generator draws")
+        if sizes.get("sn_cap") != "comb" or sizes.get("comb_layers") != ["Metal2", "Metal3"]:
+            raise LayoutError(f"{path}: only a comb on Metal2 and Metal3 is drawn")
+
+        self.mw_w = sizefile.number(sizes, "mw_w_um", path, 0.3, 1.0)
+        self.mw_l = sizefile.number(sizes, "mw_l_um", path, rules["Gat_a4"], 2.0)
+        self.mr_w = sizefile.number(sizes, "mr_w_um", path, 0.3, 1.0)
+        self.mr_l = sizefile.number(sizes, "mr_l_um", path, rules["Gat_a2"], 1.0)
+        self.pitch_x = sizefile.number(sizes, "pitch_x_um", path, 0.5, 5.0)
+        self.pitch_y = sizefile.number(sizes, "pitch_y_um", path, 1.0, 10.0)
+        self.rules = rules
+        self.path = path
+        self.derive()
+
+    def derive(self):
+        r = self.rules
+        cont = r["Cnt_a"]
+        cont_end = r["Cnt_c"] + cont / 2  # active end to contact centre
+        to_gate = r["Cnt_c"] + cont + r["Cnt_f"]  # active end to gate edge
+        W, H = self.pitch_x, self.pitch_y
+
+        # device column: MR gate endcaps facing the mirrored neighbour set its x
+        self.x0 = r["Gat_b"] / 2 + r["Gat_c"]
+        self.x_col = self.x0 + self.mr_w / 2
+
+        # MR: RBL contact centred on y = 0, gate, RWL contact
+        self.mr_y0 = -cont_end
+        self.mr_gate = (self.mr_y0 + to_gate, self.mr_y0 + to_gate + self.mr_l)
+        self.mr_y1 = self.mr_gate[1] + to_gate
+        self.y_rwl = self.mr_y1 - cont_end
+
+        # MW: WBL contact centred on y = H, gate below it, SN contact
+        self.mw_y1 = H + cont_end
+        self.mw_gate = (self.mw_y1 - to_gate - self.mw_l, self.mw_y1 - to_gate)
+        self.mw_y0 = self.mw_gate[0] - to_gate
+        self.y_sn = self.mw_y0 + cont_end
+
+        # n-well tap on the right edge beside MW's SN contact, below the WWL poly
+        tap_h = 2 * r["Cnt_c"] + cont
+        tap_w = max(tap_h, r["Act_d"] / tap_h)
+        self.tap = (W - tap_w / 2, self.mw_gate[0] - r["Gat_d"] - tap_h, W + tap_w / 2, self.mw_gate[0] - r["Gat_d"])
+        self.tgo_y0 = min(self.tap[1], self.mw_y0) - r["TGO_a"]
+        if self.tgo_y0 < self.mr_y1 + r["TGO_b"]:
+            raise LayoutError(f"{self.path}: pitch_y_um {H} leaves {self.tgo_y0 - self.mr_y1:.3f} um between MR and "
+                              f"the thick oxide, below TGO.b {r['TGO_b']}")
+
+        # SN poly: MR gate extended right, then up beside the RWL contact to a poly contact
+        self.sn_poly_x = (self.x0 + self.mr_w + r["Gat_d"], self.x0 + self.mr_w + r["Gat_d"] + cont + 2 * r["Cnt_d"])
+        self.sn_bar = (self.mr_y1 + r["M1_b"] + 0.01, self.mr_y1 + r["M1_b"] + 0.01 + 0.21)
+        self.sn_cont_y = (self.sn_bar[0] + self.sn_bar[1]) / 2
+        if self.sn_cont_y + cont / 2 + r["Cnt_e"] > self.mw_y0:
+            raise LayoutError(f"{self.path}: pitch_y_um {H} puts the SN poly contact within Cnt.e of MW")
+
+        # bit-line stacks: WBL straight above the column, RBL to its right
+        self.x_wbl = self.x_col
+        self.x_rbl = self.x_wbl + r["Mn_a"] + r["Mn_b"]
+        self.pad_half_h = (r["Mn_d"] / r["Mn_a"]) / 2 + 0.005
+        if self.x_rbl + r["Mn_a"] / 2 + r["Mn_b"] > 2 * W - self.x_rbl - r["Mn_a"] / 2:
+            raise LayoutError(f"{self.path}: pitch_x_um {W} is too small for the RBL stacks of two mirrored cells")
+
+        # comb: VDD lines on the side edges, one SN finger between them
+        self.edge_half = r["Mn_a"] / 2
+        self.finger = (self.edge_half + r["Mn_e"], W - self.edge_half - r["Mn_e"])
+        self.finger_y0 = self.pad_half_h + r["Mn_b"]
+        self.finger_y1 = H - self.pad_half_h - r["Mn_b"]
+
+
+def box(x0, y0, x1, y1):
+    return pya.Box(nm(min(x0, x1)), nm(min(y0, y1)), nm(max(x0, x1)), nm(max(y0, y1)))
+
+
+def square(x, y, size):
+    return box(x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+
+class Drawer:
+    def __init__(self, layout, cell):
+        self.layout = layout
+        self.cell = cell
+        self.index = {name: layout.layer(*spec) for name, spec in kit.LAYERS.items()}
+
+    def add(self, layer, shape):
+        self.cell.shapes(self.index[layer]).insert(shape)
+
+    def label(self, layer, text, x, y, size=0.16):
+        number = kit.LAYERS[layer][0]
+        pin = self.layout.layer(number, kit.PIN)
+        note = self.layout.layer(number, kit.TEXT)
+        self.cell.shapes(pin).insert(square(x, y, size))
+        for index in (pin, note):
+            self.cell.shapes(index).insert(pya.Text(text, pya.Trans(pya.Point(nm(x), nm(y)))))
+
+
+def place_device(layout, cell, pcell_name, w, l, x0, y_first):
+    """Place a PCell turned by 90 degrees: active from x0, first contact centred on y_first."""
+    master = layout.create_cell(pcell_name, "SG13_dev", {"w": f"{w:.3f}u", "l": f"{l:.3f}u", "ng": "1"})
+    if master is None:
+        raise LayoutError(f"the kit's SG13_dev library has no PCell {pcell_name}")
+    active = layout.layer(*kit.LAYERS["Activ"])
+    local = master.bbox_per_layer(active)
+    if local.empty():
+        raise LayoutError(f"PCell {pcell_name} drew no Activ for w={w} l={l}")
+    # R90 maps (x, y) to (-y, x): the active's length now runs up the cell
+    turned = pya.Trans(pya.Trans.R90, 0, 0) * local
+    first = turned.bottom + nm(0.15)
+    shift = pya.Trans(nm(x0) - turned.left, nm(y_first) - first)
+    cell.insert(pya.CellInstArray(master.cell_index(), shift * pya.Trans(pya.Trans.R90, 0, 0)))
+
+
+def draw_core(layout, geometry, name):
+    """The bit cell without labels, as placed by the array."""
+    g = geometry
+    r = g.rules
+    W, H = g.pitch_x, g.pitch_y
+    cell = layout.create_cell(name)
+    d = Drawer(layout, cell)
+
+    # devices, flattened so that well, implant and oxide can be redrawn merged
+    place_device(layout, cell, "pmos", g.mr_w, g.mr_l, g.x0, 0.0)
+    place_device(layout, cell, "pmosHV", g.mw_w, g.mw_l, g.x0, g.mw_y0 + 0.15)
+    cell.flatten(True)
+    for layer in ("NWell", "ThickGateOx", "pSD"):
+        cell.shapes(d.index[layer]).clear()
+    for spec in ((40, 0), (51, 0)):
+        # the PCells' substrate and heat markers; Magic reads 40/0 as a substrate cut
+        cell.shapes(layout.layer(*spec)).clear()
+
+    xa, xb = g.x0, g.x0 + g.mw_w
+    cont = r["Cnt_a"]
+
+    # n-well tap
+    d.add("Activ", box(*g.tap))
+    tap_x, tap_y = W, (g.tap[1] + g.tap[3]) / 2
+    d.add("Cont", square(tap_x, tap_y, cont))
+    d.add("Metal1", box(tap_x - 0.105, tap_y - 0.22, tap_x + 0.105, tap_y + 0.22))
+    d.add("Via1", square(tap_x, tap_y, r["V1_a"]))
+
+    # WWL: gate poly along the row, contacted on the left edge
+    wwl_y = sum(g.mw_gate) / 2
+    d.add("GatPoly", box(-0.15, g.mw_gate[0], W, g.mw_gate[1]))
+    d.add("Cont", square(0, wwl_y, cont))
+    d.add("Metal1", box(-0.1, wwl_y - 0.23, 0.1, wwl_y + 0.23))
+
+    # SN: MR gate poly out to the right and up to its contact
+    px0, px1 = g.sn_poly_x
+    d.add("GatPoly", box(xb, g.mr_gate[0], px1, g.mr_gate[1]))
+    d.add("GatPoly", box(px0, g.mr_gate[0], px1, g.sn_cont_y + cont / 2 + r["Cnt_d"]))
+    sn_cx = (px0 + px1) / 2
+    d.add("Cont", square(sn_cx, g.sn_cont_y, cont))
+    sn_m1_x1 = sn_cx + cont / 2 + r["M1_c1"]
+    d.add("Metal1", box(xa + 0.07, g.sn_bar[0], sn_m1_x1, g.sn_bar[1]))
+    d.add("Metal1", box(xa + 0.07, g.sn_bar[0], xb - 0.07, g.mw_y0 + 0.3))
+    sn_via_x = sn_m1_x1 - r["V1_c1"] - r["V1_a"] / 2
+    d.add("Via1", square(sn_via_x, g.sn_cont_y, r["V1_a"]))
+
+    # RWL strap through MR's upper contact
+    d.add("Metal1", box(0, g.y_rwl - cont / 2, W, g.y_rwl + cont / 2))
+
+    # RBL: Metal1 jog from the shared contact to its stack, Metal2 to Metal4 pads, Metal5 line
+    xr = g.x_rbl
+    d.add("Metal1", box(xa + 0.07, -0.105, xr + 0.095 + r["V1_c1"], 0.105))
+    d.add("Via1", square(xr, 0, r["V1_a"]))
+    for layer, via in (("Metal2", "Via2"), ("Metal3", "Via3"), ("Metal4", "Via4")):
+        d.add(layer, box(xr - r["Mn_a"] / 2, -g.pad_half_h, xr + r["Mn_a"] / 2, g.pad_half_h))
+        d.add(via, square(xr, 0, r["Vn_a"]))
+    d.add("Metal5", box(xr - r["Mn_a"] / 2, -g.pad_half_h, xr + r["Mn_a"] / 2, H))
+
+    # WBL: stack on the shared contact, Metal4 line
+    xw = g.x_wbl
+    d.add("Metal1", box(xw - 0.105, H - 0.23, xw + 0.105, H + 0.23))
+    d.add("Via1", square(xw, H, r["V1_a"]))
+    for layer, via in (("Metal2", "Via2"), ("Metal3", "Via3")):
+        d.add(layer, box(xw - r["Mn_a"] / 2, H - g.pad_half_h, xw + r["Mn_a"] / 2, H + g.pad_half_h))
+        d.add(via, square(xw, H, r["Vn_a"]))
+    d.add("Metal4", box(xw - r["Mn_a"] / 2, 0, xw + r["Mn_a"] / 2, H + g.pad_half_h))
+
+    # comb: VDD edge lines on Metal2 and Metal3, broken at the RBL pads on the right
+    e = g.edge_half
+    right_y0 = g.pad_half_h + r["Mn_b"]
+    f0, f1 = g.finger
+    bar_y1 = H - g.pad_half_h - r["Mn_b"]
+    bar_y0 = bar_y1 - r["Mn_a"] - 0.01
+    for layer in ("Metal2", "Metal3"):
+        d.add(layer, box(-e, 0, e, H))
+        d.add(layer, box(W - e, right_y0, W + e, H))
+    d.add("Via2", square(0, H / 2, r["Vn_a"]))
+    d.add("Via2", square(W, H / 2, r["Vn_a"]))
+
+    # Metal2: SN finger under the VDD bar that shields it from the WWL
+    sn2_y1 = bar_y0 - r["Mn_e"]
+    d.add("Metal2", box(f0, g.finger_y0, f1, sn2_y1))
+    d.add("Metal2", box(0, bar_y0, W, bar_y1))
+    d.add("Metal2", box(xr - r["Mn_a"] / 2, bar_y0, W, H))
+
+    # Metal4: VDD shield between the SN finger and RBL, tied to the right VDD line
+    shield_x0 = xw + r["Mn_a"] / 2 + r["Mn_e"]
+    d.add("Metal4", box(shield_x0, right_y0, W + e, H))
+    d.add("Via3", square(W, (right_y0 + H) / 2, r["Vn_a"]))
+
+    # Metal3: SN finger over the full free length
+    d.add("Metal3", box(f0, g.finger_y0, f1, g.finger_y1))
+    via2_y = (g.finger_y0 + sn2_y1) / 2
+    d.add("Via2", square((f0 + f1) / 2, via2_y, r["Vn_a"]))
+
+    # wells and implants, merged over the cell and bloated for the cell drawn alone
+    d.add("NWell", box(xa - r["NW_c1"], g.mr_y0 - r["NW_c"], g.tap[2] + r["NW_e1"], g.mw_y1 + r["NW_c1"]))
+    d.add("ThickGateOx", box(xa - r["TGO_c"], g.tgo_y0, g.tap[2] + r["TGO_a"], g.mw_y1 + r["TGO_a"]))
+    psd = pya.Region(box(xa - r["pSD_i1"], g.mr_y0 - r["pSD_c"], W, g.mw_y1 + r["pSD_c"]))
+    # the tap's hole in pSD is shared by two cells in the array, so size it for pSD.l there
+    hole_w = g.tap[2] - g.tap[0] + 2 * r["pSD_d1"]
+    hole_h = max(g.tap[3] - g.tap[1] + 2 * r["pSD_d1"], r["pSD_l"] / hole_w)
+    hole_y1 = g.tap[3] + r["pSD_d1"]
+    psd -= pya.Region(box(g.tap[0] - r["pSD_d1"], hole_y1 - hole_h - 0.005, W, hole_y1))
+    cell.shapes(d.index["pSD"]).insert(psd)
+    return cell
+
+
+def label_points(geometry):
+    """Where each port is labelled in a cell drawn at the origin, unmirrored."""
+    g = geometry
+    return {
+        "WWL": ("Metal1", 0.0, sum(g.mw_gate) / 2),
+        "WBL": ("Metal4", g.x_wbl, g.pitch_y / 2),
+        "RWL": ("Metal1", g.x0 / 2, g.y_rwl),
+        "RBL": ("Metal5", g.x_rbl, g.pitch_y / 2),
+        "VDD": ("Metal2", 0.0, g.pitch_y / 2),
+    }
+
+
+def build(sizes_path):
+    values = sizefile.read(sizes_path)
+    geometry = Geometry(values, sizes_path, kit.load())
+    layout = pya.Layout()
+    layout.dbu = 0.001
+    layout.technology_name = "sg13g2"
+    name = f"{geometry.cell}_bit"
+    core = draw_core(layout, geometry, f"{name}_core")
+    top = layout.create_cell(name)
+    top.insert(pya.CellInstArray(core.cell_index(), pya.Trans()))
+    top.flatten(True)
+    drawer = Drawer(layout, top)
+    for port, (layer, x, y) in label_points(geometry).items():
+        drawer.label(layer, port, x, y)
+    return layout, top, geometry
+
+
+def main():
+    sizes_path = globals().get("sizes")
+    out = globals().get("out")
+    if not sizes_path or not out:
+        raise LayoutError("usage: klayout -zz -r layout/bitcell.py -rd sizes=sizes/NAME.tcl -rd out=FILE.gds")
+    layout, top, geometry = build(sizes_path)
+    os.makedirs(os.path.dirname(out) or ".", exist_ok=True)
+    partial = out + ".part.gds"
+    layout.write(partial)
+    os.replace(partial, out)
+    area = top.dbbox().area()
+    print(f"{top.name}: {top.dbbox().width():.3f} um by {top.dbbox().height():.3f} um, {area:.3f} um2")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (LayoutError, kit.RuleError, sizefile.SizesError) as error:
+        print(f"bitcell.py: {error}", file=sys.stderr)
+        sys.exit(1)

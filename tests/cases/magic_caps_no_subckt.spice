@@ -1,0 +1,2 @@
+* capacitors but no subcircuit
+Cw0 sn A 1e-15

@@ -1,0 +1,49 @@
+#!/bin/sh
+# make test: unit tests, then every target built from source and signed off
+# Each suite runs even when an earlier one failed; the last line sums them all.
+
+venv=build/venv
+passed=0
+failed=0
+mkdir -p build/test
+
+count() { # suite log: adds the suite's "N passed" and "N failed" to the totals
+    p=$(grep -Eo '[0-9]+ passed' "$2" | tail -n 1 | cut -d' ' -f1)
+    f=$(grep -Eo '[0-9]+ failed' "$2" | tail -n 1 | cut -d' ' -f1)
+    if [ -z "$p$f" ]; then
+        echo "$1: no count in its output, counted as one failure"
+        failed=$((failed + 1))
+        return
+    fi
+    passed=$((passed + ${p:-0}))
+    failed=$((failed + ${f:-0}))
+}
+
+echo "== tcl unit tests"
+tclsh tests/all.tcl > build/test/tcl.txt 2>&1
+status=$?
+cat build/test/tcl.txt
+count tcl build/test/tcl.txt
+[ $status -eq 0 ] || grep -q ' [1-9][0-9]* failed' build/test/tcl.txt || failed=$((failed + 1))
+
+echo "== python unit tests"
+"$venv/bin/python" -m pytest -q -p no:cacheprovider tests > build/test/pytest.txt 2>&1
+status=$?
+cat build/test/pytest.txt
+count pytest build/test/pytest.txt
+[ $status -eq 0 ] || grep -q ' [1-9][0-9]* failed' build/test/pytest.txt || failed=$((failed + 1))
+
+for target in "$@"; do
+    echo "== $target: views, layouts and sign-off"
+    make --no-print-directory NAME="$target" signoff > "build/test/$target.txt" 2>&1
+    status=$?
+    cat "build/test/$target.txt"
+    verdict=$(grep -E '^SIGNOFF ' "build/test/$target.txt" | tail -n 1)
+    case "$status:$verdict" in
+        "0:SIGNOFF PASS"*|"0:SIGNOFF OPEN"*) passed=$((passed + 1)) ;;
+        *) echo "$target: sign-off failed (exit $status)"; failed=$((failed + 1)) ;;
+    esac
+done
+
+echo "$passed passed, $failed failed"
+[ $failed -eq 0 ]

@@ -1,0 +1,25 @@
+# SIRET
+
+SIRET sizes gain-cell eDRAM bit cells on IHP SG13G2 from a small target file and proves each sized cell on a laid-out, extracted block. The first cell is a 2T gain cell for 85 C: a thick-oxide PMOS write device (sg13_hv_pmos) that holds the storage node with little leakage, and a core PMOS read device (sg13_lv_pmos) whose gate is the storage node. From the sizes in `sizes/NAME.tcl` the project writes an xschem schematic and symbol of the bit cell, an 8x8 array schematic, a KLayout layout of the cell from the kit's PCells and a mirrored 8x8 array of it, and signs them off.
+
+## Set-up
+
+The machine needs Tcl 8.6 with tcltest, Python 3 with venv, GNU make, the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`, and KLayout, xschem, ngspice, Magic and Netgen on the PATH. It also needs the sign-off command `signoff`, which runs the kit's DRC deck, LVS, extraction and the specification's rows. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the list of open items in `signoff/pending`.
+
+    make          # views, layouts and sign-off of the default target gc2t_85c
+    make test     # unit tests, then every target built from source and signed off
+
+`make NAME=gc2t_85c layout` builds only the layouts into `build/gds/`. After a change of sizes or of the schematic writer, `make update-views` copies the views just built over the committed ones in `cells/`, and sign-off holds the two equal.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| `targets/` | target files, one key and value a line |
+| `sizes/` | device sizes and levels of each target, read by every view |
+| `siret/` | the Tcl package: target reader, schematic writer and netlist check |
+| `layout/` | KLayout generators of the bit cell and the array |
+| `cells/` | generated schematics, symbols and netlists, committed |
+| `signoff/` | sign-off configuration, the locked limits and the open items |
+| `tests/` | tcltest and pytest suites, their inputs in `tests/cases/`, planted faults in `tests/faults/` |
+| `doc/` | design notes, the design-review table and reports of named runs |
