@@ -11,7 +11,7 @@ VENV    := build/venv
 LAYOUT_SOURCES := layout/bitcell.py layout/rules.py layout/sizes.py
 VIEW_SOURCES   := siret/xschem.tcl xschemrc
 
-.PHONY: all views layout signoff test unit update-views clean kit
+.PHONY: all views layout caps signoff test unit update-views clean kit
 
 all: signoff
 
@@ -36,7 +36,20 @@ build/gds/$(NAME)_bit.gds: $(SIZES) $(LAYOUT_SOURCES) | kit
 build/gds/$(NAME)_array8.gds: $(SIZES) $(LAYOUT_SOURCES) layout/array.py | kit
 	$(KLAYOUT) -r layout/array.py -rd sizes=$(SIZES) -rd out=$@
 
-signoff: views layout
+# storage-node couplings as Magic extracts them, of the lone cell and of an inner array cell
+caps: build/reports/$(NAME)_sn.md
+
+build/reports/$(NAME)_sn.md: build/gds/$(NAME)_bit.gds build/gds/$(NAME)_array8.gds extract/magic_caps.py
+	signoff extract signoff/$(NAME).toml $(NAME)_bit $(NAME)_array8
+	mkdir -p build/reports
+	{ echo "<!-- written by make caps with extract/magic_caps.py from build/extracted/; do not edit -->"; \
+	  echo; echo "Wiring capacitance on SN from Magic's extraction, device capacitance not included."; echo; \
+	  python3 extract/magic_caps.py build/extracted/$(NAME)_bit.spice sn && \
+	  python3 extract/magic_caps.py build/extracted/$(NAME)_array8.spice xr3c3_sn; } > $@.part
+	mv $@.part $@
+	cat $@
+
+signoff: views layout caps
 	signoff run signoff/$(NAME).toml
 
 $(VENV)/.done:

@@ -45,7 +45,7 @@ finding makes a row or a figure wrong, and a minor one affects a view or a claim
      - major
      - The claim is corrected in the plan. The leakage sweep runs to VDD + 0.3 V and the
        retention integral starts from the level after the step. The MR stress study of row 14
-       measures the stored-1 level after the step on the drawn cell: 1.247 V at 1.2 V.
+       measures the stored-1 level after the step on the drawn cell: at most 1.248 V at 1.2 V.
      - A leakage-fit test above VDD (``siret:core:leakage_fit``) and the prediction row
        (``gc2t_85c:spec:prediction``).
    * - 4
@@ -132,8 +132,10 @@ finding makes a row or a figure wrong, and a minor one affects a view or a claim
        No row checked it.
      - major
      - The drawn cell couples 0.094 fF from RBL to SN, because RBL runs on Metal5 over a Metal4
-       VDD shield. ``doc/studies/mr_stress.sp`` on the extracted cell in a 16-cell column reached
-       1.472 V at 1.32 V (ss, 85 C and 125 C), and 1.347 V at 1.2 V, so the case holds below the
-       limit by 28 mV. The stress measurement (SN minus RWL of an unselected cell, at 1.32 V)
-       becomes a row of the project's own configuration with the benches.
+       VDD shield. ``doc/studies/mr_stress.sh`` ran the extracted cell in a 16-cell column over
+       five corners, three temperatures and two supplies (``doc/studies/mr_stress.md``). SN
+       reached at most 1.472 V at 1.32 V (ss, 125 C; 1.471 V at 85 C) and 1.342 V at 1.2 V, so
+       the drawn cell stays 28 mV inside the limit. The stress measurement (SN minus RWL of an
+       unselected cell, at 1.32 V) is the row ``mr_stress`` of ``signoff/gc2t_85c.toml``, which
+       fails for want of its bench until the benches are built.
      - The MR stress row ``gc2t_85c:spec:mr_stress`` in pending until its bench is built.

@@ -8,6 +8,7 @@
 # the row, RWL on a Metal1 strap, WBL on Metal4 and RBL on Metal5. SN is a comb finger
 # on Metal2 and Metal3 between VDD lines on the cell's side edges.
 
+import math
 import os
 import sys
 
@@ -27,6 +28,11 @@ class LayoutError(Exception):
 def nm(value_um):
     """um to database units (1 nm), snapped to the 5 nm grid."""
     return int(round(value_um * 1000 / GRID)) * GRID
+
+
+def up(value_um):
+    """Rounded up to the grid, for sizes that must reach a minimum."""
+    return math.ceil(round(value_um * 1000 / GRID, 6)) * GRID / 1000
 
 
 class Geometry:
@@ -84,9 +90,14 @@ class Geometry:
             raise LayoutError(f"{self.path}: pitch_y_um {H} leaves {self.tgo_y0 - self.mr_y1:.3f} um between MR and "
                               f"the thick oxide, below TGO.b {r['TGO_b']}")
 
+        # Metal1 around a contact or Via1: side and end enclosures
+        self.cont_end = cont_end
+        self.via1_side = r["V1_a"] / 2 + r["V1_c"]
+        self.via1_end = r["V1_a"] / 2 + r["V1_c1"]
+
         # SN poly: MR gate extended right, then up beside the RWL contact to a poly contact
         self.sn_poly_x = (self.x0 + self.mr_w + r["Gat_d"], self.x0 + self.mr_w + r["Gat_d"] + cont + 2 * r["Cnt_d"])
-        self.sn_bar = (self.mr_y1 + r["M1_b"] + 0.01, self.mr_y1 + r["M1_b"] + 0.01 + 0.21)
+        self.sn_bar = (self.mr_y1 + r["M1_b"], self.mr_y1 + r["M1_b"] + 2 * self.via1_side)
         self.sn_cont_y = (self.sn_bar[0] + self.sn_bar[1]) / 2
         if self.sn_cont_y + cont / 2 + r["Cnt_e"] > self.mw_y0:
             raise LayoutError(f"{self.path}: pitch_y_um {H} puts the SN poly contact within Cnt.e of MW")
@@ -94,7 +105,7 @@ class Geometry:
         # bit-line stacks: WBL straight above the column, RBL to its right
         self.x_wbl = self.x_col
         self.x_rbl = self.x_wbl + r["Mn_a"] + r["Mn_b"]
-        self.pad_half_h = (r["Mn_d"] / r["Mn_a"]) / 2 + 0.005
+        self.pad_half_h = up(r["Mn_d"] / r["Mn_a"] / 2 + GRID / 1000)
         if self.x_rbl + r["Mn_a"] / 2 + r["Mn_b"] > 2 * W - self.x_rbl - r["Mn_a"] / 2:
             raise LayoutError(f"{self.path}: pitch_x_um {W} is too small for the RBL stacks of two mirrored cells")
 
@@ -131,7 +142,7 @@ class Drawer:
             self.cell.shapes(index).insert(pya.Text(text, pya.Trans(pya.Point(nm(x), nm(y)))))
 
 
-def place_device(layout, cell, pcell_name, w, l, x0, y_first):
+def place_device(layout, cell, pcell_name, w, l, x0, y_first, first_offset):
     """Place a PCell turned by 90 degrees: active from x0, first contact centred on y_first."""
     master = layout.create_cell(pcell_name, "SG13_dev", {"w": f"{w:.3f}u", "l": f"{l:.3f}u", "ng": "1"})
     if master is None:
@@ -142,7 +153,7 @@ def place_device(layout, cell, pcell_name, w, l, x0, y_first):
         raise LayoutError(f"PCell {pcell_name} drew no Activ for w={w} l={l}")
     # R90 maps (x, y) to (-y, x): the active's length now runs up the cell
     turned = pya.Trans(pya.Trans.R90, 0, 0) * local
-    first = turned.bottom + nm(0.15)
+    first = turned.bottom + nm(first_offset)
     shift = pya.Trans(nm(x0) - turned.left, nm(y_first) - first)
     cell.insert(pya.CellInstArray(master.cell_index(), shift * pya.Trans(pya.Trans.R90, 0, 0)))
 
@@ -156,8 +167,8 @@ def draw_core(layout, geometry, name):
     d = Drawer(layout, cell)
 
     # devices, flattened so that well, implant and oxide can be redrawn merged
-    place_device(layout, cell, "pmos", g.mr_w, g.mr_l, g.x0, 0.0)
-    place_device(layout, cell, "pmosHV", g.mw_w, g.mw_l, g.x0, g.mw_y0 + 0.15)
+    place_device(layout, cell, "pmos", g.mr_w, g.mr_l, g.x0, 0.0, g.cont_end)
+    place_device(layout, cell, "pmosHV", g.mw_w, g.mw_l, g.x0, g.mw_y0 + g.cont_end, g.cont_end)
     cell.flatten(True)
     for layer in ("NWell", "ThickGateOx", "pSD"):
         cell.shapes(d.index[layer]).clear()
@@ -167,19 +178,27 @@ def draw_core(layout, geometry, name):
 
     xa, xb = g.x0, g.x0 + g.mw_w
     cont = r["Cnt_a"]
+    inset = r["Cnt_c"]  # contact column inside the active
+
+    def m1_half_length(half_width):
+        # Metal1 pad length for M1.d at a given width, at least the Via1 end enclosure
+        return up(max(g.via1_end, r["M1_d"] / (2 * half_width) / 2))
 
     # n-well tap
     d.add("Activ", box(*g.tap))
     tap_x, tap_y = W, (g.tap[1] + g.tap[3]) / 2
     d.add("Cont", square(tap_x, tap_y, cont))
-    d.add("Metal1", box(tap_x - 0.105, tap_y - 0.22, tap_x + 0.105, tap_y + 0.22))
+    tap_half = m1_half_length(g.via1_side)
+    d.add("Metal1", box(tap_x - g.via1_side, tap_y - tap_half, tap_x + g.via1_side, tap_y + tap_half))
     d.add("Via1", square(tap_x, tap_y, r["V1_a"]))
 
     # WWL: gate poly along the row, contacted on the left edge
     wwl_y = sum(g.mw_gate) / 2
-    d.add("GatPoly", box(-0.15, g.mw_gate[0], W, g.mw_gate[1]))
+    d.add("GatPoly", box(-(cont / 2 + r["Cnt_d"]), g.mw_gate[0], W, g.mw_gate[1]))
     d.add("Cont", square(0, wwl_y, cont))
-    d.add("Metal1", box(-0.1, wwl_y - 0.23, 0.1, wwl_y + 0.23))
+    jumper_half = g.via1_side
+    jumper_len = m1_half_length(jumper_half)
+    d.add("Metal1", box(-jumper_half, wwl_y - jumper_len, jumper_half, wwl_y + jumper_len))
 
     # SN: MR gate poly out to the right and up to its contact
     px0, px1 = g.sn_poly_x
@@ -188,8 +207,8 @@ def draw_core(layout, geometry, name):
     sn_cx = (px0 + px1) / 2
     d.add("Cont", square(sn_cx, g.sn_cont_y, cont))
     sn_m1_x1 = sn_cx + cont / 2 + r["M1_c1"]
-    d.add("Metal1", box(xa + 0.07, g.sn_bar[0], sn_m1_x1, g.sn_bar[1]))
-    d.add("Metal1", box(xa + 0.07, g.sn_bar[0], xb - 0.07, g.mw_y0 + 0.3))
+    d.add("Metal1", box(xa + inset, g.sn_bar[0], sn_m1_x1, g.sn_bar[1]))
+    d.add("Metal1", box(xa + inset, g.sn_bar[0], xb - inset, g.mw_y0 + 2 * g.cont_end))
     sn_via_x = sn_m1_x1 - r["V1_c1"] - r["V1_a"] / 2
     d.add("Via1", square(sn_via_x, g.sn_cont_y, r["V1_a"]))
 
@@ -198,7 +217,7 @@ def draw_core(layout, geometry, name):
 
     # RBL: Metal1 jog from the shared contact to its stack, Metal2 to Metal4 pads, Metal5 line
     xr = g.x_rbl
-    d.add("Metal1", box(xa + 0.07, -0.105, xr + 0.095 + r["V1_c1"], 0.105))
+    d.add("Metal1", box(xa + inset, -g.via1_side, xr + g.via1_end, g.via1_side))
     d.add("Via1", square(xr, 0, r["V1_a"]))
     for layer, via in (("Metal2", "Via2"), ("Metal3", "Via3"), ("Metal4", "Via4")):
         d.add(layer, box(xr - r["Mn_a"] / 2, -g.pad_half_h, xr + r["Mn_a"] / 2, g.pad_half_h))
@@ -207,7 +226,8 @@ def draw_core(layout, geometry, name):
 
     # WBL: stack on the shared contact, Metal4 line
     xw = g.x_wbl
-    d.add("Metal1", box(xw - 0.105, H - 0.23, xw + 0.105, H + 0.23))
+    wbl_half = m1_half_length(g.via1_side)
+    d.add("Metal1", box(xw - g.via1_side, H - wbl_half, xw + g.via1_side, H + wbl_half))
     d.add("Via1", square(xw, H, r["V1_a"]))
     for layer, via in (("Metal2", "Via2"), ("Metal3", "Via3")):
         d.add(layer, box(xw - r["Mn_a"] / 2, H - g.pad_half_h, xw + r["Mn_a"] / 2, H + g.pad_half_h))
@@ -219,7 +239,7 @@ def draw_core(layout, geometry, name):
     right_y0 = g.pad_half_h + r["Mn_b"]
     f0, f1 = g.finger
     bar_y1 = H - g.pad_half_h - r["Mn_b"]
-    bar_y0 = bar_y1 - r["Mn_a"] - 0.01
+    bar_y0 = bar_y1 - r["Mn_a"] - GRID / 1000
     for layer in ("Metal2", "Metal3"):
         d.add(layer, box(-e, 0, e, H))
         d.add(layer, box(W - e, right_y0, W + e, H))
@@ -250,7 +270,7 @@ def draw_core(layout, geometry, name):
     hole_w = g.tap[2] - g.tap[0] + 2 * r["pSD_d1"]
     hole_h = max(g.tap[3] - g.tap[1] + 2 * r["pSD_d1"], r["pSD_l"] / hole_w)
     hole_y1 = g.tap[3] + r["pSD_d1"]
-    psd -= pya.Region(box(g.tap[0] - r["pSD_d1"], hole_y1 - hole_h - 0.005, W, hole_y1))
+    psd -= pya.Region(box(g.tap[0] - r["pSD_d1"], hole_y1 - up(hole_h), W, hole_y1))
     cell.shapes(d.index["pSD"]).insert(psd)
     return cell
 

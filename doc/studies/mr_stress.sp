@@ -1,6 +1,5 @@
 * MR gate stress on a 16-cell read bitline: row 0 reads a 0, rows 1 to 15 hold 1
-* Run from a scratch folder holding the kit's .spiceinit and the extracted bit cell as cell.spice:
-*   sed -e s/CORNER/tt/g -e s/TEMP/85/ -e s/VDD/1.32/ mr_stress.sp > run.sp; ngspice -b run.sp
+* mr_stress.sh runs it from a scratch folder with the kit's .spiceinit and the extracted bit cell
 .lib cornerMOSlv.lib mos_CORNER
 .lib cornerMOShv.lib mos_CORNER
 .include cell.spice
@@ -45,6 +44,10 @@ tran 10p 210n
 meas tran sn1_held find v(x1.sn) at=9n
 meas tran sn0_held find v(x0.sn) at=9n
 meas tran rbl_end find v(rbl) at=210n
+meas tran t_rwl when v(rwl0)={vdd/2} rise=1
+meas tran t_rbl when v(rbl)=0.1 rise=1 from=10n
+let t_read_ns = (t_rbl - t_rwl) * 1e9
+print t_read_ns
 meas tran sn1_max max v(x1.sn) from=9n to=210n
 * MR of an unselected row has its source on RWL at 0 V, so sn1_max is its gate-source stress
 .endc

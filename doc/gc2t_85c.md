@@ -1,0 +1,52 @@
+# gc2t_85c: 2T gain cell for 85 C
+
+The cell stores a bit as charge on its storage node SN, the gate of the core PMOS read device MR. The thick-oxide PMOS write device MW connects SN to the write bitline while the write wordline is driven below ground, and isolates it with little leakage while WWL sits at VDD. A read raises RWL: a stored 0 turns MR on and charges the pre-discharged read bitline, and a stored 1 leaves it low. Both devices sit in one n-well tied to VDD.
+
+| Device | Model | d g s b | W/L (um) |
+|---|---|---|---|
+| MW | sg13_hv_pmos | SN WWL WBL VDD | 0.30/0.40 |
+| MR | sg13_lv_pmos | RBL SN RWL VDD | 0.30/0.30 |
+
+The sizes and levels are in `sizes/gc2t_85c.tcl`. They were chosen from the write study of the plan, rerun with 2.3 fF on SN and the 1 ns WWL return: VWWL_ON = -1.3 V wrote a 0 to 90% in 0.50 ns at ss and -40 C, and stepped a stored 0 by 80 mV and a stored 1 by 59 mV at ff and 85 C. At -1.2 V the write took 0.73 ns, and at -1.5 V the stored-0 step grew to 90 mV. MW is at the kit's minimum length, which design-review finding 1 expects the sizing search to choose as well.
+
+## Ports and levels
+
+| Port | Layer | Hold | Write | Read |
+|---|---|---|---|---|
+| WWL | gate poly along the row, Metal1 jumper at each cell | VDD | VWWL_ON (-1.3 V) | VDD |
+| WBL | Metal4 column | any, worst case the opposite of the stored bit | data, 0 or VDD | any |
+| RWL | Metal1 strap along the row | 0 V | 0 V | VDD |
+| RBL | Metal5 column | 0 V | 0 V | pre-discharged to 0 V, then floating |
+| VDD | Metal2 and Metal3 lines on the cell's side edges, n-well tap | VDD | VDD | VDD |
+
+The ports are in the order WWL WBL RWL RBL VDD in the schematic and for LVS. The array names them with their row or column: WWL0 to WWL7, RWL0 to RWL7, WBL0 to WBL7, RBL0 to RBL7, and one VDD.
+
+## Layout
+
+`layout/bitcell.py` places the kit's `pmos` and `pmosHV` PCells turned by 90 degrees, so that their gates run along the row and their diffusions up the cell. It then flattens them, drops their n-well, thick-oxide and pSD boxes and draws those layers again as single regions over the cell, which merge with the neighbours' in the array. Every coordinate comes from the kit's rule table (`sg13g2_tech.json`) by rule name, and the generator refuses a pitch that breaks TGO.b between the two devices or leaves no room for two mirrored RBL stacks.
+
+From the bottom edge up, the cell holds MR with its RBL contact centred on the edge, then its gate, its RWL contact under the RWL strap, the thick-oxide edge, MW's SN contact, MW's gate (the WWL poly) and MW's WBL contact centred on the top edge. The edge contacts are shared with the row mirrored across that edge. The SN connection leaves MR's gate to the right, runs up beside the RWL contact in poly and meets MW's SN contact on Metal1. The n-well tap sits on the right edge beside MW's SN contact and is shared with the cell mirrored across that edge. The hole it needs in pSD is sized for pSD.l in the array, where two cells share it.
+
+The SN capacitor is a comb. On Metal2 and Metal3 one SN finger runs between VDD lines on the cell's side edges. The Metal2 finger stops below a Metal2 VDD bar that covers the WWL poly and its Metal1 jumper, so the drawn WWL to SN coupling stays small. WBL rises in a via stack on its shared contact to a Metal4 column. RBL jogs right on Metal1 to its own stack and a Metal5 column, above a Metal4 VDD shield that keeps it off the SN finger. The right-hand VDD lines on Metal2 and Metal3 stop short of the RBL pads on the lower edge, so VDD reaches across those edges through the left-hand lines.
+
+`layout/array.py` places 64 cells, mirroring odd columns in x and odd rows in y. Row lines are labelled in column 0 and column lines in row 0, each name carrying its row or column. The array refers to an unlabelled copy of the bit cell, so that no cell label joins nets by name.
+
+## Results
+
+From the sign-off run of `make` on 2026-12-21 (`signoff run signoff/gc2t_85c.toml`, report in `build/signoff/gc2t_85c/report.json`) and `make caps` on the same layout.
+
+| Figure | Bit cell | 8x8 array |
+|---|---|---|
+| DRC, kit deck without density | no violation | no violation |
+| LVS | 2 devices and 5 ports match | 128 devices and 33 ports match |
+| Bounding box | 2.395 um by 3.870 um, 9.27 um2 | 10.460 um by 22.040 um, 230.54 um2 |
+| Area a bit | | 3.60 um2 (row: at most 4 um2) |
+| Wiring capacitance on all nets | 4.29 fF | 229.5 fF |
+
+The pitch is 1.22 um by 2.64 um (3.22 um2). The array meets the area row (230.54 um2 against 256 um2) and misses the 160 um2 stretch row. The lone cell carries the full n-well and thick-oxide enclosures on every side, so its box (9.27 um2) misses the 4 um2 stretch row by far.
+
+Magic's extraction gives the SN wiring capacitance in `doc/reports/gc2t_85c_sn.md`, which signoff's rebuilt check holds equal to the one just built. The lone cell has 1.84 fF of wiring on SN, 1.38 fF of it to VDD. The drawn coupling from WWL to SN is 0.0147 fF, below the 0.03 fF budget, against 0.17 fF in the plan's first probe. An inner array cell (row 3, column 3) has 1.90 fF. It also couples 0.19 fF to the storage nodes of its four neighbours, 0.079 fF of it to the cell across the tap edge. A write of a neighbouring row steps SN through that coupling, which the pattern test on the extracted array will see.
+
+## Read-bitline stress
+
+A long read of a 0 on a column whose other cells hold 1 lets RBL rise to the supply, and RBL then pulls every unselected SN up through its coupling (case 1 of the second review). `doc/studies/mr_stress.sp` runs that column of 16 extracted cells after a write of every row with the 1 ns return, and `doc/studies/mr_stress.sh` runs it over the five corners, -40 C, 85 C and 125 C, and 1.2 V and 1.32 V. The results are in `doc/studies/mr_stress.md`. The highest SN of a held 1 is 1.472 V at 1.32 V (ss, 125 C; 1.471 V at 85 C) and 1.342 V at 1.2 V. MR's source sits on RWL at 0 V in those cells, so this is its gate-source voltage, 28 mV inside the 1.5 V limit of the core oxide. The same runs give the SN levels 4 ns after the WWL return: at most 0.063 V for a stored 0 and 1.248 V for a stored 1 at 1.2 V. Those steps are well inside the 150 mV disturb row, which the disturb bench will measure. The read times in the same report are for this column state, with the other cells holding 1, and not for the read row's opposing pattern.
