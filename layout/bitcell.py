@@ -45,8 +45,13 @@ class Geometry:
         for name, model in (("mw_model", "sg13_hv_pmos"), ("mr_model", "sg13_lv_pmos")):
             if sizes.get(name) != model:
                 raise LayoutError(f"{path}: {name} {sizes.get(name)} is not {model}, the only device this generator draws")
-        if sizes.get("sn_cap") != "comb" or sizes.get("comb_layers") != ["Metal2", "Metal3"]:
-            raise LayoutError(f"{path}: only a comb on Metal2 and Metal3 is drawn")
+        if sizes.get("sn_cap") != "comb" or sizes.get("comb_layers") != ["Metal2", "Metal3"] \
+                or sizes.get("comb_fingers") != "1":
+            raise LayoutError(f"{path}: only a comb of one finger on Metal2 and Metal3 is drawn")
+        for name, layer in (("wwl_layer", "GatPoly"), ("rwl_layer", "Metal1"),
+                            ("wbl_layer", "Metal4"), ("rbl_layer", "Metal5")):
+            if sizes.get(name) != layer:
+                raise LayoutError(f"{path}: {name} {sizes.get(name)} is not {layer}, the only routing this generator draws")
 
         self.mw_w = sizefile.number(sizes, "mw_w_um", path, 0.3, 1.0)
         self.mw_l = sizefile.number(sizes, "mw_l_um", path, rules["Gat_a4"], 2.0)
@@ -246,7 +251,7 @@ def draw_core(layout, geometry, name):
     d.add("Via2", square(0, H / 2, r["Vn_a"]))
     d.add("Via2", square(W, H / 2, r["Vn_a"]))
 
-    # Metal2: SN finger under the VDD bar that shields it from the WWL
+    # Metal2: SN finger, and VDD over the WWL beside the WBL pad to shield it
     sn2_y1 = bar_y0 - r["Mn_e"]
     d.add("Metal2", box(f0, g.finger_y0, f1, sn2_y1))
     d.add("Metal2", box(0, bar_y0, W, bar_y1))

@@ -143,9 +143,16 @@ def test_other_devices_are_refused(tmp_path, name, value):
         geometry(with_values(tmp_path, **{name: value}))
 
 
-def test_other_comb_refused(tmp_path):
-    with pytest.raises(bitcell.LayoutError, match="only a comb on Metal2 and Metal3"):
-        geometry(with_values(tmp_path, comb_layers="{Metal3}"))
+@pytest.mark.parametrize("name, value", [("comb_layers", "{Metal3}"), ("comb_fingers", "2"), ("sn_cap", "mos")])
+def test_other_comb_refused(tmp_path, name, value):
+    with pytest.raises(bitcell.LayoutError, match="only a comb of one finger on Metal2 and Metal3"):
+        geometry(with_values(tmp_path, **{name: value}))
+
+
+@pytest.mark.parametrize("name, value", [("wbl_layer", "Metal2"), ("rbl_layer", "Metal4"), ("wwl_layer", "Metal1")])
+def test_other_routing_refused(tmp_path, name, value):
+    with pytest.raises(bitcell.LayoutError, match=f"{name} {value} is not"):
+        geometry(with_values(tmp_path, **{name: value}))
 
 
 def test_grid_snap():
