@@ -11,7 +11,7 @@ VENV    := build/venv
 LAYOUT_SOURCES := layout/bitcell.py layout/rules.py layout/sizes.py
 VIEW_SOURCES   := siret/xschem.tcl xschemrc
 
-.PHONY: all views layout caps signoff test unit update-views clean kit
+.PHONY: all views layout caps signoff test update-views clean kit
 
 all: signoff
 
@@ -56,10 +56,6 @@ $(VENV)/.done:
 	python3 -m venv $(VENV)
 	$(VENV)/bin/pip install -q pytest==8.3.4 klayout==0.30.8
 	touch $@
-
-unit: $(VENV)/.done | kit
-	tclsh tests/all.tcl
-	$(VENV)/bin/python -m pytest -q tests
 
 test: $(VENV)/.done | kit
 	sh tests/run.sh $(TARGETS)

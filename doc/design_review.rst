@@ -1,9 +1,9 @@
 Design review findings
 ======================
 
-The plan of SIRET was reviewed before any design work, and again after the SN capacitor and
-layout change. A second review of the plan and specification added the cases from row 14 on.
-Every finding is kept here with the case that fails, how severe it is, what was done about it,
+Rows 1 to 9 are the findings on the plan before any design work, rows 10 to 13 those on its
+first change (the SN capacitor and layout), and rows from 14 on the cases of a second reading
+of the plan and specification. Every finding is kept here with the case that fails, how severe it is, what was done about it,
 and the test or run that covers it. Where the covering part is not built yet, the row names the
 part that will bring it and the item in ``signoff/pending`` that stays open until then.
 

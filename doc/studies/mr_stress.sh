@@ -3,7 +3,7 @@
 # Run from the project root after make: sh doc/studies/mr_stress.sh > doc/studies/mr_stress.md
 set -eu
 cell=build/extracted/gc2t_85c_bit.spice
-[ -f "$cell" ] || signoff extract signoff/gc2t_85c.toml gc2t_85c_bit >/dev/null
+signoff extract signoff/gc2t_85c.toml gc2t_85c_bit >/dev/null
 run=build/studies/mr_stress
 rm -rf "$run"
 mkdir -p "$run"

@@ -7,7 +7,7 @@ The cell stores a bit as charge on its storage node SN, the gate of the core PMO
 | MW | sg13_hv_pmos | SN WWL WBL VDD | 0.30/0.40 |
 | MR | sg13_lv_pmos | RBL SN RWL VDD | 0.30/0.30 |
 
-The sizes and levels are in `sizes/gc2t_85c.tcl`. They were chosen from the write study of the plan, rerun with 2.3 fF on SN and the 1 ns WWL return: VWWL_ON = -1.3 V wrote a 0 to 90% in 0.50 ns at ss and -40 C, and stepped a stored 0 by 80 mV and a stored 1 by 59 mV at ff and 85 C. At -1.2 V the write took 0.73 ns, and at -1.5 V the stored-0 step grew to 90 mV. MW is at the kit's minimum length, which design-review finding 1 expects the sizing search to choose as well.
+The sizes and levels are in `sizes/gc2t_85c.tcl`. They were chosen from the write study of the plan, rerun with 2.3 fF on SN and the 1 ns WWL return (the runs are listed in `doc/studies/README.md`): VWWL_ON = -1.3 V wrote a 0 to 90% in 0.50 ns at ss and -40 C, and stepped a stored 0 by 80 mV and a stored 1 by 59 mV at ff and 85 C. At -1.2 V the write took 0.73 ns, and at -1.5 V the stored-0 step grew to 90 mV. MW is at the kit's minimum length, which design-review finding 1 expects the sizing search to choose as well.
 
 ## Ports and levels
 
@@ -23,7 +23,7 @@ The ports are in the order WWL WBL RWL RBL VDD in the schematic and for LVS. The
 
 ## Layout
 
-`layout/bitcell.py` places the kit's `pmos` and `pmosHV` PCells turned by 90 degrees, so that their gates run along the row and their diffusions up the cell. It then flattens them, drops their n-well, thick-oxide and pSD boxes and draws those layers again as single regions over the cell, which merge with the neighbours' in the array. Every coordinate comes from the kit's rule table (`sg13g2_tech.json`) by rule name, and the generator refuses a pitch that breaks TGO.b between the two devices or leaves no room for two mirrored RBL stacks.
+`layout/bitcell.py` places the kit's `pmos` and `pmosHV` PCells turned by 90 degrees, so that their gates run along the row and their diffusions up the cell. It then flattens them, drops their n-well, thick-oxide and pSD boxes and draws those layers again as single regions over the cell, which merge with the neighbours' in the array. Its spacings, enclosures and pad sizes come from the kit's rule table (`sg13g2_tech.json`) by rule name, and the generator refuses a pitch that breaks TGO.b between the two devices or leaves no room for two mirrored RBL stacks.
 
 From the bottom edge up, the cell holds MR with its RBL contact centred on the edge, then its gate, its RWL contact under the RWL strap, the thick-oxide edge, MW's SN contact, MW's gate (the WWL poly) and MW's WBL contact centred on the top edge. The edge contacts are shared with the row mirrored across that edge. The SN connection leaves MR's gate to the right, runs up beside the RWL contact in poly and meets MW's SN contact on Metal1. The n-well tap sits on the right edge beside MW's SN contact and is shared with the cell mirrored across that edge. The hole it needs in pSD is sized for pSD.l in the array, where two cells share it.
 

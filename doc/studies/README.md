@@ -1,0 +1,22 @@
+# Studies of the first cell
+
+## Write study rerun for the sizes
+
+The write study deck of the plan (`write_study.sp` with its `write_study.sh`, among the plan's studies) was run on 2026-12-21 with 2.3 fF on SN, MW 0.3/0.4 um, MR 0.3/0.3 um and the 1 ns WWL return, for example `w a ss -40 -1.3 0.3u 0.4u 0.3u 0.3u 2.3f 6.25n`. The write time is t0 less tw; the steps are the SN levels at 12 ns less those at 5 ns.
+
+| Corner | VWWL_ON | CX | Write 0 to 90% | Step after 0 | Step after 1 |
+|---|---|---|---|---|---|
+| ss, -40 C | -1.2 V | 2.3 fF | 0.73 ns | 50 mV | 55 mV |
+| ss, -40 C | -1.3 V | 2.3 fF | 0.50 ns | 58 mV | 56 mV |
+| ss, -40 C | -1.5 V | 2.3 fF | 0.32 ns | 74 mV | 58 mV |
+| ff, 85 C | -1.2 V | 2.3 fF | 0.41 ns | 73 mV | 58 mV |
+| ff, 85 C | -1.3 V | 2.3 fF | 0.34 ns | 80 mV | 59 mV |
+| ff, 85 C | -1.5 V | 2.3 fF | 0.26 ns | 90 mV | 61 mV |
+| ff, 85 C | -1.3 V | 1.5 fF | 0.26 ns | 107 mV | 70 mV |
+| ss, -40 C | -1.3 V | 1.5 fF | 0.38 ns | 80 mV | 68 mV |
+
+The sizes file takes -1.3 V: the write keeps four times its 2 ns row at ss and -40 C, and the largest step keeps 70 mV from the 150 mV disturb row at ff and 85 C.
+
+## MR gate stress
+
+`mr_stress.sh` runs `mr_stress.sp` on the extracted bit cell and writes `mr_stress.md`. See the read-bitline stress section of `doc/gc2t_85c.md`.
