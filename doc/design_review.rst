@@ -36,8 +36,12 @@ finding makes a row or a figure wrong, and a minor one affects a view or a claim
      - The WWL return edge is 1 ns (10% to 90%) in every bench. C_WWL is a large-signal value, so
        disturb = swing x P_WWL still holds. The sizes were chosen with the write study rerun at
        the 1 ns edge: 80 mV (stored 0) and 59 mV (stored 1) at ff and 85 C with 2.3 fF on SN.
-     - The disturb bench and rows (``gc2t_85c:spec:disturb`` and ``disturb_mc`` in pending) and
-       the equation-core test of disturb = swing x P_WWL (``siret:core:invariants``).
+     - The disturb rows, measured on the extracted cell by ``benches/gc2t_85c_bit_write.sp`` with
+       the 1 ns return at both temperatures and over 40 samples, and
+       ``test_disturb_against_the_overlap_ratio`` in ``tests/test_benches.py``, which holds the
+       step of a held 1 within 10% of swing x C_ov / C_SN from the operating point of the kit
+       devices (a written 0 steps up to 35% more, from channel charge). The equation-core test
+       of disturb = swing x P_WWL stays with ``siret:core:invariants``.
    * - 3
      - A written 1 is pushed above VDD (1.39 V to 1.50 V in the case of finding 2), so MR was
        claimed never to see more than VDD, and the leakage sweep and retention integral started
@@ -55,23 +59,27 @@ finding makes a row or a figure wrong, and a minor one affects a view or a claim
      - The write, read and disturb rows hold at -40 C and 85 C in the locked limits. The sizes
        file takes VWWL_ON = -1.3 V, which wrote a 0 in 0.50 ns at ss and -40 C in the rerun
        write study with 2.3 fF on SN.
-     - The locked write rows at -40 C (``gc2t_85c:spec:write`` and ``write_mc`` in pending until
-       the write bench) and the crossing study (``siret:crossings``).
+     - The write, read and disturb rows at -40 C and 85 C, which signoff measures on the
+       extracted cell with the benches in ``benches/``, and the crossing study
+       (``siret:crossings``).
    * - 5
      - A retention window ending at 10 ms gives no figure at 27 C, where the read difference
        stayed above 250 mV after 10 ms.
      - major
      - The retention bench brackets the crossing on a 1-3-10 grid from 0.1 us to 10 s and
        narrows it with 8 bisection steps. No crossing by 10 s fails the run.
-     - The retention bench and its test with no crossing, which must fail
-       (``gc2t_85c:spec:retention`` in pending), and the 27 C target (``gc2t_27c:*``).
+     - ``benches/gc2t_85c_bit_retention.sp`` and its tests in ``tests/test_benches.py``: a
+       stand-in cell whose crossing lies at 11 s must fail the run, one at 9 s is found within
+       1%, and one failing before the first read prints 0.1 us with a note. The 27 C target, where
+       the case arises, is not built yet (``gc2t_27c:*``).
    * - 6
      - The CI budget did not close: three targets at 15 minutes of 8 cores is 360 core-minutes,
        180 minutes on 2 cores.
      - blocker
      - The budget is 120 core-minutes in all. Faults patch the committed sizes file or a
        generator and rerun only their check.
-     - The run time that ``.ci/run`` prints, and the budget report that comes with the benches.
+     - The run time that ``.ci/run`` prints, and ``doc/budget.md``, which holds the measured
+       core-seconds of every bench and of the whole sign-off run against the 120 core-minutes.
    * - 7
      - xschem's default netlist is flat and names an absolute path in its first line, so LVS and
        the benches would find no subcircuit and the committed netlist would differ by checkout.
@@ -136,6 +144,6 @@ finding makes a row or a figure wrong, and a minor one affects a view or a claim
        five corners, three temperatures and two supplies (``doc/studies/mr_stress.md``). SN
        reached at most 1.472 V at 1.32 V (ss, 125 C; 1.471 V at 85 C) and 1.342 V at 1.2 V, so
        the drawn cell stays 28 mV inside the limit. The stress measurement (SN minus RWL of an
-       unselected cell, at 1.32 V) is the row ``mr_stress`` of ``signoff/gc2t_85c.toml``, which
-       fails for want of its bench until the benches are built.
-     - The MR stress row ``gc2t_85c:spec:mr_stress`` in pending until its bench is built.
+       unselected cell, at 1.32 V) is the row ``mr_stress`` of ``signoff/gc2t_85c.toml``.
+     - The row ``mr_stress``, measured by the long read of ``benches/gc2t_85c_bit_read.sp`` on
+       the extracted cell at 1.32 V, and ``test_stress_is_the_highest_held_1``.

@@ -1,0 +1,66 @@
+* gc2t_85c_bit write and WWL disturb on a 16-cell column (deck written directly until the bench writer produces it)
+* VWWL_ON from sizes/gc2t_85c.tcl
+.param vwwl=-1.3
+.csparam vsup={vdd} vlow={vwwl}
+
+Vdd vdd 0 {vdd}
+
+* WBL write driver, an inverter of kit devices, input DIN
+Vdin din 0 pwl(0 {vdd} 10n {vdd} 10.1n 0 20n 0 20.1n {vdd})
+Xdrvn wbl din 0 0 sg13_lv_nmos w=1u l=0.13u
+Xdrvp wbl din vdd vdd sg13_lv_pmos w=2u l=0.13u
+
+* WWL of the cell under test: three writes (0, 1, 0), each asserted at +1 ns with a
+* 0.2 ns edge and returned at +7 ns with a 1 ns edge, both 10% to 90%
+Vwwl wwl 0 pwl(0 {vdd}
++ 1n {vdd} 1.25n {vwwl} 7n {vwwl} 8.25n {vdd}
++ 11n {vdd} 11.25n {vwwl} 17n {vwwl} 18.25n {vdd}
++ 21n {vdd} 21.25n {vwwl} 27n {vwwl} 28.25n {vdd})
+
+* read lines at their hold levels
+Vrwl rwl 0 0
+Vrbl rbl 0 0
+
+* cell under test and the 15 other cells of its column, holding
+Xdut wwl wbl rwl rbl vdd gc2t_85c_bit
+X1 vdd wbl rwl rbl vdd gc2t_85c_bit
+X2 vdd wbl rwl rbl vdd gc2t_85c_bit
+X3 vdd wbl rwl rbl vdd gc2t_85c_bit
+X4 vdd wbl rwl rbl vdd gc2t_85c_bit
+X5 vdd wbl rwl rbl vdd gc2t_85c_bit
+X6 vdd wbl rwl rbl vdd gc2t_85c_bit
+X7 vdd wbl rwl rbl vdd gc2t_85c_bit
+X8 vdd wbl rwl rbl vdd gc2t_85c_bit
+X9 vdd wbl rwl rbl vdd gc2t_85c_bit
+X10 vdd wbl rwl rbl vdd gc2t_85c_bit
+X11 vdd wbl rwl rbl vdd gc2t_85c_bit
+X12 vdd wbl rwl rbl vdd gc2t_85c_bit
+X13 vdd wbl rwl rbl vdd gc2t_85c_bit
+X14 vdd wbl rwl rbl vdd gc2t_85c_bit
+X15 vdd wbl rwl rbl vdd gc2t_85c_bit
+
+.control
+tran 10p 32n 0 20p
+
+* write 1 and write 0, from the 50% point of WWL to 90% of the way to the WBL level
+meas tran t_wwl1 when v(wwl)={(vsup+vlow)/2} fall=2
+meas tran t_sn1 when v(xdut.sn)={0.9*vsup} rise=1 from=11n
+meas tran t_wwl0 when v(wwl)={(vsup+vlow)/2} fall=3
+meas tran t_sn0 when v(xdut.sn)={0.1*vsup} fall=1 from=21n
+let t_write1_ns = (t_sn1 - t_wwl1) * 1e9
+let t_write0_ns = (t_sn0 - t_wwl0) * 1e9
+
+* SN step over the WWL return, from the start of the return to 1.65 ns after its end,
+* before WBL changes for the next write
+meas tran v1_before find v(xdut.sn) at=17n
+meas tran v1_after find v(xdut.sn) at=19.9n
+meas tran v0_before find v(xdut.sn) at=27n
+meas tran v0_after find v(xdut.sn) at=29.9n
+let dv1_mv = abs(v1_after - v1_before) * 1e3
+let dv0_mv = abs(v0_after - v0_before) * 1e3
+
+let t_write_ns = max(t_write1_ns, t_write0_ns)
+let dv_wwl_mv = max(dv1_mv, dv0_mv)
+print t_write1_ns t_write0_ns t_write_ns dv1_mv dv0_mv dv_wwl_mv
+.endc
+.end

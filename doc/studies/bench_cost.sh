@@ -1,0 +1,51 @@
+#!/bin/sh
+# Core-seconds of each bench through signoff sim, of the unit tests and of the whole sign-off run.
+# Run from the project root after make: sh doc/studies/bench_cost.sh > doc/reports/gc2t_85c_cost.md
+set -eu
+name=gc2t_85c
+config=signoff/$name.toml
+work=build/studies/bench_cost
+rm -rf "$work"
+mkdir -p "$work"
+
+# user plus system seconds of a command and all its children; signoff sim exits non-zero while a
+# row of the bench is open, so a bench only has to have printed its rows
+cost() {
+    status=0
+    /usr/bin/time -f "%U %S" -o "$work/time" "$@" > "$work/out" 2>&1 || status=$?
+    if [ "$1 $2" = "signoff sim" ]; then
+        status=0
+        grep -q '^row ' "$work/out" || status=1
+    fi
+    if [ $status -ne 0 ]; then
+        echo "bench_cost.sh: $* failed, see $work/out" >&2
+        exit 1
+    fi
+    awk '$1 ~ /^[0-9.]+$/ { printf "%.0f", $1 + $2 }' "$work/time"
+}
+
+echo "<!-- written by doc/studies/bench_cost.sh on $(date -u +%F) on a machine with $(nproc) cores; do not edit -->"
+echo
+echo "| Bench | Runs | Core-seconds | Core-seconds a run |"
+echo "|---|---|---|---|"
+for bench in write disturb read stress retention leakage; do
+    seconds=$(cost signoff sim "$config" "$bench")
+    runs=$(find "build/signoff/$name.sim.$bench/spec" -name run.log | wc -l)
+    if [ "$runs" -eq 0 ]; then
+        echo "bench_cost.sh: no run of $bench" >&2
+        exit 1
+    fi
+    awk -v b="$bench" -v r="$runs" -v s="$seconds" 'BEGIN { printf "| %s | %d | %d | %.1f |\n", b, r, s, s / r }'
+done
+
+echo
+echo "| Step | Core-seconds | Seconds |"
+echo "|---|---|---|"
+for step in "tcl unit tests:tclsh tests/all.tcl" \
+            "python unit tests:build/venv/bin/python -m pytest -q -p no:cacheprovider tests" \
+            "signoff run:signoff run $config"; do
+    label=${step%%:*}
+    start=$(date +%s)
+    seconds=$(cost ${step#*:})
+    printf '| %s | %d | %d |\n' "$label" "$seconds" "$(( $(date +%s) - start ))"
+done

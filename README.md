@@ -1,6 +1,6 @@
 # SIRET
 
-SIRET sizes gain-cell eDRAM bit cells on IHP SG13G2 from a small target file and proves each sized cell on a laid-out, extracted block. The first cell is a 2T gain cell for 85 C: a thick-oxide PMOS write device (sg13_hv_pmos) that holds the storage node with little leakage, and a core PMOS read device (sg13_lv_pmos) whose gate is the storage node. From the sizes in `sizes/NAME.tcl` the project writes an xschem schematic and symbol of the bit cell, an 8x8 array schematic, a KLayout layout of the cell from the kit's PCells and a mirrored 8x8 array of it, and signs them off.
+SIRET sizes gain-cell eDRAM bit cells on IHP SG13G2 from a small target file and proves each sized cell on a laid-out, extracted block. The first cell is a 2T gain cell for 85 C: a thick-oxide PMOS write device (sg13_hv_pmos) that holds the storage node with little leakage, and a core PMOS read device (sg13_lv_pmos) whose gate is the storage node. From the sizes in `sizes/NAME.tcl` the project writes an xschem schematic and symbol of the bit cell, an 8x8 array schematic, a KLayout layout of the cell from the kit's PCells and a mirrored 8x8 array of it, and signs them off. Sign-off runs the write, read, disturb, retention and leakage benches in `benches/` on the extracted cell over the five corners, -40 C and 85 C, and 40 mismatch samples.
 
 ## Set-up
 
@@ -9,7 +9,7 @@ The machine needs Tcl 8.6 with tcltest, Python 3 with venv, GNU make, the IHP SG
     make          # views, layouts and sign-off of the default target gc2t_85c
     make test     # unit tests, then every target built from source and signed off
 
-`make NAME=gc2t_85c layout` builds only the layouts into `build/gds/`. After a change of sizes or of the schematic writer, `make update-views` copies the views just built over the committed ones in `cells/`, and sign-off holds the two equal.
+`make NAME=gc2t_85c layout` builds only the layouts into `build/gds/`. While working on a bench, `signoff sim signoff/gc2t_85c.toml read --corner tt` runs one bench on the extracted cell and prints what it measures. After a change of sizes or of the schematic writer, `make update-views` copies the views just built over the committed ones in `cells/`, and sign-off holds the two equal.
 
 ## Layout of the repository
 
@@ -20,6 +20,7 @@ The machine needs Tcl 8.6 with tcltest, Python 3 with venv, GNU make, the IHP SG
 | `siret/` | the Tcl package: target reader, schematic writer and netlist check |
 | `layout/` | KLayout generators of the bit cell and the array |
 | `cells/` | generated schematics, symbols and netlists, committed |
+| `benches/` | ngspice decks that signoff runs on the extracted cell |
 | `signoff/` | sign-off configuration, the locked limits and the open items |
 | `tests/` | tcltest and pytest suites, their inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `doc/` | design notes, the design-review table and reports of named runs |

@@ -49,4 +49,43 @@ Magic's extraction gives the SN wiring capacitance in `doc/reports/gc2t_85c_sn.m
 
 ## Read-bitline stress
 
-A long read of a 0 on a column whose other cells hold 1 lets RBL rise to the supply, and RBL then pulls every unselected SN up through its coupling (case 1 of the second review). `doc/studies/mr_stress.sp` runs that column of 16 extracted cells after a write of every row with the 1 ns return, and `doc/studies/mr_stress.sh` runs it over the five corners, -40 C, 85 C and 125 C, and 1.2 V and 1.32 V. The results are in `doc/studies/mr_stress.md`. The highest SN of a held 1 is 1.472 V at 1.32 V (ss, 125 C; 1.471 V at 85 C) and 1.342 V at 1.2 V. MR's source sits on RWL at 0 V in those cells, so this is its gate-source voltage, 28 mV inside the 1.5 V limit of the core oxide. The same runs give the SN levels 4 ns after the WWL return: at most 0.063 V for a stored 0 and 1.248 V for a stored 1 at 1.2 V. Those steps are well inside the 150 mV disturb row, which the disturb bench will measure. The read times in the same report are for this column state, with the other cells holding 1, and not for the read row's opposing pattern.
+A long read of a 0 on a column whose other cells hold 1 lets RBL rise to the supply, and RBL then pulls every unselected SN up through its coupling (case 1 of the second review). `doc/studies/mr_stress.sp` runs that column of 16 extracted cells after a write of every row with the 1 ns return, and `doc/studies/mr_stress.sh` runs it over the five corners, -40 C, 85 C and 125 C, and 1.2 V and 1.32 V. The results are in `doc/studies/mr_stress.md`. The highest SN of a held 1 is 1.472 V at 1.32 V (ss, 125 C; 1.471 V at 85 C) and 1.342 V at 1.2 V. MR's source sits on RWL at 0 V in those cells, so this is its gate-source voltage, 28 mV inside the 1.5 V limit of the core oxide. The same runs give the SN levels 4 ns after the WWL return: at most 0.063 V for a stored 0 and 1.248 V for a stored 1 at 1.2 V. Those steps are well inside the 150 mV disturb row. The read times in the same report are for this column state, with the other cells holding 1, and not for the read row's opposing pattern.
+
+The stress bench below repeats the case at 1.2 V and 1.32 V for the locked corners and gives 1.471 V at 1.32 V, the same as the study. Its WBL returns to VDD before the read, as the study's WBL stayed. A WBL left at 0 V after the write of the 0 would hold the 1s about 57 mV lower through their 0.10 fF WBL coupling and hide the worst case.
+
+## Benches
+
+The benches in `benches/` are plain ngspice decks, written by hand until the bench writer produces them. Each instantiates `gc2t_85c_bit` by name, which signoff replaces with the extracted cell, takes the supply from `{vdd}` and VWWL_ON (-1.3 V) from `sizes/gc2t_85c.tcl`, and prints its figures as `name = value`. WWL and RWL assert with linear ramps of 0.25 ns (0.2 ns from 10% to 90%), and WWL returns in 1.25 ns (1 ns from 10% to 90%). A column is 16 extracted cells sharing WBL and RBL, so the bitlines carry the wiring, junctions and couplings of 16 cells. RBL is pre-discharged by a kit NMOS (0.5/0.13 um) that is released 0.2 ns before RWL asserts, and the write bench drives WBL through an inverter of kit devices (1/0.13 um NMOS, 2/0.13 um PMOS). The wordline and data sources are ideal.
+
+| Bench | Deck | What it runs | Prints |
+|---|---|---|---|
+| write | `gc2t_85c_bit_write.sp` | writes 0, 1 and 0 into one cell of a column; a write time runs from the 50% point of WWL until SN has covered 90% of the way from 0 V or VDD to the WBL level | `t_write_ns`, the slower of writing 1 and 0 |
+| disturb | the same deck | the SN step over each WWL return, from the start of the ramp to 1.65 ns after its end, before WBL moves for the next write | `dv_wwl_mv`, the larger of stored 1 and 0 |
+| read | `gc2t_85c_bit_read.sp` | writes rows 1 to 15 to 1 and the cell to 0, returns WBL to VDD and reads; then rewrites rows 1 to 15 to 0 and reads again | `t_read_ns`, the slower read, from the 50% point of RWL until RBL has risen 100 mV |
+| stress | the same deck | holds the first read for 100 ns, so that RBL reaches the supply | `v_mr_gate_v`, the highest SN of the 15 held 1s, whose MR source sits on RWL at 0 V |
+| retention | `gc2t_85c_bit_retention.sp` | writes 1 into one column and 0 into another, moves each WBL to the opposite level, and reads row 0 of both after a hold; one transient a hold, its maximum step a two-hundredth of the hold | `t_ret_us`, the longest hold after which the RBL of the 0 is still 100 mV above that of the 1, 5 ns after the 50% point of RWL |
+| leakage | `gc2t_85c_bit_leakage.sp` | operating point with SN held at 0 V and at VDD by a source, WBL at the opposite level, WWL at VDD and RWL and RBL at 0 V | `i_hold_fa`, the larger current |
+
+Only a stored 0 moves RBL in a read, so the read row times the 0. It is taken as the bench leaves it, raised by the WWL step and by WBL's return to VDD, which is the weaker 0. The row asks for the other 15 cells to hold the data that opposes the swing. Both patterns are run and the slower is printed, because unselected cells holding 0 drain a rising RBL more than cells holding 1: the second read is 2 ps slower at every corner. The retention bench brackets the crossing on a 1-3-10 grid from 0.1 us to 10 s and narrows it by 8 bisection steps in log time, so its figure is the last hold that passed, within 0.5% of the crossing. A cell with no crossing by 10 s fails the run, and one that fails the first read prints 0.1 us with a note.
+
+The measurements are tested in `tests/test_benches.py` on stand-in cells whose answers are known by hand (`tests/cases/bench_cell_ideal.spice`): an RC write and its 90% point, a coupling capacitor for the step, a read current against draining neighbours, and an exponential leak for the retention search, each with a case just past its threshold and, where a bench takes the slower or larger of two, both orders. A stand-in without a node `sn` must fail the benches that probe it. On a stand-in of kit devices with 1.84 fF on SN, the step of a held 1 is within 10% of the WWL swing times MW's gate overlap over the SN capacitance from the operating point (64.6 mV against 64.0 mV at tt and 27 C), and a written 0 steps 24% more, because the 1 ns return leaves part of MW's channel charge on SN.
+
+## Specification results
+
+From the sign-off run inside `doc/studies/bench_cost.sh` on 2026-12-21 (`signoff run signoff/gc2t_85c.toml`), every bench on the extracted bit cell.
+
+| Row | Limit | Worst | Where | Other corners |
+|---|---|---|---|---|
+| retention | at least 10 us | 79.8 us | ff, 85 C | 447 us tt, 2270 us ss, 190 us sf, 1017 us fs |
+| retention_mc | at least 10 us | 202 us | tt, sample 38 of 40 | 813 us the longest |
+| write | at most 2 ns | 0.488 ns | ss, 85 C | 0.446 ns at -40 C |
+| write_mc | at most 2 ns | 0.510 ns | ss, 85 C, sample 10 | |
+| read | at most 5 ns | 0.287 ns | ss, 85 C | 0.205 ns to 0.268 ns elsewhere |
+| read_mc | at most 5 ns | 0.261 ns | tt, 85 C, sample 11 | |
+| disturb | at most 150 mV | 61.5 mV | ff, 85 C, stored 0 | 44.1 mV to 59.0 mV elsewhere |
+| disturb_mc | at most 150 mV | 58.1 mV | tt, 85 C, sample 17 | |
+| mr_stress | at most 1.5 V | 1.471 V | ss, 85 C, 1.32 V | 1.469 V the least |
+| leakage (stretch, no limit) | | 22.3 pA | ff, stored 1 | 3.76 pA tt, 0.69 pA ss |
+| retention_100 (stretch) | at least 100 us | 79.8 us | ff, 85 C | missed |
+
+Every binding row is met at every corner, so the sizes and the layout were not changed. With -1.3 V of underdrive the write is slower at 85 C than at -40 C and keeps four times its row, and the stored-0 step keeps 88 mV from its row. Retention is the closest of the rows at ff, eight times its limit, and misses the 100 us stretch row there. The prediction row waits for the equation core and the pattern row for its bench, so both stand in `signoff/pending`.

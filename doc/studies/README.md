@@ -20,3 +20,7 @@ The sizes file takes -1.3 V: the write keeps four times its 2 ns row at ss and -
 ## MR gate stress
 
 `mr_stress.sh` runs `mr_stress.sp` on the extracted bit cell and writes `mr_stress.md`. See the read-bitline stress section of `doc/gc2t_85c.md`.
+
+## Cost of the benches
+
+`bench_cost.sh` runs each bench through `signoff sim`, then the unit tests and the whole sign-off run, under `/usr/bin/time`, and writes `doc/reports/gc2t_85c_cost.md`. `doc/budget.md` holds the figures against the CI budget.
