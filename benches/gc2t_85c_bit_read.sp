@@ -42,20 +42,29 @@ X15 wwlo wbl rwlo rbl vdd gc2t_85c_bit
 .control
 tran 10p 141n 0 50p
 
-* read time of the stored 0, from the 50% point of RWL to a 100 mV rise of RBL, others holding 1 and 0
+* read time of the stored 0, from the 50% point of RWL until RBL reaches 100 mV above its
+* pre-discharge level of 0 V, others holding 1 and 0
 meas tran t_rwl_a when v(rwl)={vsup/2} rise=1
-meas tran t_rbl_a when v(rbl)=0.1 rise=1 from=21n
+meas tran t_rbl_a when v(rbl)=0.1 rise=1 from=21n to=121n
 meas tran t_rwl_b when v(rwl)={vsup/2} rise=2
 meas tran t_rbl_b when v(rbl)=0.1 rise=1 from=132n
 let t_read_a_ns = (t_rbl_a - t_rwl_a) * 1e9
 let t_read_b_ns = (t_rbl_b - t_rwl_b) * 1e9
 let t_read_ns = max(t_read_a_ns, t_read_b_ns)
 
-* MR gate stress: highest SN of rows 1 to 15, held 1 with RWL at 0 V, while read A charges RBL
+* MR gate stress: highest SN of rows 1 to 15, held 1 with RWL at 0 V, while read A charges RBL.
+* Where a node is missing its measure fails and the count below stays short.
 let v_mr_gate_v = 0
+let rows = 0
 foreach sn x1.sn x2.sn x3.sn x4.sn x5.sn x6.sn x7.sn x8.sn x9.sn x10.sn x11.sn x12.sn x13.sn x14.sn x15.sn
+  unlet sn_peak
   meas tran sn_peak max v($sn) from=21n to=121n
   let v_mr_gate_v = max(v_mr_gate_v, sn_peak)
+  let rows = rows + (sn_peak gt -1000)
+end
+if rows < 15
+  echo "error: the SN of a held 1 was not found in every row"
+  quit 1
 end
 print t_read_a_ns t_read_b_ns t_read_ns v_mr_gate_v
 .endc

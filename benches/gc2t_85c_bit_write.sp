@@ -42,11 +42,12 @@ X15 vdd wbl rwl rbl vdd gc2t_85c_bit
 .control
 tran 10p 32n 0 20p
 
-* write 1 and write 0, from the 50% point of WWL to 90% of the way to the WBL level
+* write 1 and write 0, from the 50% point of WWL to 90% of the way to the WBL level, before
+* WWL returns
 meas tran t_wwl1 when v(wwl)={(vsup+vlow)/2} fall=2
-meas tran t_sn1 when v(xdut.sn)={0.9*vsup} rise=1 from=11n
+meas tran t_sn1 when v(xdut.sn)={0.9*vsup} rise=1 from=11n to=17n
 meas tran t_wwl0 when v(wwl)={(vsup+vlow)/2} fall=3
-meas tran t_sn0 when v(xdut.sn)={0.1*vsup} fall=1 from=21n
+meas tran t_sn0 when v(xdut.sn)={0.1*vsup} fall=1 from=21n to=27n
 let t_write1_ns = (t_sn1 - t_wwl1) * 1e9
 let t_write0_ns = (t_sn0 - t_wwl0) * 1e9
 

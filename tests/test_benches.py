@@ -22,7 +22,7 @@ LN10 = math.log(10)
 
 # stand-in parameters that leave each part of the cell out unless a test sets it
 QUIET = {
-    "csn": 2e-15, "rwrite1": 1e3, "rwrite0": 1e3, "kfinal": 1.0,
+    "csn": 2e-15, "rwrite1": 1e3, "rwrite0": 1e3, "kfinal1": 1.0, "kfinal0": 1.0,
     "gleak1": 1e-19, "gleak0": 1e-19, "cwwl1": 0.0, "cwwl0": 0.0,
     "gread": 0.0, "vread": 0.6, "crbl": 1e-15, "gsink1": 0.0, "gsink0": 0.0,
 }
@@ -83,13 +83,15 @@ def test_write_time_is_the_slower_write(tmp_path, rwrite1, rwrite0):
 
 def test_write_settling_just_past_90_percent(tmp_path):
     # from 0.099 VDD towards 0.901 VDD, 90% is crossed after RC ln(0.802 / 0.001)
-    code, figures, log = simulate(tmp_path, "write", {"kfinal": 0.901, "rwrite1": 100e3, "rwrite0": 100e3})
+    code, figures, log = simulate(tmp_path, "write", {"kfinal1": 0.901, "kfinal0": 0.901, "rwrite1": 100e3, "rwrite0": 100e3})
     assert code == 0, log
     assert figures["t_write_ns"] == pytest.approx(100e3 * 2e-15 * math.log(0.802 / 0.001) * 1e9, rel=0.02)
 
 
 def test_write_settling_just_short_of_90_percent_fails(tmp_path):
-    code, figures, log = simulate(tmp_path, "write", {"kfinal": 0.899, "rwrite1": 100e3, "rwrite0": 100e3})
+    # a write of 1 that stops short; the WWL return then lifts SN past 90%, which must not count
+    params = {"kfinal1": 0.899, "rwrite1": 100e3, "rwrite0": 100e3, "cwwl1": 0.1e-15, "cwwl0": 0.1e-15}
+    code, figures, log = simulate(tmp_path, "write", params)
     assert failed(code, figures, "t_write_ns"), log
 
 
@@ -117,9 +119,10 @@ def test_disturb_is_a_size_when_the_step_falls(tmp_path):
     assert figures["dv_wwl_mv"] == pytest.approx(0.1e-15 * (VDD - MID) / 2e-15 * 1e3, rel=0.02)
 
 
-# disturb against the operating point: on kit devices, the step of a held 1 is the WWL swing times
-# MW's gate overlap over the whole SN capacitance; a written 0 also takes some of MW's channel
-# charge, which the 1 ns return does not give back entirely (design review, finding 2)
+# disturb against the operating point: on kit devices and at the 1 ns return, the step of a held 1
+# comes close to the WWL swing times MW's gate overlap over the whole SN capacitance, and a written 0
+# steps more. Both include part of MW's channel charge, so the match holds at this edge only; it is
+# there to catch a factor of 2 or a wrong edge (design review, finding 2).
 
 def test_disturb_against_the_overlap_ratio(tmp_path):
     code, figures, log = simulate(tmp_path / "write", "write", cell="bench_cell_devices.spice")
@@ -168,6 +171,13 @@ def test_read_swing_just_past_100_mv(tmp_path):
     assert figures["t_read_ns"] == pytest.approx(read_time(64e-6, drain), rel=0.05)
 
 
+def test_read_with_one_pattern_short_of_100_mv_fails(tmp_path):
+    # the second read reaches 100 mV, which must not stand in for the first
+    params = {"crbl": 40e-15, "gread": 64e-6 / 0.6, "gsink1": drain_for_end(64e-6, 0.099), "gsink0": 0.0}
+    code, figures, log = simulate(tmp_path, "read", params)
+    assert failed(code, figures, "t_read_ns"), log
+
+
 def test_read_swing_just_short_of_100_mv_fails(tmp_path):
     drain = drain_for_end(64e-6, 0.099)
     params = {"crbl": 40e-15, "gread": 64e-6 / 0.6, "gsink1": drain, "gsink0": drain}
@@ -188,8 +198,10 @@ def test_stress_is_the_highest_held_1(tmp_path, row):
 
 
 def test_stress_on_a_cell_without_sn_fails(tmp_path):
+    # the stand-in reads, so only the missing node can fail the run
     code, figures, log = simulate(tmp_path, "read", cell="bench_cell_no_sn.spice")
     assert failed(code, figures, "v_mr_gate_v"), log
+    assert "error: the SN of a held 1 was not found in every row" in log
 
 
 # retention: SN leaks towards the opposite WBL with tau = csn / gleak; a read lasting 5 ns moves
@@ -280,6 +292,34 @@ def test_leakage_is_the_larger_current(tmp_path, gleak1, gleak0):
 def test_leakage_on_a_cell_without_sn_fails(tmp_path):
     code, figures, log = simulate(tmp_path, "leakage", cell="bench_cell_no_sn.spice")
     assert failed(code, figures, "i_hold_fa"), log
+
+
+# wordline edges as the decks drive them: 0.2 ns asserts and a 1 ns WWL return, 10% to 90%
+
+SWING = VDD - VWWL
+EDGES = {
+    "write": ("wwl", [("assert", VDD - 0.1 * SWING, VWWL + 0.1 * SWING, "fall", 0.2),
+                      ("return", VWWL + 0.1 * SWING, VDD - 0.1 * SWING, "rise", 1.0)]),
+    "read": ("rwl", [("assert", 0.1 * VDD, 0.9 * VDD, "rise", 0.2)]),
+    "retention": ("rwl", [("assert", 0.1 * VDD, 0.9 * VDD, "rise", 0.2)]),
+}
+
+
+@pytest.mark.parametrize("bench", sorted(EDGES))
+def test_decks_keep_the_wordline_edges(tmp_path, bench):
+    node, edges = EDGES[bench]
+    lines = []
+    for name, start, end, sense, width in edges:
+        lines += [f"meas tran {name}_start when v({node})={start} {sense}=1",
+                  f"meas tran {name}_end when v({node})={end} {sense}=1",
+                  f"let {name}_ns = ({name}_end - {name}_start) * 1e9",
+                  f"print {name}_ns"]
+    code, figures, log = simulate(tmp_path, bench, edit=lambda deck: deck.replace(".endc", "\n".join(lines) + "\n.endc"))
+    assert code == 0, log
+    for name, start, end, sense, width in edges:
+        assert figures[f"{name}_ns"] == pytest.approx(width, rel=0.01), name
+    if bench == "retention":
+        assert figures["t_ret_us"] > 0
 
 
 # underdrive level of the decks against the sizes file

@@ -1,13 +1,13 @@
 * Behavioural stand-in for gc2t_85c_bit in the bench tests, with answers known by hand
-* Parameters are global and set by each test: csn, rwrite1, rwrite0, kfinal, gleak1, gleak0,
+* Parameters are global and set by each test: csn, rwrite1, rwrite0, kfinal1, kfinal0, gleak1, gleak0,
 * cwwl1, cwwl0, gread, vread, crbl, gsink1, gsink0; vdd and vwwl come from the deck
 .subckt gc2t_85c_bit WWL WBL RWL RBL VDD crs=1e-21
 Csn sn 0 {csn}
 
 * write: while WWL is below the 50% point of its swing, SN settles through rwrite1 or rwrite0
-* towards kfinal of the way to the WBL level
+* towards kfinal1 or kfinal0 of the way to the WBL level
 Bwrite 0 sn I = v(WWL) < {(vdd + vwwl) / 2}
-+ ? ((v(WBL) > {vdd / 2} ? {kfinal * vdd} : {(1 - kfinal) * vdd}) - v(sn)) / (v(WBL) > {vdd / 2} ? {rwrite1} : {rwrite0})
++ ? ((v(WBL) > {vdd / 2} ? {kfinal1 * vdd} : {(1 - kfinal0) * vdd}) - v(sn)) / (v(WBL) > {vdd / 2} ? {rwrite1} : {rwrite0})
 + : 0
 
 * hold: SN leaks towards WBL, through gleak1 when WBL is low (a stored 1 losing charge) and

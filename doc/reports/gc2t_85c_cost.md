@@ -2,15 +2,15 @@
 
 | Bench | Runs | Core-seconds | Core-seconds a run |
 |---|---|---|---|
-| write | 82 | 117 | 1.4 |
-| disturb | 90 | 132 | 1.5 |
-| read | 90 | 187 | 2.1 |
-| stress | 10 | 22 | 2.2 |
-| retention | 45 | 350 | 7.8 |
+| write | 82 | 116 | 1.4 |
+| disturb | 90 | 122 | 1.4 |
+| read | 90 | 181 | 2.0 |
+| stress | 10 | 20 | 2.0 |
+| retention | 45 | 382 | 8.5 |
 | leakage | 5 | 3 | 0.6 |
 
 | Step | Core-seconds | Seconds |
 |---|---|---|
-| tcl unit tests | 1 | 1 |
-| python unit tests | 16 | 16 |
-| signoff run | 627 | 87 |
+| tcl unit tests | 2 | 1 |
+| python unit tests | 20 | 21 |
+| signoff run | 850 | 116 |
