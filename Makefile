@@ -10,8 +10,9 @@ VENV    := build/venv
 
 LAYOUT_SOURCES := layout/bitcell.py layout/rules.py layout/sizes.py
 VIEW_SOURCES   := siret/xschem.tcl xschemrc
+CORE_SOURCES   := siret/spice.tcl siret/coupling.tcl siret/leakage.tcl siret/retention.tcl siret/predict.tcl
 
-.PHONY: all views layout caps signoff test update-views clean kit
+.PHONY: all views layout caps predict signoff test update-views clean kit
 
 all: signoff
 
@@ -36,20 +37,28 @@ build/gds/$(NAME)_bit.gds: $(SIZES) $(LAYOUT_SOURCES) | kit
 build/gds/$(NAME)_array8.gds: $(SIZES) $(LAYOUT_SOURCES) layout/array.py | kit
 	$(KLAYOUT) -r layout/array.py -rd sizes=$(SIZES) -rd out=$@
 
-# storage-node couplings as Magic extracts them, of the lone cell and of an inner array cell
+# storage-node couplings as Magic extracts them, of the lone cell and of an inner array cell, and
+# the read bitline of the lone cell
 caps: build/reports/$(NAME)_sn.md
 
 build/reports/$(NAME)_sn.md: build/gds/$(NAME)_bit.gds build/gds/$(NAME)_array8.gds extract/magic_caps.py
 	signoff extract signoff/$(NAME).toml $(NAME)_bit $(NAME)_array8
 	mkdir -p build/reports
 	{ echo "<!-- written by make caps with extract/magic_caps.py from build/extracted/; do not edit -->"; \
-	  echo; echo "Wiring capacitance on SN from Magic's extraction, device capacitance not included."; echo; \
+	  echo; echo "Wiring capacitance on SN and on RBL from Magic's extraction, device capacitance not included."; echo; \
 	  python3 extract/magic_caps.py build/extracted/$(NAME)_bit.spice sn && \
-	  python3 extract/magic_caps.py build/extracted/$(NAME)_array8.spice xr3c3_sn; } > $@.part
+	  python3 extract/magic_caps.py build/extracted/$(NAME)_array8.spice xr3c3_sn && \
+	  python3 extract/magic_caps.py build/extracted/$(NAME)_bit.spice RBL; } > $@.part
 	mv $@.part $@
 	cat $@
 
-signoff: views layout caps
+# couplings, leakage and retention predicted by the equation core
+predict: build/$(NAME)/predicted.md
+
+build/$(NAME)/predicted.md: targets/$(NAME).target $(SIZES) doc/reports/$(NAME)_sn.md $(CORE_SOURCES) | kit
+	tclsh siret/siret.tcl predict targets/$(NAME).target
+
+signoff: views layout caps predict
 	signoff run signoff/$(NAME).toml
 
 $(VENV)/.done:

@@ -2,9 +2,10 @@ Design review findings
 ======================
 
 Rows 1 to 9 are the findings on the plan before any design work, rows 10 to 13 those on its
-first change (the SN capacitor and layout), and rows from 14 on the cases of a second reading
-of the plan and specification. Every finding is kept here with the case that fails, how severe it is, what was done about it,
-and the test or run that covers it. Where the covering part is not built yet, the row names the
+first change (the SN capacitor and layout), row 14 the case of a second reading of the plan and
+specification, and row 15 a fault found while the equation core was compared with the extracted
+cell. Every finding is kept here with the case that fails, how severe it is, what was done about
+it, and the test or run that covers it. Where the covering part is not built yet, the row names the
 part that will bring it and the item in ``signoff/pending`` that stays open until then.
 
 Severity follows the review: a blocker stops the design from meeting the specification, a major
@@ -27,8 +28,10 @@ finding makes a row or a figure wrong, and a minor one affects a view or a claim
      - The patch is written and run anyway. If the sized MW is at the minimum, as in
        ``sizes/gc2t_85c.tcl`` (0.4 um), the fault stays as a listed miss with its predicted and
        simulated retention, and MW is never lengthened to make it bite.
-     - The write_l_min ``[[fault]]`` entry, which comes with the retention bench
-       (``siret:fault:write_l_min`` in pending), and the predicted table of the equation core.
+     - The predicted table of the equation core, which says that MW is at the kit's minimum
+       length (Gat.a4, 0.40 um) with 80.6 us predicted at ff, against 79.8 us from the retention
+       bench (``tests/core.test``, predict-3.1 to 3.3). The write_l_min ``[[fault]]`` entry stays
+       in pending (``siret:fault:write_l_min``) because its patch would change nothing.
    * - 2
      - The disturb budget left out MW's channel charge. At ss and 85 C, -1.0 V of underdrive,
        about 2 fF and a 0.1 ns return, a stored 1 stepped 168 mV to 194 mV against the 150 mV row.
@@ -50,8 +53,9 @@ finding makes a row or a figure wrong, and a minor one affects a view or a claim
      - The claim is corrected in the plan. The leakage sweep runs to VDD + 0.3 V and the
        retention integral starts from the level after the step. The MR stress study of row 14
        measures the stored-1 level after the step on the drawn cell: at most 1.248 V at 1.2 V.
-     - A leakage-fit test above VDD (``siret:core:leakage_fit``) and the prediction row
-       (``gc2t_85c:spec:prediction``).
+     - ``tests/core.test`` leakage-2.2, whose sweep reaches VDD + 0.3 V with a current at
+       1.45 V, and the prediction row, which holds at 1.009 to 1.011 at every corner with the
+       integral started from the level after the WWL step and the WBL step.
    * - 4
      - The write is slowest when cold. With -1.0 V of underdrive a 0 took 2.41 ns at ss and
        -40 C against 0.99 ns at 85 C, so CI at 85 C alone would pass a failing design.
@@ -147,3 +151,15 @@ finding makes a row or a figure wrong, and a minor one affects a view or a claim
        unselected cell, at 1.32 V) is the row ``mr_stress`` of ``signoff/gc2t_85c.toml``.
      - The row ``mr_stress``, measured by the long read of ``benches/gc2t_85c_bit_read.sp`` on
        the extracted cell at 1.32 V, and ``test_stress_is_the_highest_held_1``.
+   * - 15
+     - The extracted cell may read the disturb step low. signoff extracts the devices
+       post-layout (``pre_layout=0``), which drops the kit model's own estimate of the gate
+       fringe and overlap, and Magic extracts 0.0147 fF of WWL wiring on SN but no fringe from
+       MW's gate to its SN diffusion. With the pre-layout devices put back into the extracted
+       cell, the stored-0 step at ff and 85 C is 108.5 mV instead of 61.5 mV.
+     - major
+     - None needed for the rows: the step stays inside 150 mV either way
+       (``doc/studies/fringe.md``). The equation core takes post-layout devices with the drawn
+       wiring, so that it predicts what signoff measures, and ``doc/gc2t_85c.md`` gives both
+       figures.
+     - ``doc/studies/fringe.sh`` on the disturb runs of each sign-off, and the disturb rows.

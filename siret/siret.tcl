@@ -18,6 +18,21 @@ namespace eval ::siret::cli {
             arguments {SIZES CELLS}
             help "write the bit-cell and array schematics and netlists into CELLS"
         }
+        predict {
+            package siret::predict
+            arguments TARGET
+            help "predict the couplings, leakage and retention of the sized cell into build/NAME/"
+        }
+        pred-ratio {
+            package siret::predict
+            arguments PREDICTED
+            help "print pred_ratio for the retention run in SIGNOFF_DIR (a signoff post script)"
+        }
+        figure7 {
+            package siret::fowler
+            arguments {}
+            help "recompute Figure 7 of the trimming paper beside its published steps"
+        }
     }
 }
 
@@ -31,6 +46,93 @@ proc ::siret::cli::schematic {file cells} {
     foreach written [::siret::xschem::schematic $file -cells $cells] {
         puts $written
     }
+}
+
+proc ::siret::cli::predict {file} {
+    set root [file dirname [file dirname [file normalize [info script]]]]
+    set target [::siret::target::read $file]
+    set name [file rootname [file tail $file]]
+    set sizesFile [file join $root sizes $name.tcl]
+    set sizes [::siret::xschem::sizes $sizesFile]
+    foreach key {vwwl_on_v vwwl_hold_v} {
+        if {![dict exists $sizes $key] || ![string is double -strict [dict get $sizes $key]]} {
+            return -code error -errorcode {SIRET PREDICT SIZES} "$sizesFile: $key must be a level in V"
+        }
+    }
+    set report [file join $root doc reports ${name}_sn.md]
+    set folder [file join $root build $name]
+    set supply [dict get $target supply]
+    set temperature [dict get $target temperature]
+    set cells [dict get $target bitline_cells]
+
+    set results {}
+    foreach corner $::siret::predict::corners {
+        lappend results [::siret::predict::corner $sizes $report $corner $temperature $supply $cells \
+            [file join $folder predict ${corner}_$temperature]]
+    }
+
+    # retention with MW at the kit's minimum length
+    set minimum [::siret::predict::kit_min_length]
+    set shortened $results
+    if {$minimum != [dict get $sizes mw_l_um]} {
+        set shortened {}
+        foreach corner $::siret::predict::corners {
+            lappend shortened [::siret::predict::corner [dict replace $sizes mw_l_um $minimum] $report \
+                $corner $temperature $supply $cells [file join $folder predict ${corner}_${temperature}_minimum]]
+        }
+    }
+    set worst [::siret::predict::worst $shortened]
+    set shortest [expr {$worst eq {} ? -1 : [dict get $worst retention]}]
+    ::siret::predict::write_table $name $sizes $results [list $minimum $shortest] $folder
+    puts [file join $folder predicted.md]
+}
+
+proc ::siret::cli::pred-ratio {file} {
+    global env
+    foreach name {SIGNOFF_CORNER SIGNOFF_TEMP SIGNOFF_DIR} {
+        if {![info exists env($name)]} {
+            return -code error -errorcode {SIRET PREDICT ENVIRONMENT} "pred-ratio: $name is not set; it runs as a signoff post script"
+        }
+    }
+    set predictions [::siret::predict::read_predictions $file]
+    if {![string is double -strict $env(SIGNOFF_TEMP)]} {
+        return -code error -errorcode {SIRET PREDICT ENVIRONMENT} "pred-ratio: SIGNOFF_TEMP $env(SIGNOFF_TEMP) is not a temperature in C"
+    }
+    set key [list $env(SIGNOFF_CORNER) [expr {double($env(SIGNOFF_TEMP))}]]
+    if {![dict exists $predictions $key]} {
+        return -code error -errorcode {SIRET PREDICT CORNER} "$file: no prediction at $env(SIGNOFF_CORNER) and $env(SIGNOFF_TEMP) C"
+    }
+    set predicted [dict get $predictions $key]
+    set log [file join $env(SIGNOFF_DIR) run.log]
+    set text [::siret::predict::Slurp $log]
+    set simulated [dict get [::siret::spice::values $text $log t_ret_us] t_ret_us]
+
+    # the bench prints 0.1 us with a note when the first read fails, which bounds the retention
+    if {[string match "*note: the cell fails at the first read*" $text]} {
+        return -code error -errorcode {SIRET PREDICT BOUND} "$log: the cell failed the first read, so its retention is no figure to compare"
+    }
+    if {$predicted < 0} {
+        return -code error -errorcode {SIRET PREDICT LONG} "$file: the predicted retention at $env(SIGNOFF_CORNER) is over 10 s, so no ratio"
+    }
+    if {$simulated <= 0} {
+        return -code error -errorcode {SIRET PREDICT LOG} "$log: t_ret_us = $simulated is not a retention"
+    }
+    puts "pred_ratio = [format %.4f [expr {$predicted / $simulated}]]"
+}
+
+proc ::siret::cli::figure7 {} {
+    set rows [::siret::fowler::figure7]
+    puts [format "%-10s %-14s %s" control_V computed_V published_V]
+    set ratios {}
+    foreach row $rows {
+        lassign $row control computed published
+        puts [format "%-10s %-14.4g %s" $control $computed $published]
+        lappend ratios [expr {$computed / $published}]
+    }
+    set ratios [lsort -real $ratios]
+    puts [format "comparison, not a gate, with Figure 7 of \"%s\": the computed steps differ, at %.2g to %.2g times the published ones" \
+        "The Floating Gate MOS Device as an Analog Element for Analog Trimming" \
+        [lindex $ratios 0] [lindex $ratios end]]
 }
 
 proc ::siret::cli::usage {} {

@@ -26,6 +26,10 @@ cat build/test/tcl.txt
 count tcl build/test/tcl.txt
 [ $status -eq 0 ] || grep -q ' [1-9][0-9]* failed' build/test/tcl.txt || failed=$((failed + 1))
 
+# printed for comparison only; a crash still counts as a failure
+echo "== Figure 7 of the trimming paper, recomputed"
+tclsh siret/siret.tcl figure7 || { echo "figure7: the recomputation failed"; failed=$((failed + 1)); }
+
 echo "== python unit tests"
 "$venv/bin/python" -m pytest -q -p no:cacheprovider tests > build/test/pytest.txt 2>&1
 status=$?

@@ -1,5 +1,6 @@
 #!/bin/sh
-# Core-seconds of each bench through signoff sim, of the unit tests and of the whole sign-off run.
+# Core-seconds of each bench through signoff sim, of the equation core, of the unit tests and of the
+# whole sign-off run.
 # Run from the project root after make: sh doc/studies/bench_cost.sh > doc/reports/gc2t_85c_cost.md
 set -eu
 name=gc2t_85c
@@ -41,7 +42,8 @@ done
 echo
 echo "| Step | Core-seconds | Seconds |"
 echo "|---|---|---|"
-for step in "tcl unit tests:tclsh tests/all.tcl" \
+for step in "equation core:tclsh siret/siret.tcl predict targets/$name.target" \
+            "tcl unit tests:tclsh tests/all.tcl" \
             "python unit tests:build/venv/bin/python -m pytest -q -p no:cacheprovider tests" \
             "signoff run:signoff run $config"; do
     label=${step%%:*}

@@ -9,7 +9,7 @@ The machine needs Tcl 8.6 with tcltest, Python 3 with venv, GNU make, the IHP SG
     make          # views, layouts and sign-off of the default target gc2t_85c
     make test     # unit tests, then every target built from source and signed off
 
-`make NAME=gc2t_85c layout` builds only the layouts into `build/gds/`. While working on a bench, `signoff sim signoff/gc2t_85c.toml read --corner tt` runs one bench on the extracted cell and prints what it measures. After a change of sizes or of the schematic writer, `make update-views` copies the views just built over the committed ones in `cells/`, and sign-off holds the two equal.
+`make NAME=gc2t_85c predict` runs the equation core (`tclsh siret/siret.tcl predict targets/gc2t_85c.target`), which predicts the couplings, disturb step, leakage and retention of the sized cell at each corner into `build/gc2t_85c/predicted.md`; sign-off holds that prediction against the retention bench. `make NAME=gc2t_85c layout` builds only the layouts into `build/gds/`. While working on a bench, `signoff sim signoff/gc2t_85c.toml read --corner tt` runs one bench on the extracted cell and prints what it measures. After a change of sizes or of the schematic writer, `make update-views` copies the views just built over the committed ones in `cells/`, and sign-off holds the two equal.
 
 ## Layout of the repository
 
@@ -17,7 +17,7 @@ The machine needs Tcl 8.6 with tcltest, Python 3 with venv, GNU make, the IHP SG
 |---|---|
 | `targets/` | target files, one key and value a line |
 | `sizes/` | device sizes and levels of each target, read by every view |
-| `siret/` | the Tcl package: target reader, schematic writer and netlist check |
+| `siret/` | the Tcl package: target reader, schematic writer and netlist check, the equation core (coupling, leakage, retention, prediction) and the Fowler-Nordheim recomputation of Figure 7 |
 | `layout/` | KLayout generators of the bit cell and the array |
 | `cells/` | generated schematics, symbols and netlists, committed |
 | `benches/` | ngspice decks that signoff runs on the extracted cell |

@@ -89,3 +89,34 @@ From the sign-off run inside `doc/studies/bench_cost.sh` on 2026-12-21 (`signoff
 | retention_100 (stretch) | at least 100 us | 79.8 us | ff, 85 C | missed |
 
 Every binding row is met at every corner, so the sizes and the layout were not changed. With -1.3 V of underdrive the write is slower at 85 C than at -40 C and keeps four times its row, and the stored-0 step keeps 88 mV from its row. Retention is the closest of the rows at ff, eight times its limit, and misses the 100 us stretch row there. The prediction row waits for the equation core and the pattern row for its bench, so both stand in `signoff/pending`.
+
+## Equation core
+
+`tclsh siret/siret.tcl predict targets/gc2t_85c.target` (run by `make predict` ahead of sign-off) predicts the cell from its sizes without the layout's devices, after the superposition model of The Floating Gate MOS Device as an Analog Element for Analog Trimming (section V, equations 3 and 4). SN is treated as a floating gate whose voltage is the sum of each terminal's voltage times its coupling ratio P_i = C_i / C_SN. At each corner and the target's temperature it runs, each in its own folder and on one thread:
+
+| Run | What it gives |
+|---|---|
+| operating points of MW and MR with SN at 0 V and at VDD | the device capacitance from SN to each terminal, overlaps and junctions included |
+| a transient of the WWL return with the 1 ns edge, for each stored level | the SN step, and from it the large-signal C_WWL (the charge moved into SN over the swing) |
+| a DC sweep of SN from -0.1 V to VDD + 0.3 V in 50 mV steps, WBL at the opposite level | the leakage into or out of SN, fitted as a monotonic piecewise-linear table of log(I) |
+| a transient read of a 16-cell column for each SN level, the read SN floating on its capacitance | the RBL voltage 5 ns after the 50% point of RWL against V_SN |
+
+The wiring comes from Magic's extraction of the drawn cell (`doc/reports/gc2t_85c_sn.md`), so the devices are taken post-layout (`pre_layout=0`) as signoff extracts them. The level held after a write is the written level plus the WWL step plus WBL's move to the opposite level times P_WBL. Retention is the hold time at which the RBL difference between the decaying 0 and the decaying 1 falls to 100 mV, each level integrated as t = integral of C_SN / I_leak(V) dV. `build/gc2t_85c/predicted.md` holds the table.
+
+From the predict run and the sign-off run of `make signoff` on 2026-12-21:
+
+| Corner, 85 C | C_SN, stored 0 and 1 (fF) | P_WWL, stored 0 | Step predicted, stored 0 (mV) | Step of the disturb bench, stored 0 (mV) | Retention predicted (us) | Retention of the bench (us) | pred_ratio |
+|---|---|---|---|---|---|---|---|
+| tt | 2.276, 2.320 | 0.0224 | 56.1 | 56.2 | 452.1 | 447.4 | 1.0105 |
+| ss | 2.272, 2.327 | 0.0200 | 50.0 | 50.1 | 2295 | 2270 | 1.0111 |
+| ff | 2.280, 2.312 | 0.0245 | 61.4 | 61.5 | 80.6 | 79.8 | 1.0101 |
+| sf | 2.278, 2.316 | 0.0235 | 58.9 | 59.0 | 191.4 | 189.5 | 1.0100 |
+| fs | 2.274, 2.323 | 0.0212 | 53.1 | 53.2 | 1027 | 1017 | 1.0093 |
+
+The prediction row (0.6667 to 1.5) holds at every corner. The agreement was not there at first, and the model was changed after it was compared with the extracted simulation. The first read table held the read SN by a source and the held level left out the WBL step, and in runs of that earlier code on the same day it predicted 1.33 to 1.40 times the simulated retention. Letting the read SN float, so that RWL's rise couples into it, brought the ratio to 1.09 to 1.10, and adding WBL's step (P_WBL times VDD, about 54 mV) to the held level brought it to 1.01. Both are terms of the superposition model that the first version left out, and no fitted constant was added. The leakage sweep also needed ngspice's current tolerance lowered to 1e-16 A: with the default 1 pA the stored-1 current at ss came out at 425 fA against 695 fA from an operating point.
+
+The predicted steps use the post-layout devices too. With the kit's pre-layout devices, which add their own estimate of the gate fringe, the disturb bench on the extracted cell steps a stored 0 by up to 108.5 mV at ff and 85 C instead of 61.5 mV (`doc/studies/fringe.sh`, results in `doc/studies/fringe.md`). The row holds either way. Magic's extraction of the drawn cell gives 0.0147 fF of WWL wiring on SN and nothing for the fringe between MW's gate and its SN diffusion, so the true step lies between the two columns of that study.
+
+MW is at the kit's minimum length for the thick-oxide PMOS (Gat.a4, 0.40 um), so the retention with MW at its minimum is the one above, 80.6 us predicted at ff. The planted fault write_l_min, which cuts MW to that length, would change nothing and stays in `signoff/pending` (design review, finding 1).
+
+`make test` also prints Figure 7 of the same paper recomputed by `siret/fowler.tcl` from equations 8a and 9a with the parameters the paper lists. Read plainly (J = alpha E^2 exp(-beta / E) with E in V/cm, C_FI taken equal to C_INJ), the equations give -1.4e-6 V, -1.9e-5 V and -4.1e-5 V after 1 us for 15 V, 16.5 V and 17 V on the control gate, against the published -0.054 V, -0.361 V and -0.834 V. No reading of the listed parameters that was tried reproduces the figure, so the comparison is printed and gates nothing.

@@ -1,6 +1,6 @@
 <!-- written by make caps with extract/magic_caps.py from build/extracted/; do not edit -->
 
-Wiring capacitance on SN from Magic's extraction, device capacitance not included.
+Wiring capacitance on SN and on RBL from Magic's extraction, device capacitance not included.
 
 | sn to | fF |
 |---|---|
@@ -27,4 +27,13 @@ Wiring capacitance on SN from Magic's extraction, device capacitance not include
 | WWL2 | 0.0012 |
 | RWL4 | 0.0011 |
 | total | 1.9030 |
+
+| RBL to | fF |
+|---|---|
+| untied_substrate | 0.2988 |
+| VDD | 0.2058 |
+| WBL | 0.1123 |
+| sn | 0.0938 |
+| RWL | 0.0486 |
+| total | 0.7593 |
 

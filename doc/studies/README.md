@@ -24,3 +24,7 @@ The sizes file takes -1.3 V: the write keeps four times its 2 ns row at ss and -
 ## Cost of the benches
 
 `bench_cost.sh` runs each bench through `signoff sim`, then the unit tests and the whole sign-off run, under `/usr/bin/time`, and writes `doc/reports/gc2t_85c_cost.md`. `doc/budget.md` holds the figures against the CI budget.
+
+## Gate fringe in the disturb step
+
+`fringe.sh` reruns the disturb bench of the last sign-off run on the extracted cell with the kit's pre-layout device parasitics put back, and writes `fringe.md`. See design-review finding 15.
