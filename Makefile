@@ -31,11 +31,15 @@ update-views: views
 
 layout: build/gds/$(NAME)_bit.gds build/gds/$(NAME)_array8.gds
 
+# The kit's PCell library writes preprocessed modules under fixed names in the temporary folder,
+# and signoff builds the planted faults side by side, so each KLayout run gets a folder of its own.
 build/gds/$(NAME)_bit.gds: $(SIZES) $(LAYOUT_SOURCES) | kit
-	$(KLAYOUT) -r layout/bitcell.py -rd sizes=$(SIZES) -rd out=$@
+	tmp=$$(mktemp -d) && TMPDIR=$$tmp $(KLAYOUT) -r layout/bitcell.py -rd sizes=$(SIZES) -rd out=$@; \
+	status=$$?; rm -rf $$tmp; exit $$status
 
 build/gds/$(NAME)_array8.gds: $(SIZES) $(LAYOUT_SOURCES) layout/array.py | kit
-	$(KLAYOUT) -r layout/array.py -rd sizes=$(SIZES) -rd out=$@
+	tmp=$$(mktemp -d) && TMPDIR=$$tmp $(KLAYOUT) -r layout/array.py -rd sizes=$(SIZES) -rd out=$@; \
+	status=$$?; rm -rf $$tmp; exit $$status
 
 # storage-node couplings as Magic extracts them, of the lone cell and of an inner array cell, and
 # the read bitline of the lone cell

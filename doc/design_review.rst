@@ -3,8 +3,9 @@ Design review findings
 
 Rows 1 to 9 are the findings on the plan before any design work, rows 10 to 13 those on its
 first change (the SN capacitor and layout), row 14 the case of a second reading of the plan and
-specification, and row 15 a fault found while the equation core was compared with the extracted
-cell. Every finding is kept here with the case that fails, how severe it is, what was done about
+specification, row 15 a fault found while the equation core was compared with the extracted
+cell, row 16 the failure that the pattern test found on the extracted array, rows 17 to 20
+the review of its fix, and row 21 a fault of the build found while the faults were timed. Every finding is kept here with the case that fails, how severe it is, what was done about
 it, and the test or run that covers it. Where the covering part is not built yet, the row names the
 part that will bring it and the item in ``signoff/pending`` that stays open until then.
 
@@ -29,7 +30,7 @@ finding makes a row or a figure wrong, and a minor one affects a view or a claim
        ``sizes/gc2t_85c.tcl`` (0.4 um), the fault stays as a listed miss with its predicted and
        simulated retention, and MW is never lengthened to make it bite.
      - The predicted table of the equation core, which says that MW is at the kit's minimum
-       length (Gat.a4, 0.40 um) with 80.6 us predicted at ff, against 79.8 us from the retention
+       length (Gat.a4, 0.40 um) with 74.0 us predicted at ff, against 73.3 us from the retention
        bench (``tests/core.test``, predict-3.1 to 3.3). The write_l_min ``[[fault]]`` entry stays
        in pending (``siret:fault:write_l_min``) because its patch would change nothing.
    * - 2
@@ -54,7 +55,7 @@ finding makes a row or a figure wrong, and a minor one affects a view or a claim
        retention integral starts from the level after the step. The MR stress study of row 14
        measures the stored-1 level after the step on the drawn cell: at most 1.248 V at 1.2 V.
      - ``tests/core.test`` leakage-2.2, whose sweep reaches VDD + 0.3 V with a current at
-       1.45 V, and the prediction row, which holds at 1.009 to 1.011 at every corner with the
+       1.45 V, and the prediction row, which holds at 1.007 to 1.011 at every corner with the
        integral started from the level after the WWL step and the WBL step.
    * - 4
      - The write is slowest when cold. With -1.0 V of underdrive a 0 took 2.41 ns at ss and
@@ -97,12 +98,13 @@ finding makes a row or a figure wrong, and a minor one affects a view or a claim
        W, so only drawn WWL to SN wiring changes the extracted disturb (0.065 fF more raised the
        step by 28 mV).
      - major
-     - The patch will double the drawn WWL to SN overlap and its test will report the added
-       capacitance. The drawn cell keeps WWL in gate poly under a Metal2 VDD bar, and Magic's
-       extraction gives 0.0148 fF from WWL to SN, below the 0.03 fF budget.
-     - The wwl_overlap ``[[fault]]`` entry, which comes with the disturb bench
-       (``siret:fault:wwl_overlap``), and the capacitance extractor
-       (``siret:extract:capacitance``).
+     - Changed at the first review of the built cell: the patch doubles the whole WWL to SN
+       coupling, MW's overlap and channel charge included, with a Metal1 plate on WWL beside the
+       SN Metal1. Magic extracts 0.0726 fF from WWL to SN with it against 0.0147 fF without, so
+       it adds 0.058 fF, the large-signal C_WWL of 0.056 fF. The step of a stored 0 at ff and
+       85 C goes from 61.0 mV to 119.9 mV, inside the 150 mV row, so the fault misses.
+     - The wwl_overlap ``[[fault]]`` entry, run in every sign-off run and listed with its figures
+       in pending (``gc2t_85c:faults:wwl_overlap``).
    * - 9
      - A datasheet that is CACE on one machine and ngspice scripts on another changes a
        committed view with the machine.
@@ -136,21 +138,24 @@ finding makes a row or a figure wrong, and a minor one affects a view or a claim
      - minor
      - The claim is corrected in the plan. Each fault keeps its patch and a miss is listed with
        its figures. This cell has no MC.
-     - The ``[[fault]]`` entries (``siret:fault:*`` in pending).
+     - The ``[[fault]]`` entries. sn_open_lvs and sn_open_pattern are caught (the pattern test
+       reads 40 bits wrong at every corner). wwl_overlap misses and stands in pending with its
+       figures, and write_l_min is not written yet (``siret:fault:write_l_min``).
    * - 14
      - Read-bitline coupling takes MR's gate above the 1.5 V limit of the core oxide. A long read
        of a 0 on a column whose other cells hold 1 lets RBL rise to the supply, and at 1.32 V the
        probe's 0.27 fF from RBL into 2.32 fF would lift each unselected SN by 154 mV, to 1.55 V.
        No row checked it.
      - major
-     - The drawn cell couples 0.094 fF from RBL to SN, because RBL runs on Metal5 over a Metal4
-       VDD shield. ``doc/studies/mr_stress.sh`` ran the extracted cell in a 16-cell column over
+     - The drawn cell couples 0.094 fF from RBL to SN (0.103 fF since the RBL shields of row
+       16), because RBL runs on Metal5 over a Metal4 VDD shield. ``doc/studies/mr_stress.sh`` ran the extracted cell in a 16-cell column over
        five corners, three temperatures and two supplies (``doc/studies/mr_stress.md``). SN
        reached at most 1.472 V at 1.32 V (ss, 125 C; 1.471 V at 85 C) and 1.342 V at 1.2 V, so
        the drawn cell stays 28 mV inside the limit. The stress measurement (SN minus RWL of an
        unselected cell, at 1.32 V) is the row ``mr_stress`` of ``signoff/gc2t_85c.toml``.
      - The row ``mr_stress``, measured by the long read of ``benches/gc2t_85c_bit_read.sp`` on
-       the extracted cell at 1.32 V, and ``test_stress_is_the_highest_held_1``.
+       the extracted cell at 1.32 V (1.475 V at ss and 85 C), and
+       ``test_stress_is_the_highest_held_1``.
    * - 15
      - The extracted cell may read the disturb step low. signoff extracts the devices
        post-layout (``pre_layout=0``), which drops the kit model's own estimate of the gate
@@ -163,3 +168,55 @@ finding makes a row or a figure wrong, and a minor one affects a view or a claim
        wiring, so that it predicts what signoff measures, and ``doc/gc2t_85c.md`` gives both
        figures.
      - ``doc/studies/fringe.sh`` on the disturb runs of each sign-off, and the disturb rows.
+   * - 16
+     - Neighbouring RBLs coupled strongly on the extracted array. The RBLs of two mirrored
+       columns ran on Metal5 0.58 um apart with their contact stacks facing each other: 2.85 fF
+       between them and 0.92 fF across the other edge, against about 7.5 fF of wiring on each.
+       A stored 1 between two columns that read 0 rose to 0.36 V at the strobe, and the pattern
+       test read 24 of 64 bits wrong at tt.
+     - blocker
+     - VDD lines on Metal5 along both side edges, and VDD from Metal2 to Metal4 between the
+       contact stacks on the right edge. The pitch grew from 1.22 um to 1.24 um (234.06 um2 for
+       the array against the 256 um2 row). No error at any corner, least margin 91.5 mV.
+     - The pattern row on the extracted array at every corner, and
+       ``test_pitch_x_at_the_rbl_shield_limit`` in ``tests/test_layout.py``.
+   * - 17
+     - With the Metal5 lines alone the two contact stacks on the lower edge still faced each
+       other on Metal1 to Metal4, so 0.91 fF of the 2.85 fF stayed and a stored 1 rose to 56 mV,
+       a 44 mV margin.
+     - minor
+     - The right edge carries VDD from Metal2 to Metal4 down to the lower edge (0.28 fF left).
+     - The pattern row, least margin 91.5 mV.
+   * - 18
+     - The shields nearly double the read bitline's wiring (0.76 fF to 1.66 fF in the lone cell,
+       7.5 fF to 12.5 fF in the array), which slows the read and shortens retention.
+     - minor
+     - None needed: the read is 0.439 ns at ss and 85 C against 5 ns, and retention at ff fell
+       from 79.8 us to 73.3 us against 10 us. The equation core reads the new RBL wiring from
+       the extraction and still predicts within 1.1%.
+     - The read, retention and prediction rows.
+   * - 19
+     - A WBL couples 0.90 fF into the RBL of its own column, now the largest coupling on RBL. A
+       1.2 V step of WBL during a read would lift the RBL of a stored 1 by about 85 mV, nearly all
+       of the pattern test's margin.
+     - minor
+     - The ports table of ``doc/gc2t_85c.md`` requires WBL to be held still while its column is
+       read, and the pattern bench holds every WBL at VDD through the reads.
+     - No test checks a controller against the rule yet.
+   * - 20
+     - The lowest pitch now follows MR's width, because the RBL line sits beside the device
+       column. With MR at 0.40 um the cell needs 1.29 um, so a sizing search that took the pitch
+       as fixed would pick layouts the generator cannot draw.
+     - minor
+     - The generator refuses a pitch without room for the Metal5 line and reports it. The
+       sizing search is to take the pitch from the generator.
+     - ``test_pitch_x_at_the_rbl_shield_limit``, and the sizing search (not built yet).
+   * - 21
+     - A planted fault could fail to build at random. signoff builds the faults side by side, and
+       the kit's PCell library writes its preprocessed modules under fixed names in the temporary
+       folder, so one KLayout run deleted a file that another was reading
+       (``/tmp/via_stack_code_pre.py``), and sn_open_lvs stopped with an error instead of a
+       verdict.
+     - major
+     - Each KLayout run of the Makefile gets a temporary folder of its own (``TMPDIR``).
+     - Every sign-off run, which builds the three layout faults side by side.

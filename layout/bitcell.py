@@ -6,7 +6,8 @@
 # (thick-oxide PMOS) above it with its WBL contact on the upper edge. Both edge contacts
 # are shared with the row mirrored across that edge. The WWL runs in gate poly along
 # the row, RWL on a Metal1 strap, WBL on Metal4 and RBL on Metal5. SN is a comb finger
-# on Metal2 and Metal3 between VDD lines on the cell's side edges.
+# on Metal2 and Metal3 between VDD lines on the cell's side edges. Metal5 VDD lines on
+# the side edges keep neighbouring RBLs apart.
 
 import math
 import os
@@ -111,8 +112,9 @@ class Geometry:
         self.x_wbl = self.x_col
         self.x_rbl = self.x_wbl + r["Mn_a"] + r["Mn_b"]
         self.pad_half_h = up(r["Mn_d"] / r["Mn_a"] / 2 + GRID / 1000)
-        if self.x_rbl + r["Mn_a"] / 2 + r["Mn_b"] > 2 * W - self.x_rbl - r["Mn_a"] / 2:
-            raise LayoutError(f"{self.path}: pitch_x_um {W} is too small for the RBL stacks of two mirrored cells")
+        if self.x_rbl + r["Mn_a"] / 2 + r["Mn_b"] > W - r["Mn_a"] / 2 + 1e-9:
+            raise LayoutError(f"{self.path}: pitch_x_um {W} leaves no room for the Metal5 VDD shield between the RBLs "
+                              f"of two mirrored cells")
 
         # comb: VDD lines on the side edges, one SN finger between them
         self.edge_half = r["Mn_a"] / 2
@@ -239,7 +241,7 @@ def draw_core(layout, geometry, name):
         d.add(via, square(xw, H, r["Vn_a"]))
     d.add("Metal4", box(xw - r["Mn_a"] / 2, 0, xw + r["Mn_a"] / 2, H + g.pad_half_h))
 
-    # comb: VDD edge lines on Metal2 and Metal3, broken at the RBL pads on the right
+    # comb: VDD edge lines on Metal2 and Metal3
     e = g.edge_half
     right_y0 = g.pad_half_h + r["Mn_b"]
     f0, f1 = g.finger
@@ -247,7 +249,7 @@ def draw_core(layout, geometry, name):
     bar_y0 = bar_y1 - r["Mn_a"] - GRID / 1000
     for layer in ("Metal2", "Metal3"):
         d.add(layer, box(-e, 0, e, H))
-        d.add(layer, box(W - e, right_y0, W + e, H))
+        d.add(layer, box(W - e, 0, W + e, H))
     d.add("Via2", square(0, H / 2, r["Vn_a"]))
     d.add("Via2", square(W, H / 2, r["Vn_a"]))
 
@@ -257,10 +259,24 @@ def draw_core(layout, geometry, name):
     d.add("Metal2", box(0, bar_y0, W, bar_y1))
     d.add("Metal2", box(xr - r["Mn_a"] / 2, bar_y0, W, H))
 
-    # Metal4: VDD shield between the SN finger and RBL, tied to the right VDD line
+    # Metal4: VDD shield between the SN finger and RBL, tied to the right VDD line, and an edge
+    # strip down to the RBL pads, so that from Metal2 to Metal5 VDD runs between the RBL stacks
+    # of mirrored cells
     shield_x0 = xw + r["Mn_a"] / 2 + r["Mn_e"]
     d.add("Metal4", box(shield_x0, right_y0, W + e, H))
+    d.add("Metal4", box(W - e, 0, W + e, right_y0))
     d.add("Via3", square(W, (right_y0 + H) / 2, r["Vn_a"]))
+
+    # Metal5: VDD shields on both side edges, so that no two RBLs face each other. On the left a
+    # Metal4 pad joins the shield to the Metal3 VDD line, on the right the Metal4 VDD shield does.
+    for x in (0, W):
+        d.add("Metal5", box(x - e, 0, x + e, H))
+    pad_y = H / 2
+    via_shift = g.pad_half_h - r["Vn_c1"] - r["Vn_a"] / 2
+    d.add("Metal4", box(-e, pad_y - g.pad_half_h, e, pad_y + g.pad_half_h))
+    d.add("Via3", square(0, pad_y - via_shift, r["Vn_a"]))
+    d.add("Via4", square(0, pad_y + via_shift, r["Vn_a"]))
+    d.add("Via4", square(W, nm((right_y0 + H) / 2 + r["Vn_a"] + r["Vn_b"]) / 1000, r["Vn_a"]))
 
     # Metal3: SN finger over the full free length
     d.add("Metal3", box(f0, g.finger_y0, f1, g.finger_y1))

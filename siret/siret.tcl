@@ -28,6 +28,11 @@ namespace eval ::siret::cli {
             arguments PREDICTED
             help "print pred_ratio for the retention run in SIGNOFF_DIR (a signoff post script)"
         }
+        pattern {
+            package siret::pattern
+            arguments {}
+            help "print errors and margin_mv for the pattern run in SIGNOFF_DIR (a signoff post script)"
+        }
         figure7 {
             package siret::fowler
             arguments {}
@@ -118,6 +123,20 @@ proc ::siret::cli::pred-ratio {file} {
         return -code error -errorcode {SIRET PREDICT LOG} "$log: t_ret_us = $simulated is not a retention"
     }
     puts "pred_ratio = [format %.4f [expr {$predicted / $simulated}]]"
+}
+
+proc ::siret::cli::pattern {} {
+    global env
+    if {![info exists env(SIGNOFF_DIR)]} {
+        return -code error -errorcode {SIRET PATTERN ENVIRONMENT} "pattern: SIGNOFF_DIR is not set; it runs as a signoff post script"
+    }
+    set log [file join $env(SIGNOFF_DIR) run.log]
+    if {[catch {open $log r} channel]} {
+        return -code error -errorcode {SIRET PATTERN MISSING} "$log: no run log"
+    }
+    set text [read $channel]
+    close $channel
+    puts [join [::siret::pattern::report [::siret::pattern::count $text $log]] \n]
 }
 
 proc ::siret::cli::figure7 {} {

@@ -82,15 +82,19 @@ proc ::siret::spice::run {folder deck} {
     return $text
 }
 
-# Figures printed as "name = value", each of NAMES exactly once
-proc ::siret::spice::values {log file names} {
+# Figures printed as "name = value", each of NAMES exactly once. PATTERN, when given, takes the
+# place of the exact form, for logs where meas pads the sign.
+proc ::siret::spice::values {log file names {pattern ""}} {
     variable figurePattern
     variable decimalPattern
+    if {$pattern eq ""} {
+        set pattern $figurePattern
+    }
     set found [dict create]
     set number 0
     foreach line [split $log \n] {
         incr number
-        if {![regexp $figurePattern [string trim $line] -> name value]} {
+        if {![regexp $pattern [string trim $line] -> name value]} {
             continue
         }
         if {$name ni $names} {

@@ -132,9 +132,14 @@ def test_pitch_y_at_the_thick_oxide_limit(tmp_path):
         geometry(with_values(tmp_path, pitch_y_um=f"{lowest - 0.005:.3f}"))
 
 
-def test_pitch_x_too_small_for_the_rbl_stacks(tmp_path):
-    with pytest.raises(bitcell.LayoutError, match="too small for the RBL stacks"):
-        geometry(with_values(tmp_path, pitch_x_um="0.9"))
+def test_pitch_x_at_the_rbl_shield_limit(tmp_path):
+    # the lowest pitch keeps exactly Mn.b between the RBL line and the Metal5 shield on the edge
+    rules = kit.load()
+    g = geometry(DEFAULT)
+    lowest = round(g.x_rbl + rules["Mn_a"] + rules["Mn_b"], 3)
+    geometry(with_values(tmp_path, pitch_x_um=f"{lowest:.3f}"))
+    with pytest.raises(bitcell.LayoutError, match="no room for the Metal5 VDD shield"):
+        geometry(with_values(tmp_path, pitch_x_um=f"{lowest - 0.005:.3f}"))
 
 
 @pytest.mark.parametrize("name, value", [("mw_model", "sg13_lv_pmos"), ("mr_model", "sg13_lv_nmos")])

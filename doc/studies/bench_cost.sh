@@ -1,11 +1,15 @@
 #!/bin/sh
-# Core-seconds of each bench through signoff sim, of the equation core, of the unit tests and of the
-# whole sign-off run.
-# Run from the project root after make: sh doc/studies/bench_cost.sh > doc/reports/gc2t_85c_cost.md
+# Core-seconds of each bench through signoff sim, of the equation core, of the unit tests and of
+# the whole sign-off run.
+# Run from the project root after make test: sh doc/studies/bench_cost.sh > doc/reports/gc2t_85c_cost.md
 set -eu
 name=gc2t_85c
 config=signoff/$name.toml
 work=build/studies/bench_cost
+if [ ! -x build/venv/bin/python ]; then
+    echo "bench_cost.sh: build/venv is missing; make test builds it" >&2
+    exit 1
+fi
 rm -rf "$work"
 mkdir -p "$work"
 
@@ -29,7 +33,7 @@ echo "<!-- written by doc/studies/bench_cost.sh on $(date -u +%F) on a machine w
 echo
 echo "| Bench | Runs | Core-seconds | Core-seconds a run |"
 echo "|---|---|---|---|"
-for bench in write disturb read stress retention leakage; do
+for bench in write disturb read stress retention leakage pattern; do
     seconds=$(cost signoff sim "$config" "$bench")
     runs=$(find "build/signoff/$name.sim.$bench/spec" -name run.log | wc -l)
     if [ "$runs" -eq 0 ]; then

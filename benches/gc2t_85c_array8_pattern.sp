@@ -1,0 +1,108 @@
+* gc2t_85c_array8 pattern test: 8 row writes and 8 row reads (deck written directly until the bench writer produces it)
+* VWWL_ON from sizes/gc2t_85c.tcl. The post script siret/siret.tcl pattern counts the errors and the margin
+.param vwwl=-1.3
+.csparam vsup={vdd} vlow={vwwl}
+
+Vdd vdd 0 {vdd}
+
+* pattern, row by row from column 0: a checkerboard with the diagonal bit inverted, so every
+* row and column holds both values and no two rows are equal
+*   row 0 11010101   row 4 01011101
+*   row 1 11101010   row 5 10101110
+*   row 2 01110101   row 6 01010111
+*   row 3 10111010   row 7 10101011
+* cycles 1 to 8, row k from 10k ns: data at the cycle start, WWL asserted at +2 ns with a 0.2 ns
+* edge and returned at +6 ns with a 1 ns edge, both 10% to 90%. WBL goes to VDD after the last write.
+Vd0 d0 0 pwl(0 {vdd} 20n {vdd} 20.1n 0 30n 0 30.1n {vdd} 40n {vdd} 40.1n 0 50n 0 50.1n {vdd} 60n {vdd} 60.1n 0 70n 0 70.1n {vdd})
+Vd1 d1 0 pwl(0 {vdd} 30n {vdd} 30.1n 0 40n 0 40.1n {vdd} 50n {vdd} 50.1n 0 60n 0 60.1n {vdd} 70n {vdd} 70.1n 0 80n 0 80.1n {vdd})
+Vd2 d2 0 pwl(0 0 10n 0 10.1n {vdd} 40n {vdd} 40.1n 0 50n 0 50.1n {vdd} 60n {vdd} 60.1n 0 70n 0 70.1n {vdd})
+Vd3 d3 0 pwl(0 {vdd} 10n {vdd} 10.1n 0 20n 0 20.1n {vdd} 50n {vdd} 50.1n 0 60n 0 60.1n {vdd} 70n {vdd} 70.1n 0 80n 0 80.1n {vdd})
+Vd4 d4 0 pwl(0 0 10n 0 10.1n {vdd} 20n {vdd} 20.1n 0 30n 0 30.1n {vdd} 60n {vdd} 60.1n 0 70n 0 70.1n {vdd})
+Vd5 d5 0 pwl(0 {vdd} 10n {vdd} 10.1n 0 20n 0 20.1n {vdd} 30n {vdd} 30.1n 0 40n 0 40.1n {vdd} 70n {vdd} 70.1n 0 80n 0 80.1n {vdd})
+Vd6 d6 0 pwl(0 0 10n 0 10.1n {vdd} 20n {vdd} 20.1n 0 30n 0 30.1n {vdd} 40n {vdd} 40.1n 0 50n 0 50.1n {vdd})
+Vd7 d7 0 pwl(0 {vdd} 10n {vdd} 10.1n 0 20n 0 20.1n {vdd} 30n {vdd} 30.1n 0 40n 0 40.1n {vdd} 50n {vdd} 50.1n 0 60n 0 60.1n {vdd})
+
+* WBL drivers: a buffer of two kit inverters a column, as in the write bench
+.subckt wbl_driver d wbl vdd
+Xin dn d 0 0 sg13_lv_nmos w=0.5u l=0.13u
+Xip dn d vdd vdd sg13_lv_pmos w=1u l=0.13u
+Xon wbl dn 0 0 sg13_lv_nmos w=1u l=0.13u
+Xop wbl dn vdd vdd sg13_lv_pmos w=2u l=0.13u
+.ends
+Xd0 d0 wbl0 vdd wbl_driver
+Xd1 d1 wbl1 vdd wbl_driver
+Xd2 d2 wbl2 vdd wbl_driver
+Xd3 d3 wbl3 vdd wbl_driver
+Xd4 d4 wbl4 vdd wbl_driver
+Xd5 d5 wbl5 vdd wbl_driver
+Xd6 d6 wbl6 vdd wbl_driver
+Xd7 d7 wbl7 vdd wbl_driver
+
+* write wordlines, hold level VDD
+Vwwl0 wwl0 0 pwl(0 {vdd} 2n {vdd} 2.25n {vwwl} 6n {vwwl} 7.25n {vdd})
+Vwwl1 wwl1 0 pwl(0 {vdd} 12n {vdd} 12.25n {vwwl} 16n {vwwl} 17.25n {vdd})
+Vwwl2 wwl2 0 pwl(0 {vdd} 22n {vdd} 22.25n {vwwl} 26n {vwwl} 27.25n {vdd})
+Vwwl3 wwl3 0 pwl(0 {vdd} 32n {vdd} 32.25n {vwwl} 36n {vwwl} 37.25n {vdd})
+Vwwl4 wwl4 0 pwl(0 {vdd} 42n {vdd} 42.25n {vwwl} 46n {vwwl} 47.25n {vdd})
+Vwwl5 wwl5 0 pwl(0 {vdd} 52n {vdd} 52.25n {vwwl} 56n {vwwl} 57.25n {vdd})
+Vwwl6 wwl6 0 pwl(0 {vdd} 62n {vdd} 62.25n {vwwl} 66n {vwwl} 67.25n {vdd})
+Vwwl7 wwl7 0 pwl(0 {vdd} 72n {vdd} 72.25n {vwwl} 76n {vwwl} 77.25n {vdd})
+
+* cycles 9 to 16, row k from 80 + 10k ns: RBL pre-discharge released at +1.8 ns, RWL asserted at
+* +2 ns with a 0.2 ns edge (10% to 90%) and returned at +7.5 ns, pre-discharge again from +8 ns
+Vrwl0 rwl0 0 pwl(0 0 82n 0 82.25n {vdd} 87.5n {vdd} 87.75n 0)
+Vrwl1 rwl1 0 pwl(0 0 92n 0 92.25n {vdd} 97.5n {vdd} 97.75n 0)
+Vrwl2 rwl2 0 pwl(0 0 102n 0 102.25n {vdd} 107.5n {vdd} 107.75n 0)
+Vrwl3 rwl3 0 pwl(0 0 112n 0 112.25n {vdd} 117.5n {vdd} 117.75n 0)
+Vrwl4 rwl4 0 pwl(0 0 122n 0 122.25n {vdd} 127.5n {vdd} 127.75n 0)
+Vrwl5 rwl5 0 pwl(0 0 132n 0 132.25n {vdd} 137.5n {vdd} 137.75n 0)
+Vrwl6 rwl6 0 pwl(0 0 142n 0 142.25n {vdd} 147.5n {vdd} 147.75n 0)
+Vrwl7 rwl7 0 pwl(0 0 152n 0 152.25n {vdd} 157.5n {vdd} 157.75n 0)
+Vpre pre 0 pwl(0 {vdd}
++ 81.8n {vdd} 81.9n 0 88n 0 88.1n {vdd} 91.8n {vdd} 91.9n 0 98n 0 98.1n {vdd}
++ 101.8n {vdd} 101.9n 0 108n 0 108.1n {vdd} 111.8n {vdd} 111.9n 0 118n 0 118.1n {vdd}
++ 121.8n {vdd} 121.9n 0 128n 0 128.1n {vdd} 131.8n {vdd} 131.9n 0 138n 0 138.1n {vdd}
++ 141.8n {vdd} 141.9n 0 148n 0 148.1n {vdd} 151.8n {vdd} 151.9n 0 158n 0 158.1n {vdd})
+
+* RBL pre-discharge, as in the read bench
+Xpre0 rbl0 pre 0 0 sg13_lv_nmos w=0.5u l=0.13u
+Xpre1 rbl1 pre 0 0 sg13_lv_nmos w=0.5u l=0.13u
+Xpre2 rbl2 pre 0 0 sg13_lv_nmos w=0.5u l=0.13u
+Xpre3 rbl3 pre 0 0 sg13_lv_nmos w=0.5u l=0.13u
+Xpre4 rbl4 pre 0 0 sg13_lv_nmos w=0.5u l=0.13u
+Xpre5 rbl5 pre 0 0 sg13_lv_nmos w=0.5u l=0.13u
+Xpre6 rbl6 pre 0 0 sg13_lv_nmos w=0.5u l=0.13u
+Xpre7 rbl7 pre 0 0 sg13_lv_nmos w=0.5u l=0.13u
+
+Xdut wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7
++ wbl0 wbl1 wbl2 wbl3 wbl4 wbl5 wbl6 wbl7 rbl0 rbl1 rbl2 rbl3 rbl4 rbl5 rbl6 rbl7 vdd gc2t_85c_array8
+
+.control
+tran 10p 160n 0 20p
+
+* written data: each WBL 2 ns after the 50% point of the row's WWL assertion. Each time is
+* cleared first, so that a failed measure leaves the row without values instead of reusing the last.
+foreach r 0 1 2 3 4 5 6 7
+  unlet t_wwl
+  unlet t_data
+  meas tran t_wwl when v(wwl$r)={(vsup+vlow)/2} fall=1
+  let t_data = t_wwl + 2n
+  foreach c 0 1 2 3 4 5 6 7
+    meas tran wbl_r{$r}_c{$c} find v(wbl$c) at=$&t_data
+  end
+end
+
+* read: each RBL 5 ns after the 50% point of the row's RWL assertion
+foreach r 0 1 2 3 4 5 6 7
+  unlet t_rwl
+  unlet t_strobe
+  meas tran t_rwl when v(rwl$r)={vsup/2} rise=1
+  let t_strobe = t_rwl + 5n
+  foreach c 0 1 2 3 4 5 6 7
+    meas tran rbl_r{$r}_c{$c} find v(rbl$c) at=$&t_strobe
+  end
+end
+let supply_v = vsup
+print supply_v
+.endc
+.end

@@ -1,0 +1,76 @@
+# Pattern bench on a stand-in 8x8 array whose reads are known by hand, counted by its post script.
+#
+# In tests/cases/pattern_array_ideal.spice a stored 0 drives its RBL along a ramp that reaches
+# rise0 5 ns after the 50% point of RWL, and a stored 1 holds it at 0 V.
+
+import os
+import re
+import subprocess
+
+import pytest
+
+from test_benches import ROOT, simulate
+
+DECK = os.path.join(ROOT, "benches", "gc2t_85c_array8_pattern.sp")
+CELL = "pattern_array_ideal.spice"
+PATTERN = ["11010101", "11101010", "01110101", "10111010", "01011101", "10101110", "01010111", "10101011"]
+ZEROS = sum(row.count("0") for row in PATTERN)
+
+
+def count(folder):
+    """Runs the post script on the run in folder; returns exit code, figures and output."""
+    env = dict(os.environ, SIGNOFF_DIR=str(folder))
+    run = subprocess.run(["tclsh", os.path.join(ROOT, "siret", "siret.tcl"), "pattern"], cwd=ROOT, env=env,
+                         capture_output=True, text=True, timeout=60)
+    output = run.stdout + run.stderr
+    figures = dict(re.findall(r"^(errors|margin_mv) = (\S+)$", output, re.M))
+    return run.returncode, figures, output
+
+
+def pattern_run(tmp_path, rise0, stuck=(-1, -1), edit=None):
+    params = {"rise0": rise0, "stuck_row": stuck[0], "stuck_col": stuck[1]}
+    code, _, log = simulate(tmp_path, "pattern", params, cell=CELL, deck=DECK, edit=edit)
+    (tmp_path / "run.log").write_text(log)
+    return code, log
+
+
+def test_rbl_just_above_the_threshold_reads_0(tmp_path):
+    code, log = pattern_run(tmp_path, 0.105)
+    assert code == 0, log
+    status, figures, output = count(tmp_path)
+    assert status == 0, output
+    assert figures["errors"] == "0"
+    assert float(figures["margin_mv"]) == pytest.approx(5.0, abs=0.5)
+
+
+def test_rbl_just_below_the_threshold_reads_1(tmp_path):
+    code, log = pattern_run(tmp_path, 0.095)
+    assert code == 0, log
+    status, figures, output = count(tmp_path)
+    assert status == 0, output
+    assert int(figures["errors"]) == ZEROS
+    assert float(figures["margin_mv"]) == pytest.approx(-5.0, abs=0.5)
+
+
+def test_one_cell_stuck_at_1_is_one_error(tmp_path):
+    # row 5 column 1 is written 0
+    assert PATTERN[5][1] == "0"
+    code, log = pattern_run(tmp_path, 0.105, stuck=(5, 1))
+    assert code == 0, log
+    status, figures, output = count(tmp_path)
+    assert status == 0, output
+    assert figures["errors"] == "1"
+    assert re.findall(r"^wrong bit at .*$", output, re.M) == ["wrong bit at row 5 column 1"]
+    assert float(figures["margin_mv"]) == pytest.approx(-100.0, abs=0.5)
+
+
+def test_a_run_without_the_last_read_fails(tmp_path):
+    # RWL7 never asserted: its strobe has no time, so row 7 prints no reads
+    def no_read(body):
+        line = re.search(r"^Vrwl7 .*$", body, re.M).group(0)
+        return body.replace(line, "Vrwl7 rwl7 0 0")
+    pattern_run(tmp_path, 0.105, edit=no_read)
+    status, figures, output = count(tmp_path)
+    assert status != 0
+    assert "t_rwl" in output
+    assert not figures

@@ -1,6 +1,6 @@
 # SIRET
 
-SIRET sizes gain-cell eDRAM bit cells on IHP SG13G2 from a small target file and proves each sized cell on a laid-out, extracted block. The first cell is a 2T gain cell for 85 C: a thick-oxide PMOS write device (sg13_hv_pmos) that holds the storage node with little leakage, and a core PMOS read device (sg13_lv_pmos) whose gate is the storage node. From the sizes in `sizes/NAME.tcl` the project writes an xschem schematic and symbol of the bit cell, an 8x8 array schematic, a KLayout layout of the cell from the kit's PCells and a mirrored 8x8 array of it, and signs them off. Sign-off runs the write, read, disturb, retention and leakage benches in `benches/` on the extracted cell over the five corners, -40 C and 85 C, and 40 mismatch samples.
+SIRET sizes gain-cell eDRAM bit cells on IHP SG13G2 from a small target file and proves each sized cell on a laid-out, extracted block. The first cell is a 2T gain cell for 85 C: a thick-oxide PMOS write device (sg13_hv_pmos) that holds the storage node with little leakage, and a core PMOS read device (sg13_lv_pmos) whose gate is the storage node. From the sizes in `sizes/NAME.tcl` the project writes an xschem schematic and symbol of the bit cell, an 8x8 array schematic, a KLayout layout of the cell from the kit's PCells and a mirrored 8x8 array of it, and signs them off. Sign-off runs the write, read, disturb, retention and leakage benches in `benches/` on the extracted cell over the five corners, -40 C and 85 C, and 40 mismatch samples, and a pattern test of 8 row writes and 8 row reads on the extracted 8x8 array. Planted faults in `tests/faults/` are applied to a copy of the project in every sign-off run.
 
 ## Set-up
 
@@ -17,10 +17,10 @@ The machine needs Tcl 8.6 with tcltest, Python 3 with venv, GNU make, the IHP SG
 |---|---|
 | `targets/` | target files, one key and value a line |
 | `sizes/` | device sizes and levels of each target, read by every view |
-| `siret/` | the Tcl package: target reader, schematic writer and netlist check, the equation core (coupling, leakage, retention, prediction) and the Fowler-Nordheim recomputation of Figure 7 |
+| `siret/` | the Tcl package: target reader, schematic writer and netlist check, the equation core (coupling, leakage, retention, prediction), the Fowler-Nordheim recomputation of Figure 7 and the count of the pattern test |
 | `layout/` | KLayout generators of the bit cell and the array |
 | `cells/` | generated schematics, symbols and netlists, committed |
-| `benches/` | ngspice decks that signoff runs on the extracted cell |
+| `benches/` | ngspice decks that signoff runs on the extracted cell and array |
 | `signoff/` | sign-off configuration, the locked limits and the open items |
 | `tests/` | tcltest and pytest suites, their inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `doc/` | design notes, the design-review table and reports of named runs |

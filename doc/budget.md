@@ -4,31 +4,42 @@ CI must finish within 60 minutes on a machine that may have only 2 cores, so eve
 
 ## Measured
 
-`doc/studies/bench_cost.sh` runs each bench of gc2t_85c through `signoff sim`, then the unit tests and the whole `signoff run`, under `/usr/bin/time`. Its run on 2026-12-21, on a machine with 8 cores, wrote `doc/reports/gc2t_85c_cost.md`:
+`doc/studies/bench_cost.sh` runs each bench of gc2t_85c through `signoff sim`, then the equation core, the unit tests and the whole `signoff run`, under `/usr/bin/time`. Its run on 2026-12-21, on the layout with the RBL shields and on a machine with 8 cores, wrote `doc/reports/gc2t_85c_cost.md`:
 
 | Bench | Runs | Core-seconds | A run |
 |---|---|---|---|
-| write | 82 | 116 | 1.4 |
-| disturb | 90 | 122 | 1.4 |
-| read | 90 | 181 | 2.0 |
-| stress | 10 | 20 | 2.0 |
-| retention | 45 | 382 | 8.5 |
-| leakage | 5 | 3 | 0.6 |
+| write | 82 | 168 | 2.0 |
+| disturb | 90 | 197 | 2.2 |
+| read | 90 | 269 | 3.0 |
+| stress | 10 | 31 | 3.1 |
+| retention | 45 | 616 | 13.7 |
+| leakage | 5 | 5 | 1.0 |
+| pattern | 5 | 254 | 50.8 |
 
-The whole sign-off run of gc2t_85c (DRC, LVS, extraction, every row and the planted fault sn_open_lvs) took 850 core-seconds, 14.2 core-minutes, and 116 s on the 8 cores. The unit tests took 22 core-seconds. An earlier run of the same script on the same day, before the last changes to the read and write decks, took 627 core-seconds for the whole sign-off, so the figure of a single run varies by about a third.
+| Step | Core-seconds |
+|---|---|
+| equation core (`make predict`) | 60 |
+| Tcl unit tests | 170 |
+| Python unit tests | 74 |
+| whole sign-off run, planted faults included | 1861 |
 
-signoff runs every ngspice run on one thread, and so do the bench tests. The plan allowed 10 core-seconds a run for every bench but the pattern and retention, and about 5 for retention. All but retention are well inside that. Retention takes 8.5 core-seconds a run, because it simulates 32 extracted cells in each of up to 25 transients (at most 17 on the bracketing grid, then 8 bisection steps).
+The whole sign-off run of gc2t_85c (DRC, LVS, extraction, every row, and the faults sn_open_lvs, sn_open_pattern and wwl_overlap) took 1861 core-seconds, 31.0 core-minutes, and 376 s on the 8 cores. The benches account for 1540 core-seconds of it. The faults are not timed apart: from the runs above, sn_open_pattern reruns the pattern row (5 runs, about 250 core-seconds) and wwl_overlap the disturb row (10 runs, about 22), each after a rebuild of the layouts and their extraction, so the faults take about 5 core-minutes.
+
+The same script on the same machine and day, on the layout before the RBL shields and before the pattern bench, measured 1.4 core-seconds a write run and 8.5 a retention run, against 2.0 and 13.7 here for decks whose size barely changed. The figure of a run therefore varies by up to 60% with the load of the machine, whose 8 cores run two threads each, and the figures here are the higher ones.
+
+signoff runs every ngspice run on one thread, and so do the bench tests. The plan allowed 10 core-seconds a run for every bench but the pattern and retention, about 5 for retention and about 60 for the pattern. Write, read, disturb, stress and leakage are well inside that, and the pattern takes 51. Retention takes 13.7, because it simulates 32 extracted cells in each of up to 25 transients (at most 17 on the bracketing grid, then 8 bisection steps). The unit tests take 4 core-minutes, most of it the 15 predictions of `tests/core.test` and the four pattern runs of `tests/test_pattern.py`.
 
 ## Against the 120 core-minutes
 
 | Part | Core-minutes | Source |
 |---|---|---|
-| gc2t_85c sign-off as built today | 14.2 | measured above |
-| pattern row, 5 runs of about 60 core-seconds | 5 | the plan's estimate, not measured |
-| faults: write_l_min (5 retention runs), wwl_overlap (a layout rebuild and 10 disturb runs), sn_open_pattern (5 pattern runs) | 6 | estimated from the runs above and the plan's pattern figure |
-| one target in all | about 25 | |
-| gc2t_27c and gc3t_85c, each like gc2t_85c | about 50 | not built |
-| unit tests | under 1 | measured above |
-| total | about 76 | |
+| gc2t_85c sign-off, faults included | 31.0 | measured above |
+| gc2t_85c equation core | 1.0 | measured above |
+| write_l_min, 5 retention runs | 1.2 | estimated from the retention runs above |
+| one target in all | about 33 | |
+| gc2t_27c and gc3t_85c, each like gc2t_85c | about 66 | not built |
+| unit tests | 4.1 | measured above |
+| sizing search, 5 core-minutes a target | 15 | the issue's bound, not built |
+| total | about 118 | |
 
-The budget closes on a 2-core machine. Today's CI, one target with its benches, spends about 15 core-minutes, 8 minutes of wall time on 2 cores. With all three targets, the pattern bench and the faults, about 76 of the 120 core-minutes are expected, or about 38 minutes on 2 cores. Only the first row of that table is measured; the rest waits for the pattern bench, the faults and the other two targets, and each of them adds its figure here when it is built.
+The budget closes on a 2-core machine today, and only barely once all three targets and the sizing search are built. Today's CI, one target with its benches and faults, spends about 36 core-minutes, or 18 minutes of wall time on 2 cores. With the other two targets and the sizing search, about 118 of the 120 core-minutes are expected, which leaves no room for the variation above. Retention is the largest single part (10 core-minutes a target), so it is the first place to save: a retention run that carried the 15 unselected cells of each column as one lumped load would simulate 4 cells instead of 32. Only the rows marked measured are measured; the others wait for their parts, and each adds its figure here when it is built.

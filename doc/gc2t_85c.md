@@ -14,20 +14,22 @@ The sizes and levels are in `sizes/gc2t_85c.tcl`. They were chosen from the writ
 | Port | Layer | Hold | Write | Read |
 |---|---|---|---|---|
 | WWL | gate poly along the row, Metal1 jumper at each cell | VDD | VWWL_ON (-1.3 V) | VDD |
-| WBL | Metal4 column | any, worst case the opposite of the stored bit | data, 0 or VDD | any |
+| WBL | Metal4 column | any, worst case the opposite of the stored bit | data, 0 or VDD | held still |
 | RWL | Metal1 strap along the row | 0 V | 0 V | VDD |
 | RBL | Metal5 column | 0 V | 0 V | pre-discharged to 0 V, then floating |
 | VDD | Metal2 and Metal3 lines on the cell's side edges, n-well tap | VDD | VDD | VDD |
 
 The ports are in the order WWL WBL RWL RBL VDD in the schematic and for LVS. The array names them with their row or column: WWL0 to WWL7, RWL0 to RWL7, WBL0 to WBL7, RBL0 to RBL7, and one VDD.
 
+WBL must not move while its column is read. In the array a WBL couples 0.90 fF into the RBL of its own column, whose wiring is 12.5 fF, so a 1.2 V step of WBL during a read would lift the RBL of a stored 1 by about 85 mV, nearly all of the 92 mV margin of the pattern test.
+
 ## Layout
 
-`layout/bitcell.py` places the kit's `pmos` and `pmosHV` PCells turned by 90 degrees, so that their gates run along the row and their diffusions up the cell. It then flattens them, drops their n-well, thick-oxide and pSD boxes and draws those layers again as single regions over the cell, which merge with the neighbours' in the array. Its spacings, enclosures and pad sizes come from the kit's rule table (`sg13g2_tech.json`) by rule name, and the generator refuses a pitch that breaks TGO.b between the two devices or leaves no room for two mirrored RBL stacks.
+`layout/bitcell.py` places the kit's `pmos` and `pmosHV` PCells turned by 90 degrees, so that their gates run along the row and their diffusions up the cell. It then flattens them, drops their n-well, thick-oxide and pSD boxes and draws those layers again as single regions over the cell, which merge with the neighbours' in the array. Its spacings, enclosures and pad sizes come from the kit's rule table (`sg13g2_tech.json`) by rule name, and the generator refuses a pitch that breaks TGO.b between the two devices or leaves no room for the VDD lines between the RBLs of mirrored columns.
 
 From the bottom edge up, the cell holds MR with its RBL contact centred on the edge, then its gate, its RWL contact under the RWL strap, the thick-oxide edge, MW's SN contact, MW's gate (the WWL poly) and MW's WBL contact centred on the top edge. The edge contacts are shared with the row mirrored across that edge. The SN connection leaves MR's gate to the right, runs up beside the RWL contact in poly and meets MW's SN contact on Metal1. The n-well tap sits on the right edge beside MW's SN contact and is shared with the cell mirrored across that edge. The hole it needs in pSD is sized for pSD.l in the array, where two cells share it.
 
-The SN capacitor is a comb. On Metal2 and Metal3 one SN finger runs between VDD lines on the cell's side edges. The Metal2 finger stops below a Metal2 VDD bar that covers the WWL poly and its Metal1 jumper, so the drawn WWL to SN coupling stays small. WBL rises in a via stack on its shared contact to a Metal4 column. RBL jogs right on Metal1 to its own stack and a Metal5 column, above a Metal4 VDD shield that keeps it off the SN finger. The right-hand VDD lines on Metal2 and Metal3 stop short of the RBL pads on the lower edge, so VDD reaches across those edges through the left-hand lines.
+The SN capacitor is a comb. On Metal2 and Metal3 one SN finger runs between VDD lines on the cell's side edges. The Metal2 finger stops below a Metal2 VDD bar that covers the WWL poly and its Metal1 jumper, so the drawn WWL to SN coupling stays small. WBL rises in a via stack on its shared contact to a Metal4 column. RBL jogs right on Metal1 to its own stack and a Metal5 column, above a Metal4 VDD shield that keeps it off the SN finger. VDD lines on Metal5 run along both side edges, and on the right edge VDD runs from Metal2 to Metal5 over the full height, so that the RBL lines and contact stacks of neighbouring columns never face each other. The Metal5 line on the left edge reaches the Metal3 VDD line through a Metal4 pad, and the one on the right edge the Metal4 shield.
 
 `layout/array.py` places 64 cells, mirroring odd columns in x and odd rows in y. Row lines are labelled in column 0 and column lines in row 0, each name carrying its row or column. The array refers to an unlabelled copy of the bit cell, so that no cell label joins nets by name.
 
@@ -39,23 +41,22 @@ From the sign-off run of `make` on 2026-12-21 (`signoff run signoff/gc2t_85c.tom
 |---|---|---|
 | DRC, kit deck without density | no violation | no violation |
 | LVS | 2 devices and 5 ports match | 128 devices and 33 ports match |
-| Bounding box | 2.395 um by 3.870 um, 9.27 um2 | 10.460 um by 22.040 um, 230.54 um2 |
-| Area a bit | | 3.60 um2 (row: at most 4 um2) |
-| Wiring capacitance on all nets | 4.29 fF | 229.5 fF |
+| Bounding box | 2.415 um by 3.870 um, 9.35 um2 | 10.620 um by 22.040 um, 234.06 um2 |
+| Area a bit | | 3.66 um2 (row: at most 4 um2) |
 
-The pitch is 1.22 um by 2.64 um (3.22 um2). The array meets the area row (230.54 um2 against 256 um2) and misses the 160 um2 stretch row. The lone cell carries the full n-well and thick-oxide enclosures on every side, so its box (9.27 um2) misses the 4 um2 stretch row by far.
+The pitch is 1.24 um by 2.64 um (3.27 um2). It was 1.22 um until the pattern test, and the Metal5 VDD line between the RBLs of mirrored columns took the other 0.02 um (see Pattern test). The array meets the area row (234.06 um2 against 256 um2) and misses the 160 um2 stretch row. The lone cell carries the full n-well and thick-oxide enclosures on every side, so its box (9.35 um2) misses the 4 um2 stretch row by far.
 
-Magic's extraction gives the SN wiring capacitance in `doc/reports/gc2t_85c_sn.md`, which signoff's rebuilt check holds equal to the one just built. The lone cell has 1.84 fF of wiring on SN, 1.38 fF of it to VDD. The drawn coupling from WWL to SN is 0.0147 fF, below the 0.03 fF budget, against 0.17 fF in the plan's first probe. An inner array cell (row 3, column 3) has 1.90 fF. It also couples 0.19 fF to the storage nodes of its four neighbours, 0.079 fF of it to the cell across the tap edge. A write of a neighbouring row steps SN through that coupling, which the pattern test on the extracted array will see.
+Magic's extraction gives the SN wiring capacitance in `doc/reports/gc2t_85c_sn.md`, which signoff's rebuilt check holds equal to the one just built. The lone cell has 1.86 fF of wiring on SN, 1.40 fF of it to VDD. The drawn coupling from WWL to SN is 0.0147 fF, below the 0.03 fF budget, against 0.17 fF in the plan's first probe. An inner array cell (row 3, column 3) has 1.92 fF. It also couples 0.19 fF to the storage nodes of its four neighbours, 0.079 fF of it to the cell across the tap edge, and the pattern test writes the neighbouring rows through that coupling. The lone cell's RBL carries 1.66 fF of wiring, 1.25 fF of it to VDD, against 0.76 fF before the RBL shields.
 
 ## Read-bitline stress
 
-A long read of a 0 on a column whose other cells hold 1 lets RBL rise to the supply, and RBL then pulls every unselected SN up through its coupling (case 1 of the second review). `doc/studies/mr_stress.sp` runs that column of 16 extracted cells after a write of every row with the 1 ns return, and `doc/studies/mr_stress.sh` runs it over the five corners, -40 C, 85 C and 125 C, and 1.2 V and 1.32 V. The results are in `doc/studies/mr_stress.md`. The highest SN of a held 1 is 1.472 V at 1.32 V (ss, 125 C; 1.471 V at 85 C) and 1.342 V at 1.2 V. MR's source sits on RWL at 0 V in those cells, so this is its gate-source voltage, 28 mV inside the 1.5 V limit of the core oxide. The same runs give the SN levels 4 ns after the WWL return: at most 0.063 V for a stored 0 and 1.248 V for a stored 1 at 1.2 V. Those steps are well inside the 150 mV disturb row. The read times in the same report are for this column state, with the other cells holding 1, and not for the read row's opposing pattern.
+A long read of a 0 on a column whose other cells hold 1 lets RBL rise to the supply, and RBL then pulls every unselected SN up through its coupling (case 1 of the second review). On the layout before the RBL shields, `doc/studies/mr_stress.sp` ran that column of 16 extracted cells after a write of every row with the 1 ns return, and `doc/studies/mr_stress.sh` ran it over the five corners, -40 C, 85 C and 125 C, and 1.2 V and 1.32 V. The results are in `doc/studies/mr_stress.md`. The highest SN of a held 1 was 1.472 V at 1.32 V (ss, 125 C; 1.471 V at 85 C) and 1.342 V at 1.2 V. MR's source sits on RWL at 0 V in those cells, so this is its gate-source voltage, 28 mV inside the 1.5 V limit of the core oxide. The same runs give the SN levels 4 ns after the WWL return: at most 0.063 V for a stored 0 and 1.248 V for a stored 1 at 1.2 V. Those steps are well inside the 150 mV disturb row. The read times in the same report are for this column state, with the other cells holding 1, and not for the read row's opposing pattern.
 
-The stress bench below repeats the case at 1.2 V and 1.32 V for the locked corners and gives 1.471 V at 1.32 V, the same as the study. Its WBL returns to VDD before the read, as the study's WBL stayed. A WBL left at 0 V after the write of the 0 would hold the 1s about 57 mV lower through their 0.10 fF WBL coupling and hide the worst case.
+The stress bench below repeats the case at 1.2 V and 1.32 V for the locked corners on the present layout, whose RBL couples 0.103 fF into SN instead of 0.094 fF, and gives 1.475 V at 1.32 V. Its WBL returns to VDD before the read, as the study's WBL stayed. A WBL left at 0 V after the write of the 0 would hold the 1s about 57 mV lower through their 0.10 fF WBL coupling and hide the worst case.
 
 ## Benches
 
-The benches in `benches/` are plain ngspice decks, written by hand until the bench writer produces them. Each instantiates `gc2t_85c_bit` by name, which signoff replaces with the extracted cell, takes the supply from `{vdd}` and VWWL_ON (-1.3 V) from `sizes/gc2t_85c.tcl`, and prints its figures as `name = value`. WWL and RWL assert with linear ramps of 0.25 ns (0.2 ns from 10% to 90%), and WWL returns in 1.25 ns (1 ns from 10% to 90%). A column is 16 extracted cells sharing WBL and RBL, so the bitlines carry the wiring, junctions and couplings of 16 cells. RBL is pre-discharged by a kit NMOS (0.5/0.13 um) that is released 0.2 ns before RWL asserts, and the write bench drives WBL through an inverter of kit devices (1/0.13 um NMOS, 2/0.13 um PMOS). The wordline and data sources are ideal. The other 15 cells of the write column are not written and keep the SN level of the operating point (0.50 V at ss and 85 C), because their data changes only their small leakage into WBL.
+The benches in `benches/` are plain ngspice decks, written by hand until the bench writer produces them. Each instantiates `gc2t_85c_bit` by name, which signoff replaces with the extracted cell, takes the supply from `{vdd}` and VWWL_ON (-1.3 V) from `sizes/gc2t_85c.tcl`, and prints its figures as `name = value`. WWL and RWL assert with linear ramps of 0.25 ns (0.2 ns from 10% to 90%), and WWL returns in 1.25 ns (1 ns from 10% to 90%). A column is 16 extracted cells sharing WBL and RBL, so the bitlines carry the wiring, junctions and couplings of 16 cells. RBL is pre-discharged by a kit NMOS (0.5/0.13 um) that is released 0.2 ns before RWL asserts, and the write bench drives WBL through an inverter of kit devices (1/0.13 um NMOS, 2/0.13 um PMOS). The wordline and data sources are ideal. The pattern bench on the extracted array has its own section below. The other 15 cells of the write column are not written and keep the SN level of the operating point (0.50 V at ss and 85 C), because their data changes only their small leakage into WBL.
 
 | Bench | Deck | What it runs | Prints |
 |---|---|---|---|
@@ -70,25 +71,51 @@ Only a stored 0 moves RBL in a read, so the read row times the 0. Its 100 mV are
 
 The measurements are tested in `tests/test_benches.py` on stand-in cells whose answers are known by hand (`tests/cases/bench_cell_ideal.spice`): an RC write and its 90% point, a coupling capacitor for the step, a read current against draining neighbours, and an exponential leak for the retention search, each with a case just past its threshold and, where a bench takes the slower or larger of two, both orders. A stand-in without a node `sn` must fail the benches that probe it, and a further test measures the wordline edges as each deck drives them. On a stand-in of kit devices with 1.84 fF on SN, the step of a held 1 comes within 10% of the WWL swing times MW's gate overlap over the SN capacitance from the operating point (64.6 mV against 64.0 mV at tt and 27 C), and a written 0 steps 24% more. Both steps include part of MW's channel charge, which depends on the return edge, so the match holds at the specified 1 ns edge and is used only to catch a factor of 2 or a wrong edge.
 
+## Pattern test
+
+`benches/gc2t_85c_array8_pattern.sp` writes and then reads the extracted 8x8 array in 16 cycles of 10 ns. The pattern is a checkerboard with the bit on the diagonal inverted, so every row and every column holds both values and no two rows are equal.
+
+| Row | Columns 0 to 7 | Row | Columns 0 to 7 |
+|---|---|---|---|
+| 0 | 11010101 | 4 | 01011101 |
+| 1 | 11101010 | 5 | 10101110 |
+| 2 | 01110101 | 6 | 01010111 |
+| 3 | 10111010 | 7 | 10101011 |
+
+In cycles 1 to 8 the row's data goes onto all eight WBLs at the start of the cycle, each through a buffer of two kit inverters, and the row's WWL is asserted to VWWL_ON from +2 ns (0.2 ns edge) and returned to VDD from +6 ns (1 ns edge). The rows already written hold with WWL at VDD while their WBLs move, so every write disturbs them. After the last write every WBL goes to VDD and stays there. In cycles 9 to 16 the pre-discharge of all eight RBLs (a kit NMOS of 0.5/0.13 um on each) is released at +1.8 ns, the row's RWL is asserted at +2 ns with a 0.2 ns edge, and each RBL is sampled 5 ns after RWL's 50% point. A bit reads 0 when its RBL is at least 100 mV above 0 V there, and 1 otherwise. Since RBL only rises during a read, that is the same as passing 100 mV within the 5 ns.
+
+The deck prints every WBL 2 ns into its row's write and every RBL at its strobe. The post script `tclsh siret/siret.tcl pattern` (`siret/pattern.tcl`) takes the written bits from those WBL levels and refuses one more than 10% of the supply from a rail. It checks that the written pattern has both values in every row and column and no two equal rows, and prints the map of each row as written and as read, each wrong bit, `errors` and `margin_mv`, the least distance of any RBL from 100 mV on the side of its written bit. A log with an ngspice error line, a value missing, printed twice or not a number gives no figures. `tests/pattern.test` holds the count against logs written by the test (a bit just past and just short of the threshold for each stored level, the least margin in both orders, one stuck bit, and each kind of bad log). `tests/test_pattern.py` runs the bench on the stand-in array `tests/cases/pattern_array_ideal.spice`, whose stored 0 ramps its RBL to a set level at 5 ns: at 105 mV every bit reads right with a 5 mV margin, at 95 mV each of the 24 stored 0s reads 1, one cell stuck at 1 gives exactly one error at its row and column, and a run whose last RWL never rises gives no figures.
+
+The first layout, at a pitch of 1.22 um, failed the test. The RBLs of two mirrored columns ran on Metal5 0.58 um apart with their contact stacks facing each other, and the extracted array coupled 2.85 fF between them and 0.92 fF between the RBLs across the other edge, against about 7.5 fF of wiring on each. A stored 1 between two columns that read 0 was pulled up to 0.36 V. Each attempt was run with `signoff sim signoff/gc2t_85c.toml pattern` on 2026-12-21, and the last one by the sign-off run of `make`.
+
+| Layout | RBL to RBL, across the tap edge and the other edge (fF) | RBL wiring in the array (fF) | Errors at tt | Least margin |
+|---|---|---|---|---|
+| as first drawn, pitch 1.22 um | 2.85, 0.92 | 7.5 | 24 | -258.6 mV |
+| Metal5 VDD lines on both side edges, pitch 1.24 um | 0.91, 0.16 | 11.2 | 0 | 44.4 mV |
+| and VDD from Metal2 to Metal4 between the contact stacks on the right edge | 0.28, 0.16 | 12.5 | 0 | 91.5 mV (fs) to 92.1 mV (sf) |
+
+The last layout is the one built. A variant with the Metal5 line on the tap edge alone, extracted by Magic outside signoff and run through the same deck, still read 12 bits wrong, so both edges need their line. The worst bit left is a stored 1 between two columns that read 0, which rises to about 8 mV. One run of the bench costs about 51 core-seconds (see `doc/budget.md`).
+
 ## Specification results
 
-From the sign-off run inside `doc/studies/bench_cost.sh` on 2026-12-21 (`signoff run signoff/gc2t_85c.toml`), every bench on the extracted bit cell.
+From the sign-off run of `make` on 2026-12-21 (`signoff run signoff/gc2t_85c.toml`) on the layout with the RBL shields, every bench on the extracted bit cell and the pattern bench on the extracted array.
 
 | Row | Limit | Worst | Where | Other corners |
 |---|---|---|---|---|
-| retention | at least 10 us | 79.8 us | ff, 85 C | 447 us tt, 2270 us ss, 190 us sf, 1017 us fs |
-| retention_mc | at least 10 us | 202 us | tt, sample 38 of 40 | 813 us the longest |
-| write | at most 2 ns | 0.488 ns | ss, 85 C | 0.446 ns at -40 C |
-| write_mc | at most 2 ns | 0.510 ns | ss, 85 C, sample 10 | |
-| read | at most 5 ns | 0.287 ns | ss, 85 C | 0.205 ns to 0.268 ns elsewhere |
-| read_mc | at most 5 ns | 0.261 ns | tt, 85 C, sample 11 | |
-| disturb | at most 150 mV | 61.5 mV | ff, 85 C, stored 0 | 44.1 mV to 59.0 mV elsewhere |
-| disturb_mc | at most 150 mV | 58.1 mV | tt, 85 C, sample 17 | |
-| mr_stress | at most 1.5 V | 1.471 V | ss, 85 C, 1.32 V | 1.469 V the least |
+| retention | at least 10 us | 73.3 us | ff, 85 C | 407 us tt, 2039 us ss, 173 us sf, 923 us fs |
+| retention_mc | at least 10 us | 184 us | tt, sample 38 of 40 | 737 us the longest |
+| write | at most 2 ns | 0.492 ns | ss, 85 C | 0.450 ns at -40 C |
+| write_mc | at most 2 ns | 0.515 ns | ss, 85 C, sample 10 | |
+| read | at most 5 ns | 0.439 ns | ss, 85 C | 0.298 ns to 0.408 ns elsewhere |
+| read_mc | at most 5 ns | 0.396 ns | tt, 85 C, sample 11 | |
+| disturb | at most 150 mV | 61.0 mV | ff, 85 C, stored 0 | 43.7 mV to 58.5 mV elsewhere |
+| disturb_mc | at most 150 mV | 57.5 mV | tt, 85 C, sample 17 | |
+| pattern | no error | 0 errors | every corner | least margin 91.5 mV (fs) to 92.1 mV (sf) |
+| mr_stress | at most 1.5 V | 1.475 V | ss, 85 C, 1.32 V | 1.472 V the least |
 | leakage (stretch, no limit) | | 22.3 pA | ff, stored 1 | 3.76 pA tt, 0.69 pA ss |
-| retention_100 (stretch) | at least 100 us | 79.8 us | ff, 85 C | missed |
+| retention_100 (stretch) | at least 100 us | 73.3 us | ff, 85 C | missed |
 
-Every binding row is met at every corner, so the sizes and the layout were not changed. With -1.3 V of underdrive the write is slower at 85 C than at -40 C and keeps four times its row, and the stored-0 step keeps 88 mV from its row. Retention is the closest of the rows at ff, eight times its limit, and misses the 100 us stretch row there. The prediction row waits for the equation core and the pattern row for its bench, so both stand in `signoff/pending`.
+Every binding row is met at every corner. The RBL shields nearly doubled the read bitline's wiring, so the read is 53% slower than before them (0.287 ns at ss and 85 C) and still far inside its row. They also cut retention at ff from 79.8 us to 73.3 us, because the read of a decayed 0 now charges more capacitance in its 5 ns. With -1.3 V of underdrive the write is slower at 85 C than at -40 C and keeps four times its row, and the stored-0 step keeps 89 mV from its row. Retention is the closest of the rows at ff, seven times its limit, and misses the 100 us stretch row there.
 
 ## Equation core
 
@@ -103,20 +130,33 @@ Every binding row is met at every corner, so the sizes and the layout were not c
 
 The wiring comes from Magic's extraction of the drawn cell (`doc/reports/gc2t_85c_sn.md`), so the devices are taken post-layout (`pre_layout=0`) as signoff extracts them. The level held after a write is the written level plus the WWL step plus WBL's move to the opposite level times P_WBL. Retention is the hold time at which the RBL difference between the decaying 0 and the decaying 1 falls to 100 mV, each level integrated as t = integral of C_SN / I_leak(V) dV. `build/gc2t_85c/predicted.md` holds the table.
 
-From the predict run and the sign-off run of `make signoff` on 2026-12-21:
+From the predict run and the sign-off run of `make` on 2026-12-21, on the layout with the RBL shields:
 
 | Corner, 85 C | C_SN, stored 0 and 1 (fF) | P_WWL, stored 0 | Step predicted, stored 0 (mV) | Step of the disturb bench, stored 0 (mV) | Retention predicted (us) | Retention of the bench (us) | pred_ratio |
 |---|---|---|---|---|---|---|---|
-| tt | 2.276, 2.320 | 0.0224 | 56.1 | 56.2 | 452.1 | 447.4 | 1.0105 |
-| ss | 2.272, 2.327 | 0.0200 | 50.0 | 50.1 | 2295 | 2270 | 1.0111 |
-| ff | 2.280, 2.312 | 0.0245 | 61.4 | 61.5 | 80.6 | 79.8 | 1.0101 |
-| sf | 2.278, 2.316 | 0.0235 | 58.9 | 59.0 | 191.4 | 189.5 | 1.0100 |
-| fs | 2.274, 2.323 | 0.0212 | 53.1 | 53.2 | 1027 | 1017 | 1.0093 |
+| tt | 2.300, 2.343 | 0.0222 | 55.5 | 55.7 | 410.8 | 407.3 | 1.0087 |
+| ss | 2.295, 2.351 | 0.0198 | 49.5 | 49.6 | 2061 | 2039 | 1.0110 |
+| ff | 2.304, 2.336 | 0.0243 | 60.8 | 61.0 | 74.04 | 73.32 | 1.0098 |
+| sf | 2.302, 2.340 | 0.0233 | 58.3 | 58.5 | 174.8 | 173.2 | 1.0095 |
+| fs | 2.298, 2.347 | 0.0210 | 52.6 | 52.7 | 929.1 | 923.2 | 1.0065 |
 
 The prediction row (0.6667 to 1.5) holds at every corner. The agreement was not there at first, and the model was changed after it was compared with the extracted simulation. The first read table held the read SN by a source and the held level left out the WBL step, and in runs of that earlier code on the same day it predicted 1.33 to 1.40 times the simulated retention. Letting the read SN float, so that RWL's rise couples into it, brought the ratio to 1.09 to 1.10, and adding WBL's step (P_WBL times VDD, about 54 mV) to the held level brought it to 1.01. Both are terms of the superposition model that the first version left out, and no fitted constant was added. The leakage sweep also needed ngspice's current tolerance lowered to 1e-16 A: with the default 1 pA the stored-1 current at ss came out at 425 fA against 695 fA from an operating point.
 
-The predicted steps use the post-layout devices too. With the kit's pre-layout devices, which add their own estimate of the gate fringe, the disturb bench on the extracted cell steps a stored 0 by up to 108.5 mV at ff and 85 C instead of 61.5 mV (`doc/studies/fringe.sh`, results in `doc/studies/fringe.md`). The row holds either way. Magic's extraction of the drawn cell gives 0.0147 fF of WWL wiring on SN and nothing for the fringe between MW's gate and its SN diffusion, so the true step lies between the two columns of that study.
+The predicted steps use the post-layout devices too. With the kit's pre-layout devices, which add their own estimate of the gate fringe, the disturb bench on the extracted cell stepped a stored 0 by up to 108.5 mV at ff and 85 C instead of 61.5 mV, on the layout before the RBL shields (`doc/studies/fringe.sh`, results in `doc/studies/fringe.md`). The row holds either way. Magic's extraction of the drawn cell gives 0.0147 fF of WWL wiring on SN and nothing for the fringe between MW's gate and its SN diffusion, so the true step lies between the two columns of that study.
 
-MW is at the kit's minimum length for the thick-oxide PMOS (Gat.a4, 0.40 um), so the retention with MW at its minimum is the one above, 80.6 us predicted at ff. The planted fault write_l_min, which cuts MW to that length, would change nothing and stays in `signoff/pending` (design review, finding 1).
+MW is at the kit's minimum length for the thick-oxide PMOS (Gat.a4, 0.40 um), so the retention with MW at its minimum is the one above, 74.0 us predicted at ff. The planted fault write_l_min, which cuts MW to that length, would change nothing and stays in `signoff/pending` (design review, finding 1).
 
 `make test` also prints Figure 7 of the same paper recomputed by `siret/fowler.tcl` from equations 8a and 9a with the parameters the paper lists. Read plainly (J = alpha E^2 exp(-beta / E) with E in V/cm, C_FI taken equal to C_INJ), the equations give -1.4e-6 V, -1.9e-5 V and -4.1e-5 V after 1 us for 15 V, 16.5 V and 17 V on the control gate, against the published -0.054 V, -0.361 V and -0.834 V. No reading of the listed parameters that was tried reproduces the figure, so the comparison is printed and gates nothing.
+
+## Planted faults
+
+Each fault is a patch in `tests/faults/` that signoff applies to a copy of the project before it rebuilds the layouts with `make layout` and reruns the check the fault must fail. All four entries of `signoff/gc2t_85c.toml` run in every sign-off run. The figures are from the sign-off run of `make` on 2026-12-21.
+
+| Fault | Patch | Must fail | Result |
+|---|---|---|---|
+| sn_open_lvs | `sn_open.patch`: the SN poly contact above MR is left out, so MR's gate floats | lvs | caught |
+| sn_open_pattern | the same patch | spec:pattern | caught: 40 errors at every corner, every stored 1 read as 0, least margin -593 mV at tt |
+| wwl_overlap | `wwl_overlap.patch`: a Metal1 plate on WWL, contacted on the WWL poly beside MW, runs 0.23 um down beside the SN Metal1 | spec:disturb | missed: 119.9 mV at ff and 85 C against the 150 mV row |
+| write_l_min | not written yet | spec:retention | MW is already at the kit minimum (see Equation core) |
+
+The floating gate of sn_open_pattern left the operating point solvable at every corner, so the pattern bench needed no shunt to ground, and the fault is caught by wrong bits. Magic extracts 0.0726 fF from WWL to SN with the wwl_overlap plate and 0.0147 fF without it, so the plate adds 0.058 fF, the large-signal C_WWL of a stored 0 at ff and 85 C (0.056 fF in the predicted table). The whole coupling is therefore doubled, and the step of a stored 0 goes from 61.0 mV to 119.9 mV there (105.1 mV to 119.9 mV over the ten corner and temperature runs). The design review expected a step near 80 mV to reach the row. This cell steps 61 mV, so twice its coupling stays 30 mV inside the row, and the fault stands in `signoff/pending` with these figures. The design is not changed to make it bite.

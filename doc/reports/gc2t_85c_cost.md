@@ -2,15 +2,17 @@
 
 | Bench | Runs | Core-seconds | Core-seconds a run |
 |---|---|---|---|
-| write | 82 | 116 | 1.4 |
-| disturb | 90 | 122 | 1.4 |
-| read | 90 | 181 | 2.0 |
-| stress | 10 | 20 | 2.0 |
-| retention | 45 | 382 | 8.5 |
-| leakage | 5 | 3 | 0.6 |
+| write | 82 | 168 | 2.0 |
+| disturb | 90 | 197 | 2.2 |
+| read | 90 | 269 | 3.0 |
+| stress | 10 | 31 | 3.1 |
+| retention | 45 | 616 | 13.7 |
+| leakage | 5 | 5 | 1.0 |
+| pattern | 5 | 254 | 50.8 |
 
 | Step | Core-seconds | Seconds |
 |---|---|---|
-| tcl unit tests | 2 | 1 |
-| python unit tests | 20 | 21 |
-| signoff run | 850 | 116 |
+| equation core | 60 | 61 |
+| tcl unit tests | 170 | 170 |
+| python unit tests | 74 | 74 |
+| signoff run | 1861 | 376 |
