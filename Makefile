@@ -12,7 +12,7 @@ LAYOUT_SOURCES := layout/bitcell.py layout/rules.py layout/sizes.py
 VIEW_SOURCES   := siret/xschem.tcl xschemrc
 CORE_SOURCES   := siret/spice.tcl siret/coupling.tcl siret/leakage.tcl siret/retention.tcl siret/predict.tcl
 
-.PHONY: all views layout caps predict signoff test update-views clean kit
+.PHONY: all views layout caps predict signoff test update-views clean kit extremes
 
 all: signoff
 
@@ -33,13 +33,30 @@ layout: build/gds/$(NAME)_bit.gds build/gds/$(NAME)_array8.gds
 
 # The kit's PCell library writes preprocessed modules under fixed names in the temporary folder,
 # and signoff builds the planted faults side by side, so each KLayout run gets a folder of its own.
-build/gds/$(NAME)_bit.gds: $(SIZES) $(LAYOUT_SOURCES) | kit
-	tmp=$$(mktemp -d) && TMPDIR=$$tmp $(KLAYOUT) -r layout/bitcell.py -rd sizes=$(SIZES) -rd out=$@; \
+# $(call generate,SCRIPT,SIZES,OUT)
+generate = tmp=$$(mktemp -d) && TMPDIR=$$tmp $(KLAYOUT) -r $(1) -rd sizes=$(2) -rd out=$(3); \
 	status=$$?; rm -rf $$tmp; exit $$status
 
+build/gds/$(NAME)_bit.gds: $(SIZES) $(LAYOUT_SOURCES) | kit
+	$(call generate,layout/bitcell.py,$(SIZES),$@)
+
 build/gds/$(NAME)_array8.gds: $(SIZES) $(LAYOUT_SOURCES) layout/array.py | kit
-	tmp=$$(mktemp -d) && TMPDIR=$$tmp $(KLAYOUT) -r layout/array.py -rd sizes=$(SIZES) -rd out=$@; \
-	status=$$?; rm -rf $$tmp; exit $$status
+	$(call generate,layout/array.py,$(SIZES),$@)
+
+# the four corners of the sizing grid, drawn for signoff/gc2t_85c_extremes.toml
+EXTREMES := mw_min_mr_min mw_min_mr_max mw_max_mr_min mw_max_mr_max
+
+extremes: $(foreach point,$(EXTREMES),build/extremes/$(point)/gc2t_85c_bit.gds \
+	build/extremes/$(point)/gc2t_85c_array8.gds build/extremes/$(point)/cells/gc2t_85c_bit.spice)
+
+build/extremes/%/gc2t_85c_bit.gds: tests/cases/sizes_extreme_%.tcl $(LAYOUT_SOURCES) | kit
+	$(call generate,layout/bitcell.py,$<,$@)
+
+build/extremes/%/gc2t_85c_array8.gds: tests/cases/sizes_extreme_%.tcl $(LAYOUT_SOURCES) layout/array.py | kit
+	$(call generate,layout/array.py,$<,$@)
+
+build/extremes/%/cells/gc2t_85c_bit.spice: tests/cases/sizes_extreme_%.tcl $(VIEW_SOURCES) | kit
+	tclsh siret/siret.tcl schematic $< $(@D)
 
 # storage-node couplings as Magic extracts them, of the lone cell and of an inner array cell, and
 # the read bitline of the lone cell

@@ -80,25 +80,29 @@ Xdut wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 
 .control
 tran 10p 160n 0 20p
 
-* written data: each WBL 2 ns after the 50% point of the row's WWL assertion. Each time is
-* cleared first, so that a failed measure leaves the row without values instead of reusing the last.
+* written data: the lowest and highest level of each WBL from the 50% point of the row's WWL
+* assertion until WWL is back within 1% of VDD. Each time is cleared first, so that a failed
+* measure leaves the row without values instead of reusing the last.
 foreach r 0 1 2 3 4 5 6 7
-  unlet t_wwl
-  unlet t_data
-  meas tran t_wwl when v(wwl$r)={(vsup+vlow)/2} fall=1
-  let t_data = t_wwl + 2n
+  unlet t_on
+  unlet t_off
+  meas tran t_on when v(wwl$r)={(vsup+vlow)/2} fall=1
+  meas tran t_off when v(wwl$r)={vsup-0.01*(vsup-vlow)} rise=1
   foreach c 0 1 2 3 4 5 6 7
-    meas tran wbl_r{$r}_c{$c} find v(wbl$c) at=$&t_data
+    meas tran wbl_lo_r{$r}_c{$c} min v(wbl$c) from=$&t_on to=$&t_off
+    meas tran wbl_hi_r{$r}_c{$c} max v(wbl$c) from=$&t_on to=$&t_off
   end
 end
 
-* read: each RBL 5 ns after the 50% point of the row's RWL assertion
+* read: each RBL at the 50% point of the row's RWL assertion, where its rise is counted from,
+* and 5 ns later
 foreach r 0 1 2 3 4 5 6 7
   unlet t_rwl
   unlet t_strobe
   meas tran t_rwl when v(rwl$r)={vsup/2} rise=1
   let t_strobe = t_rwl + 5n
   foreach c 0 1 2 3 4 5 6 7
+    meas tran rbl_start_r{$r}_c{$c} find v(rbl$c) at=$&t_rwl
     meas tran rbl_r{$r}_c{$c} find v(rbl$c) at=$&t_strobe
   end
 end

@@ -5,7 +5,8 @@ Rows 1 to 9 are the findings on the plan before any design work, rows 10 to 13 t
 first change (the SN capacitor and layout), row 14 the case of a second reading of the plan and
 specification, row 15 a fault found while the equation core was compared with the extracted
 cell, row 16 the failure that the pattern test found on the extracted array, rows 17 to 20
-the review of its fix, and row 21 a fault of the build found while the faults were timed. Every finding is kept here with the case that fails, how severe it is, what was done about
+the review of its fix, row 21 a fault of the build found while the faults were timed, and
+rows 22 to 24 the review of the pattern bench and its count. Every finding is kept here with the case that fails, how severe it is, what was done about
 it, and the test or run that covers it. Where the covering part is not built yet, the row names the
 part that will bring it and the item in ``signoff/pending`` that stays open until then.
 
@@ -31,8 +32,9 @@ finding makes a row or a figure wrong, and a minor one affects a view or a claim
        simulated retention, and MW is never lengthened to make it bite.
      - The predicted table of the equation core, which says that MW is at the kit's minimum
        length (Gat.a4, 0.40 um) with 74.0 us predicted at ff, against 73.3 us from the retention
-       bench (``tests/core.test``, predict-3.1 to 3.3). The write_l_min ``[[fault]]`` entry stays
-       in pending (``siret:fault:write_l_min``) because its patch would change nothing.
+       bench (``tests/core.test``, predict-3.1 to 3.3). The write_l_min ``[[fault]]`` entry runs in
+       every sign-off run and stands in pending (``gc2t_85c:faults:write_l_min``), because its
+       patch only respells MW's length of 0.40 um and changes nothing.
    * - 2
      - The disturb budget left out MW's channel charge. At ss and 85 C, -1.0 V of underdrive,
        about 2 fF and a 0.1 ns return, a stored 1 stepped 168 mV to 194 mV against the 150 mV row.
@@ -140,7 +142,8 @@ finding makes a row or a figure wrong, and a minor one affects a view or a claim
        its figures. This cell has no MC.
      - The ``[[fault]]`` entries. sn_open_lvs and sn_open_pattern are caught (the pattern test
        reads 40 bits wrong at every corner). wwl_overlap misses and stands in pending with its
-       figures, and write_l_min is not written yet (``siret:fault:write_l_min``).
+       figures, and so does write_l_min, whose patch changes nothing while MW is at the kit
+       minimum.
    * - 14
      - Read-bitline coupling takes MR's gate above the 1.5 V limit of the core oxide. A long read
        of a 0 on a column whose other cells hold 1 lets RBL rise to the supply, and at 1.32 V the
@@ -177,16 +180,16 @@ finding makes a row or a figure wrong, and a minor one affects a view or a claim
      - blocker
      - VDD lines on Metal5 along both side edges, and VDD from Metal2 to Metal4 between the
        contact stacks on the right edge. The pitch grew from 1.22 um to 1.24 um (234.06 um2 for
-       the array against the 256 um2 row). No error at any corner, least margin 91.5 mV.
+       the array against the 256 um2 row). No error at any corner, least margin 66.6 mV.
      - The pattern row on the extracted array at every corner, and
-       ``test_pitch_x_at_the_rbl_shield_limit`` in ``tests/test_layout.py``.
+       ``test_each_pitch_constraint_binds`` in ``tests/test_layout.py``.
    * - 17
      - With the Metal5 lines alone the two contact stacks on the lower edge still faced each
-       other on Metal1 to Metal4, so 0.91 fF of the 2.85 fF stayed and a stored 1 rose to 56 mV,
-       a 44 mV margin.
+       other on Metal1 to Metal4, so 0.91 fF of the 2.85 fF stayed and a stored 1 rose to 56 mV
+       at the strobe, a 44 mV margin counted from 0 V.
      - minor
      - The right edge carries VDD from Metal2 to Metal4 down to the lower edge (0.28 fF left).
-     - The pattern row, least margin 91.5 mV.
+     - The pattern row, least margin 66.6 mV as a rise (91.5 mV counted from 0 V).
    * - 18
      - The shields nearly double the read bitline's wiring (0.76 fF to 1.66 fF in the lone cell,
        7.5 fF to 12.5 fF in the array), which slows the read and shortens retention.
@@ -197,8 +200,8 @@ finding makes a row or a figure wrong, and a minor one affects a view or a claim
      - The read, retention and prediction rows.
    * - 19
      - A WBL couples 0.90 fF into the RBL of its own column, now the largest coupling on RBL. A
-       1.2 V step of WBL during a read would lift the RBL of a stored 1 by about 85 mV, nearly all
-       of the pattern test's margin.
+       1.2 V step of WBL during a read would lift the RBL of a stored 1 by about 85 mV, more than
+       the pattern test's margin of 67 mV.
      - minor
      - The ports table of ``doc/gc2t_85c.md`` requires WBL to be held still while its column is
        read, and the pattern bench holds every WBL at VDD through the reads.
@@ -208,9 +211,13 @@ finding makes a row or a figure wrong, and a minor one affects a view or a claim
        column. With MR at 0.40 um the cell needs 1.29 um, so a sizing search that took the pitch
        as fixed would pick layouts the generator cannot draw.
      - minor
-     - The generator refuses a pitch without room for the Metal5 line and reports it. The
-       sizing search is to take the pitch from the generator.
-     - ``test_pitch_x_at_the_rbl_shield_limit``, and the sizing search (not built yet).
+     - The generator derives the pitch from the sizes and the kit's rules, and ``layout/area.py``
+       gives the sizing search the pitch and array area of every grid point from the same
+       geometry. Drawing the four corners of the grid found two more rules that a wide MR breaks
+       (M2.c1 at the SN Via1, M1.b from the SN bar to the tap), now kept by the generator.
+     - ``test_each_pitch_constraint_binds`` and ``test_grid_corners_keep_every_constraint`` in
+       ``tests/test_layout.py``, and the DRC and LVS runs of ``make test`` on the four corners
+       (``signoff/gc2t_85c_extremes.toml``).
    * - 21
      - A planted fault could fail to build at random. signoff builds the faults side by side, and
        the kit's PCell library writes its preprocessed modules under fixed names in the temporary
@@ -220,3 +227,32 @@ finding makes a row or a figure wrong, and a minor one affects a view or a claim
      - major
      - Each KLayout run of the Makefile gets a temporary folder of its own (``TMPDIR``).
      - Every sign-off run, which builds the three layout faults side by side.
+   * - 22
+     - The count judged each RBL against 100 mV above 0 V, but the specification asks for a rise
+       of 100 mV. Releasing the pre-discharge gate pulls every floating RBL to about -25 mV, so
+       a stored 0 had to rise 125 mV and a stored 1 could rise 75 mV. The worst stored 1 rose
+       33 mV and was reported with 92 mV of margin instead of about 67 mV.
+     - major
+     - The deck samples each RBL at RWL's 50% point as well, and the count judges the rise
+       between the two samples.
+     - ``tests/pattern.test`` pattern-1.4 (a stored 0 at 110 mV that started at 20 mV reads 1),
+       and ``test_rises_just_past_the_threshold_read_right`` on a stand-in whose reads start at
+       -25 mV.
+   * - 23
+     - The written data was taken from each WBL at one instant, 2 ns into the write. Data edges
+       moved 3.4 ns early, so that each row's WBLs changed just before WWL's 50% return point,
+       still passed with no error, while the stored 0s of the cells concerned rose from 0.17 V
+       to 0.25 V.
+     - major
+     - The deck prints the lowest and highest level of each WBL from WWL's 50% assertion until
+       WWL is back within 1% of VDD, and the count refuses a WBL that leaves its rail in that
+       window.
+     - ``test_data_that_changes_before_the_wwl_return_ends_fails`` and pattern-2.5.
+   * - 24
+     - The count accepted a log with "Timestep too small" or an aborted run, skipped a line that
+       carried text after its value, and its tests never used the print form of a value, nan
+       or a unit suffix.
+     - minor
+     - The count uses the log check of the equation core's runs, refuses a named line that does
+       not parse, and the tests cover each form.
+     - pattern-1.8, pattern-2.4 and pattern-2.10 in ``tests/pattern.test``.

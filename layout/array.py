@@ -63,6 +63,12 @@ def build(sizes_path):
             drawer.label(layer, f"{port}{column}", spot.x * dbu, spot.y * dbu)
     layer, x, y = points["VDD"]
     drawer.label(layer, "VDD", x, y)
+
+    # the sizing search takes its area from the geometry, so it must be the drawn one
+    drawn = top.dbbox().area()
+    expected = bitcell.array_area(geometry, ROWS, COLUMNS)
+    if abs(drawn - expected) > 1e-6:
+        raise bitcell.LayoutError(f"{sizes_path}: the array was drawn with {drawn:.4f} um2, but its geometry gives {expected:.4f} um2")
     return layout, top, geometry
 
 

@@ -58,11 +58,41 @@ class Geometry:
         self.mw_l = sizefile.number(sizes, "mw_l_um", path, rules["Gat_a4"], 2.0)
         self.mr_w = sizefile.number(sizes, "mr_w_um", path, 0.3, 1.0)
         self.mr_l = sizefile.number(sizes, "mr_l_um", path, rules["Gat_a2"], 1.0)
-        self.pitch_x = sizefile.number(sizes, "pitch_x_um", path, 0.5, 5.0)
-        self.pitch_y = sizefile.number(sizes, "pitch_y_um", path, 1.0, 10.0)
+        self.comb_finger = sizefile.number(sizes, "comb_finger_um", path, 0.5, 5.0)
+        for name in ("pitch_x_um", "pitch_y_um"):
+            if name in sizes:
+                raise LayoutError(f"{path}: {name} is set, but the generator derives the pitch from the sizes and the kit's rules")
         self.rules = rules
         self.path = path
+        self.pitch_x, self.pitch_y = self.pitch()
         self.derive()
+
+    def pitch(self):
+        """The smallest pitch, on a 10 nm grid so that the cell's centre lines fall on the 5 nm grid."""
+        r = self.rules
+        cont = r["Cnt_a"]
+        cont_end = r["Cnt_c"] + cont / 2
+        to_gate = r["Cnt_c"] + cont + r["Cnt_f"]
+        x0 = r["Gat_b"] / 2 + r["Gat_c"]
+        tap_h = 2 * r["Cnt_c"] + cont
+        tap_w = max(tap_h, r["Act_d"] / tap_h)
+        pad_half_h = up(r["Mn_d"] / r["Mn_a"] / 2 + GRID / 1000)
+
+        # across the row: the Metal5 VDD line between the RBLs of mirrored cells, Act.b from MW
+        # to the n-well tap, and M1.b from the SN Metal1 bar to the tap's Metal1
+        x_rbl = x0 + self.mr_w / 2 + r["Mn_a"] + r["Mn_b"]
+        sn_m1_x1 = x0 + self.mr_w + r["Gat_d"] + r["Cnt_d"] + cont + r["M1_c1"]
+        width = max(x_rbl + r["Mn_a"] + r["Mn_b"],
+                    x0 + self.mw_w + r["Act_b"] + tap_w / 2,
+                    sn_m1_x1 + r["M1_b"] + r["V1_a"] / 2 + r["V1_c"])
+
+        # up the cell: TGO.b from MR to the thick oxide below the tap and MW, and the SN finger
+        # between the bit-line pads. MW's gate starts gate_from_top below the top edge.
+        mr_y1 = -cont_end + 2 * to_gate + self.mr_l
+        gate_from_top = to_gate + self.mw_l - cont_end
+        height = max(mr_y1 + r["TGO_b"] + r["TGO_a"] + max(tap_h + r["Gat_d"], to_gate) + gate_from_top,
+                     self.comb_finger + 2 * (pad_half_h + r["Mn_b"]))
+        return math.ceil(round(width * 100, 6)) / 100, math.ceil(round(height * 100, 6)) / 100
 
     def derive(self):
         r = self.rules
@@ -92,9 +122,6 @@ class Geometry:
         tap_w = max(tap_h, r["Act_d"] / tap_h)
         self.tap = (W - tap_w / 2, self.mw_gate[0] - r["Gat_d"] - tap_h, W + tap_w / 2, self.mw_gate[0] - r["Gat_d"])
         self.tgo_y0 = min(self.tap[1], self.mw_y0) - r["TGO_a"]
-        if self.tgo_y0 < self.mr_y1 + r["TGO_b"]:
-            raise LayoutError(f"{self.path}: pitch_y_um {H} leaves {self.tgo_y0 - self.mr_y1:.3f} um between MR and "
-                              f"the thick oxide, below TGO.b {r['TGO_b']}")
 
         # Metal1 around a contact or Via1: side and end enclosures
         self.cont_end = cont_end
@@ -105,22 +132,38 @@ class Geometry:
         self.sn_poly_x = (self.x0 + self.mr_w + r["Gat_d"], self.x0 + self.mr_w + r["Gat_d"] + cont + 2 * r["Cnt_d"])
         self.sn_bar = (self.mr_y1 + r["M1_b"], self.mr_y1 + r["M1_b"] + 2 * self.via1_side)
         self.sn_cont_y = (self.sn_bar[0] + self.sn_bar[1]) / 2
-        if self.sn_cont_y + cont / 2 + r["Cnt_e"] > self.mw_y0:
-            raise LayoutError(f"{self.path}: pitch_y_um {H} puts the SN poly contact within Cnt.e of MW")
 
         # bit-line stacks: WBL straight above the column, RBL to its right
         self.x_wbl = self.x_col
         self.x_rbl = self.x_wbl + r["Mn_a"] + r["Mn_b"]
         self.pad_half_h = up(r["Mn_d"] / r["Mn_a"] / 2 + GRID / 1000)
-        if self.x_rbl + r["Mn_a"] / 2 + r["Mn_b"] > W - r["Mn_a"] / 2 + 1e-9:
-            raise LayoutError(f"{self.path}: pitch_x_um {W} leaves no room for the Metal5 VDD shield between the RBLs "
-                              f"of two mirrored cells")
 
         # comb: VDD lines on the side edges, one SN finger between them
         self.edge_half = r["Mn_a"] / 2
         self.finger = (self.edge_half + r["Mn_e"], W - self.edge_half - r["Mn_e"])
         self.finger_y0 = self.pad_half_h + r["Mn_b"]
         self.finger_y1 = H - self.pad_half_h - r["Mn_b"]
+
+
+def core_box(g):
+    """The bounding box of the core cell as draw_core draws it, from the geometry alone: the
+    merged n-well and thick oxide beyond the devices and the tap, and the metal on the edges."""
+    r = g.rules
+    e = g.edge_half
+    left = min(g.x0 - r["NW_c1"], g.x0 - r["TGO_c"], g.x0 - r["pSD_i1"], -e, -(r["Cnt_a"] / 2 + r["Cnt_d"]))
+    right = max(nm(g.tap[2]) / 1000 + r["NW_e1"], nm(g.tap[2]) / 1000 + r["TGO_a"], g.pitch_x + e)
+    bottom = min(g.mr_y0 - r["NW_c"], g.mr_y0 - r["pSD_c"], -g.pad_half_h)
+    top = max(g.mw_y1 + r["NW_c1"], g.mw_y1 + r["TGO_a"], g.mw_y1 + r["pSD_c"], g.pitch_y + g.pad_half_h)
+    return left, bottom, right, top
+
+
+def array_area(g, rows, columns):
+    """Bounding-box area of the mirrored array in um2. With an even count of rows and columns,
+    mirroring puts the core's left and bottom overhang on all four sides."""
+    if rows % 2 or columns % 2:
+        raise LayoutError(f"an array of {rows} by {columns} cells is not mirrored onto itself")
+    left, bottom, _, _ = core_box(g)
+    return (columns * g.pitch_x - 2 * left) * (rows * g.pitch_y - 2 * bottom)
 
 
 def box(x0, y0, x1, y1):
@@ -216,7 +259,8 @@ def draw_core(layout, geometry, name):
     sn_m1_x1 = sn_cx + cont / 2 + r["M1_c1"]
     d.add("Metal1", box(xa + inset, g.sn_bar[0], sn_m1_x1, g.sn_bar[1]))
     d.add("Metal1", box(xa + inset, g.sn_bar[0], xb - inset, g.mw_y0 + 2 * g.cont_end))
-    sn_via_x = sn_m1_x1 - r["V1_c1"] - r["V1_a"] / 2
+    # inside both the Metal1 bar and the Metal2 finger, whose end a wide MR brings close
+    sn_via_x = min(sn_m1_x1 - r["V1_c1"], g.finger[1] - r["Mn_c"]) - r["V1_a"] / 2
     d.add("Via1", square(sn_via_x, g.sn_cont_y, r["V1_a"]))
 
     # RWL strap through MR's upper contact
@@ -316,6 +360,10 @@ def build(sizes_path):
     layout.technology_name = "sg13g2"
     name = f"{geometry.cell}_bit"
     core = draw_core(layout, geometry, f"{name}_core")
+    drawn = core.dbbox()
+    expected = core_box(geometry)
+    if max(abs(a - b) for a, b in zip((drawn.left, drawn.bottom, drawn.right, drawn.top), expected)) > 1e-6:
+        raise LayoutError(f"{sizes_path}: the core cell was drawn as {drawn}, but its geometry gives {expected}")
     top = layout.create_cell(name)
     top.insert(pya.CellInstArray(core.cell_index(), pya.Trans()))
     top.flatten(True)

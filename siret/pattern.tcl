@@ -12,37 +12,51 @@ namespace eval ::siret::pattern {
     variable threshold 0.1
     # a written level must be this close to a rail, as a fraction of the supply
     variable rail 0.1
-    # meas prints its results padded, print does not
-    variable figurePattern {^([A-Za-z_][A-Za-z0-9_]*)\s+=\s+(\S+)$}
 }
 
 proc ::siret::pattern::Fail {kind where message} {
     return -code error -errorcode [list SIRET PATTERN $kind] "$where: $message"
 }
 
-# Every value of the log that the count needs, each exactly once, from a log without errors
+# Every value of the log that the count needs, each exactly once, from a log without errors.
+# meas pads the sign and follows min and max with the time they were found at.
 proc ::siret::pattern::Values {log file} {
     variable rows
     variable columns
-    variable figurePattern
-    set number 0
-    foreach line [split $log \n] {
-        incr number
-        if {[regexp -nocase {^\s*error} $line]} {
-            Fail RUN $file:$number [string trim $line]
-        }
-    }
+    ::siret::spice::check $log $file
     set names supply_v
     for {set row 0} {$row < $rows} {incr row} {
         for {set column 0} {$column < $columns} {incr column} {
-            lappend names wbl_r${row}_c$column rbl_r${row}_c$column
+            foreach kind {wbl_lo wbl_hi rbl_start rbl} {
+                lappend names ${kind}_r${row}_c$column
+            }
         }
     }
-    ::siret::spice::values $log $file $names $figurePattern
+    set found [dict create]
+    set number 0
+    foreach line [split $log \n] {
+        incr number
+        if {![regexp {^([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(.*)$} [string trim $line] -> name rest] || $name ni $names} {
+            continue
+        }
+        if {![regexp {^(\S+)(\s+at=\s*\S+)?$} $rest -> value] || ![regexp $::siret::spice::decimalPattern $value]} {
+            Fail NUMBER $file:$number "$name = $rest is not a number"
+        }
+        if {[dict exists $found $name]} {
+            Fail REPEAT $file:$number "$name printed twice"
+        }
+        dict set found $name $value
+    }
+    foreach name $names {
+        if {![dict exists $found $name]} {
+            Fail MISSING $file "no value of $name"
+        }
+    }
+    return $found
 }
 
-# Written bits, read bits and margins of a run log. A bit reads as 0 when its RBL has
-# risen to the threshold above the 0 V pre-discharge level by the strobe.
+# Written bits, read bits and margins of a run log. A bit reads as 0 when its RBL has risen by
+# the threshold from RWL's 50% point to the strobe.
 proc ::siret::pattern::count {log file} {
     variable rows
     variable columns
@@ -62,17 +76,18 @@ proc ::siret::pattern::count {log file} {
         set writtenRow {}
         set readRow {}
         for {set column 0} {$column < $columns} {incr column} {
-            set wbl [dict get $values wbl_r${row}_c$column]
-            if {$wbl >= (1 - $rail) * $supply} {
+            set low [dict get $values wbl_lo_r${row}_c$column]
+            set high [dict get $values wbl_hi_r${row}_c$column]
+            if {$low >= (1 - $rail) * $supply} {
                 set bit 1
-            } elseif {$wbl <= $rail * $supply} {
+            } elseif {$high <= $rail * $supply} {
                 set bit 0
             } else {
-                Fail LEVEL $file "WBL of column $column was at $wbl V while row $row was written, at neither rail"
+                Fail LEVEL $file "WBL of column $column went between $low V and $high V while row $row was written, not held at a rail"
             }
-            set rbl [dict get $values rbl_r${row}_c$column]
-            set seen [expr {$rbl >= $threshold ? 0 : 1}]
-            set margin [expr {($bit ? $threshold - $rbl : $rbl - $threshold) * 1e3}]
+            set rise [expr {[dict get $values rbl_r${row}_c$column] - [dict get $values rbl_start_r${row}_c$column]}]
+            set seen [expr {$rise >= $threshold ? 0 : 1}]
+            set margin [expr {($bit ? $threshold - $rise : $rise - $threshold) * 1e3}]
             if {$seen != $bit} {
                 lappend errors [list $row $column]
             }

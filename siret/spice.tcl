@@ -4,7 +4,7 @@ package require Tcl 8.6
 package provide siret::spice 0.1
 
 namespace eval ::siret::spice {
-    namespace export header run values table
+    namespace export header run check values table
 
     variable kit ihp-sg13g2
     variable corners {tt ss ff sf fs}
@@ -71,15 +71,21 @@ proc ::siret::spice::run {folder deck} {
     if {$status} {
         Fail RUN $log "ngspice failed ([string trim $message])"
     }
+    check $text $log
+    return $text
+}
+
+# A log with an error line, a time step too small, an aborted run or a failed source stepping
+# is a failed run
+proc ::siret::spice::check {log file} {
     set number 0
-    foreach line [split $text \n] {
+    foreach line [split $log \n] {
         incr number
         if {[regexp -nocase {^\s*error} $line]
                 || [regexp {Timestep too small|simulation\(s\) aborted|source stepping failed} $line]} {
-            Fail RUN $log:$number [string trim $line]
+            Fail RUN $file:$number [string trim $line]
         }
     }
-    return $text
 }
 
 # Figures printed as "name = value", each of NAMES exactly once. PATTERN, when given, takes the

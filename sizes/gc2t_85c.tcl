@@ -5,7 +5,7 @@
 # of 80 mV (stored 0) and 59 mV (stored 1) at ff and 85 C; with only 1.5 fF the
 # steps were 107 mV and 70 mV. -1.2 V wrote in 0.73 ns and -1.5 V stepped 90 mV.
 # The shielded-comb probe reached 2.32 fF with one SN finger on Metal2 and Metal3.
-# pitch_x grew from 1.22 to 1.24 um to fit a Metal5 VDD line between the RBLs of
+# The pitch grew from 1.22 to 1.24 um to fit a Metal5 VDD line between the RBLs of
 # mirrored columns, after the pattern bench read 24 bits wrong without it.
 
 set cell            gc2t_85c
@@ -35,6 +35,5 @@ set rbl_layer       Metal5
 set wwl_layer       GatPoly
 set rwl_layer       Metal1
 
-# cell pitch, mirrored in x and y in the array
-set pitch_x_um      1.24
-set pitch_y_um      2.64
+# length of the SN finger on Metal3; the generator derives the pitch from it and the sizes
+set comb_finger_um  1.49

@@ -37,6 +37,26 @@ cat build/test/pytest.txt
 count pytest build/test/pytest.txt
 [ $status -eq 0 ] || grep -q ' [1-9][0-9]* failed' build/test/pytest.txt || failed=$((failed + 1))
 
+echo "== corners of the sizing grid: DRC and LVS of the generated layouts"
+if make --no-print-directory extremes > build/test/extremes.txt 2>&1; then
+    for point in mw_min_mr_min mw_min_mr_max mw_max_mr_min mw_max_mr_max; do
+        signoff run signoff/gc2t_85c_extremes.toml -D point=$point --only drc,lvs > "build/test/extreme_$point.txt" 2>&1
+        status=$?
+        grep -E '^(PASS|FAIL|ERROR)|^ +(fail|error) |^SIGNOFF' "build/test/extreme_$point.txt"
+        if [ $status -eq 0 ] && grep -q '^PASS  drc' "build/test/extreme_$point.txt" \
+                && grep -q '^PASS  lvs' "build/test/extreme_$point.txt"; then
+            passed=$((passed + 1))
+        else
+            echo "$point: DRC or LVS failed (exit $status)"
+            failed=$((failed + 1))
+        fi
+    done
+else
+    cat build/test/extremes.txt
+    echo "extremes: the layouts were not built"
+    failed=$((failed + 1))
+fi
+
 for target in "$@"; do
     echo "== $target: views, layouts and sign-off"
     make --no-print-directory NAME="$target" signoff > "build/test/$target.txt" 2>&1

@@ -1,6 +1,7 @@
 # Sizes reader and bit-cell geometry of the layout generators.
 
 import os
+import subprocess
 import sys
 
 import pytest
@@ -121,25 +122,64 @@ def test_default_geometry():
     assert g.mr_gate[1] < g.mw_gate[0]
 
 
-def test_pitch_y_at_the_thick_oxide_limit(tmp_path):
-    # the lowest pitch keeps exactly TGO.b between MR and the thick oxide
-    g = geometry(DEFAULT)
-    rules = kit.load()
-    slack = g.tgo_y0 - g.mr_y1 - rules["TGO_b"]
-    lowest = round(g.pitch_y - slack, 3)
-    geometry(with_values(tmp_path, pitch_y_um=f"{lowest:.3f}"))
-    with pytest.raises(bitcell.LayoutError, match="below TGO.b"):
-        geometry(with_values(tmp_path, pitch_y_um=f"{lowest - 0.005:.3f}"))
+# derived pitch: each constraint binds at some point, with less than the 10 nm of rounding left,
+# and none is broken anywhere on the corners of the sizing grid
+
+def slacks(g):
+    r = g.rules
+    tap_m1_x0 = g.pitch_x - r["V1_a"] / 2 - r["V1_c"]
+    sn_m1_x1 = (g.sn_poly_x[0] + g.sn_poly_x[1]) / 2 + r["Cnt_a"] / 2 + r["M1_c1"]
+    return {
+        "rbl_shield": g.pitch_x - r["Mn_a"] / 2 - r["Mn_b"] - (g.x_rbl + r["Mn_a"] / 2),
+        "mw_to_tap": g.tap[0] - (g.x0 + g.mw_w) - r["Act_b"],
+        "sn_bar_to_tap": tap_m1_x0 - sn_m1_x1 - r["M1_b"],
+        "thick_oxide": g.tgo_y0 - g.mr_y1 - r["TGO_b"],
+        "sn_contact": g.mw_y0 - (g.sn_cont_y + r["Cnt_a"] / 2) - r["Cnt_e"],
+        "comb": g.finger_y1 - g.finger_y0 - g.comb_finger,
+    }
 
 
-def test_pitch_x_at_the_rbl_shield_limit(tmp_path):
-    # the lowest pitch keeps exactly Mn.b between the RBL line and the Metal5 shield on the edge
-    rules = kit.load()
+@pytest.mark.parametrize("changes, binding, pitch", [
+    ({}, ("rbl_shield", "comb"), (1.24, 2.64)),
+    ({"mw_w_um": "1.0"}, ("mw_to_tap",), (1.69, 2.64)),
+    ({"mr_w_um": "0.5"}, ("sn_bar_to_tap",), (1.41, 2.64)),
+    ({"mw_l_um": "1.0", "comb_finger_um": "0.5"}, ("thick_oxide",), (1.24, 2.93)),
+])
+def test_each_pitch_constraint_binds(tmp_path, changes, binding, pitch):
+    g = geometry(with_values(tmp_path, **changes))
+    assert (g.pitch_x, g.pitch_y) == pytest.approx(pitch)
+    for name, slack in slacks(g).items():
+        assert slack > -1e-9, name
+        if name in binding:
+            assert slack < 0.01, name
+
+
+@pytest.mark.parametrize("point", ["mw_min_mr_min", "mw_min_mr_max", "mw_max_mr_min", "mw_max_mr_max"])
+def test_grid_corners_keep_every_constraint(point):
+    g = geometry(case(f"sizes_extreme_{point}.tcl"))
+    assert min(slacks(g).values()) > -1e-9
+
+
+def test_a_pitch_in_the_sizes_file_is_refused(tmp_path):
+    path = tmp_path / "sizes.tcl"
+    path.write_text(open(DEFAULT).read() + "set pitch_x_um 1.3\n")
+    with pytest.raises(bitcell.LayoutError, match="pitch_x_um is set, but the generator derives the pitch"):
+        geometry(str(path))
+
+
+# array area from the geometry alone
+
+def test_array_area_by_hand():
+    # the core overhangs the pitch by 0.35 um on the left (n-well around MW) and 0.46 um at the
+    # bottom (n-well below MR), and mirroring puts that overhang on every side
     g = geometry(DEFAULT)
-    lowest = round(g.x_rbl + rules["Mn_a"] + rules["Mn_b"], 3)
-    geometry(with_values(tmp_path, pitch_x_um=f"{lowest:.3f}"))
-    with pytest.raises(bitcell.LayoutError, match="no room for the Metal5 VDD shield"):
-        geometry(with_values(tmp_path, pitch_x_um=f"{lowest - 0.005:.3f}"))
+    assert bitcell.array_area(g, 8, 8) == pytest.approx((8 * 1.24 + 0.70) * (8 * 2.64 + 0.92))
+    assert bitcell.array_area(g, 8, 8) == pytest.approx(234.0648)
+
+
+def test_odd_array_is_refused():
+    with pytest.raises(bitcell.LayoutError, match="not mirrored onto itself"):
+        bitcell.array_area(geometry(DEFAULT), 7, 8)
 
 
 @pytest.mark.parametrize("name, value", [("mw_model", "sg13_lv_pmos"), ("mr_model", "sg13_lv_nmos")])
@@ -164,3 +204,52 @@ def test_grid_snap():
     assert bitcell.nm(0.1234) == 125
     assert bitcell.nm(2.64) == 2640
     assert bitcell.nm(-0.146) == -145
+
+
+# area of a grid of points, as the sizing search asks for it
+
+import area  # noqa: E402
+
+
+def grid(tmp_path, text, name="grid.txt"):
+    path = tmp_path / name
+    path.write_text(text)
+    return str(path)
+
+
+def test_grid_area_in_either_order(tmp_path):
+    small, large = "0.30 0.40 0.30 0.30", "0.50 1.00 0.50 0.30"
+    forward = area.areas(DEFAULT, grid(tmp_path, f"{small}\n{large}\n", "forward.txt"))
+    backward = area.areas(DEFAULT, grid(tmp_path, f"{large}\n{small}\n", "backward.txt"))
+    assert forward == backward[::-1]
+    assert forward[0] == f"{small} 1.24 2.64 234.0648"
+    assert forward[1] == f"{large} 1.41 2.93 {(8 * 1.41 + 0.70) * (8 * 2.93 + 0.92):.4f}"
+
+
+@pytest.mark.parametrize("text, message", [
+    ("0.30 0.40 0.30\n", r"grid.txt:1: expected mw_w_um mw_l_um mr_w_um mr_l_um"),
+    ("# points\n0.30 0.40 0.30 0.3u\n", r"grid.txt:2: expected mw_w_um mw_l_um mr_w_um mr_l_um"),
+    ("# no points\n", r"grid.txt: no points in grid file"),
+])
+def test_garbled_grid_fails(tmp_path, text, message):
+    with pytest.raises(sizefile.SizesError, match=message):
+        area.areas(DEFAULT, grid(tmp_path, text))
+
+
+def test_missing_grid_fails(tmp_path):
+    with pytest.raises(sizefile.SizesError, match="cannot read grid file"):
+        area.areas(DEFAULT, str(tmp_path / "none.txt"))
+
+
+def test_refused_point_names_its_line(tmp_path):
+    # MW below the kit's minimum thick-oxide length
+    with pytest.raises(bitcell.LayoutError, match=r"grid.txt:2: .*mw_l_um 0.35 is below 0.4"):
+        area.areas(DEFAULT, grid(tmp_path, "0.30 0.40 0.30 0.30\n0.30 0.35 0.30 0.30\n"))
+
+
+def test_area_command_fails_on_a_refused_point(tmp_path):
+    path = grid(tmp_path, "0.30 0.40 0.30 0.30\n0.30 0.35 0.30 0.30\n")
+    run = subprocess.run(["klayout", "-zz", "-r", os.path.join(ROOT, "layout", "area.py"), "-rd", f"sizes={DEFAULT}",
+                          "-rd", f"grid={path}"], capture_output=True, text=True, timeout=120)
+    assert run.returncode == 1
+    assert "grid.txt:2:" in run.stderr

@@ -1,7 +1,7 @@
 # Pattern bench on a stand-in 8x8 array whose reads are known by hand, counted by its post script.
 #
-# In tests/cases/pattern_array_ideal.spice a stored 0 drives its RBL along a ramp that reaches
-# rise0 5 ns after the 50% point of RWL, and a stored 1 holds it at 0 V.
+# In tests/cases/pattern_array_ideal.spice a read first sets RBL to a start level and then ramps it
+# from RWL's 50% point by rise0 (stored 0) or rise1 (stored 1) in 5 ns.
 
 import os
 import re
@@ -14,7 +14,6 @@ from test_benches import ROOT, simulate
 DECK = os.path.join(ROOT, "benches", "gc2t_85c_array8_pattern.sp")
 CELL = "pattern_array_ideal.spice"
 PATTERN = ["11010101", "11101010", "01110101", "10111010", "01011101", "10101110", "01010111", "10101011"]
-ZEROS = sum(row.count("0") for row in PATTERN)
 
 
 def count(folder):
@@ -27,15 +26,22 @@ def count(folder):
     return run.returncode, figures, output
 
 
-def pattern_run(tmp_path, rise0, stuck=(-1, -1), edit=None):
-    params = {"rise0": rise0, "stuck_row": stuck[0], "stuck_col": stuck[1]}
-    code, _, log = simulate(tmp_path, "pattern", params, cell=CELL, deck=DECK, edit=edit)
+def pattern_run(tmp_path, rise0, rise1=0.0, start=-0.025, stuck=(-1, -1), edit=None):
+    params = {"rise0": rise0, "rise1": rise1, "start": start, "stuck_row": stuck[0], "stuck_col": stuck[1]}
+
+    # Gear integration, because the stand-in's RBL follower settles in a few ps, far below the
+    # deck's time step, and trapezoidal integration rings on it by about 2 mV
+    def gear(body):
+        return ".option method=gear\n" + (edit(body) if edit else body)
+    code, _, log = simulate(tmp_path, "pattern", params, cell=CELL, deck=DECK, edit=gear)
     (tmp_path / "run.log").write_text(log)
     return code, log
 
 
-def test_rbl_just_above_the_threshold_reads_0(tmp_path):
-    code, log = pattern_run(tmp_path, 0.105)
+def test_rises_just_past_the_threshold_read_right(tmp_path):
+    # a stored 0 rises 105 mV and a stored 1 95 mV, both from -25 mV, so a threshold at 100 mV
+    # above 0 V would read every 0 wrong
+    code, log = pattern_run(tmp_path, 0.105, rise1=0.095)
     assert code == 0, log
     status, figures, output = count(tmp_path)
     assert status == 0, output
@@ -43,12 +49,12 @@ def test_rbl_just_above_the_threshold_reads_0(tmp_path):
     assert float(figures["margin_mv"]) == pytest.approx(5.0, abs=0.5)
 
 
-def test_rbl_just_below_the_threshold_reads_1(tmp_path):
-    code, log = pattern_run(tmp_path, 0.095)
+def test_rises_just_short_of_the_threshold_read_wrong(tmp_path):
+    code, log = pattern_run(tmp_path, 0.095, rise1=0.105)
     assert code == 0, log
     status, figures, output = count(tmp_path)
     assert status == 0, output
-    assert int(figures["errors"]) == ZEROS
+    assert int(figures["errors"]) == 64
     assert float(figures["margin_mv"]) == pytest.approx(-5.0, abs=0.5)
 
 
@@ -62,6 +68,22 @@ def test_one_cell_stuck_at_1_is_one_error(tmp_path):
     assert figures["errors"] == "1"
     assert re.findall(r"^wrong bit at .*$", output, re.M) == ["wrong bit at row 5 column 1"]
     assert float(figures["margin_mv"]) == pytest.approx(-100.0, abs=0.5)
+
+
+def test_data_that_changes_before_the_wwl_return_ends_fails(tmp_path):
+    # every data edge 3.6 ns early, so each row's WBLs move at +6.4 ns, during the WWL return
+    def early(body):
+        def shift(line):
+            words = line.split(" ")
+            return " ".join(f"{float(w[:-1]) - 3.6:g}n" if w.endswith("n") and w[:-1].replace(".", "").isdigit()
+                            else w for w in words)
+        return "\n".join(shift(line) if line.startswith("Vd") else line for line in body.split("\n"))
+    code, log = pattern_run(tmp_path, 0.105, edit=early)
+    assert code == 0, log
+    status, figures, output = count(tmp_path)
+    assert status != 0
+    assert "not held at a rail" in output
+    assert not figures
 
 
 def test_a_run_without_the_last_read_fails(tmp_path):

@@ -1,6 +1,8 @@
 * Behavioural stand-in for gc2t_85c_array8 in the pattern bench tests, with answers known by hand
-* Parameters are global and set by each test: rise0 (RBL of a stored 0, in V, 5 ns after the 50%
-* point of RWL), stuck_row and stuck_col (the cell that always stores 1); vdd and vwwl come from the deck
+* Parameters are global and set by each test: start (the RBL level that a read sets from 10% of
+* RWL's rise), rise0 and rise1 (how far RBL then rises by 5 ns after RWL's 50% point, for a
+* stored 0 and a stored 1), stuck_row and stuck_col (the cell that always stores 1); vdd and vwwl
+* come from the deck
 .subckt pattern_bit WWL WBL RWL RBL VDD row=0 col=0
 Csn sn 0 2f
 Rhold sn 0 1e15
@@ -11,11 +13,11 @@ Bwrite 0 sn I = v(WWL) < {(vdd + vwwl) / 2}
 + ? ({((row == stuck_row) && (col == stuck_col)) ? vdd : 0} + {((row == stuck_row) && (col == stuck_col)) ? 0 : 1} * v(WBL) - v(sn)) / 5k
 + : 0
 
-* read: from the 50% point of RWL a stored 0 ramps an inner node to rise0 at 5 ns, and RBL
-* follows it in a few ps; with RWL low the node is cleared
+* read: from 10% of RWL's rise RBL follows start plus an inner ramp in a few ps; the ramp starts
+* at RWL's 50% point and reaches rise0 or rise1 5 ns later; with RWL below 50% it is cleared
 Cramp ramp 0 1f
-Bramp 0 ramp I = v(RWL) > {vdd / 2} ? (v(sn) < {vdd / 2} ? {rise0 / 5n * 1f} : 0) : -v(ramp) * 1m
-Bfollow 0 RBL I = v(RWL) > {vdd / 2} ? (v(ramp) - v(RBL)) * 1m : 0
+Bramp 0 ramp I = v(RWL) > {vdd / 2} ? (v(sn) < {vdd / 2} ? {rise0 / 5n * 1f} : {rise1 / 5n * 1f}) : -v(ramp) * 1m
+Bfollow 0 RBL I = v(RWL) > {0.1 * vdd} ? ({start} + v(ramp) - v(RBL)) * 1m : 0
 Crbl RBL 0 0.2f
 .ends
 

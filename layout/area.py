@@ -1,0 +1,78 @@
+# Pitch and 8x8 array area of the bit cell over a grid of device sizes, from the generator's
+# geometry and without drawing.
+#
+# Run as: klayout -zz -r layout/area.py -rd sizes=sizes/NAME.tcl -rd grid=FILE
+# Each line of FILE is one point, "mw_w_um mw_l_um mr_w_um mr_l_um"; the other sizes come from
+# the sizes file. Each printed line repeats the point and adds pitch_x_um, pitch_y_um and the
+# array's area in um2.
+
+import importlib.util
+import os
+import re
+import sys
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+sys.path.insert(0, HERE)
+import bitcell  # noqa: E402
+import rules as kit  # noqa: E402
+import sizes as sizefile  # noqa: E402
+
+# layout/array.py by its path, since "array" is also a module of Python's own
+_spec = importlib.util.spec_from_file_location("array_layout", os.path.join(HERE, "array.py"))
+array_layout = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(array_layout)
+
+NAMES = ("mw_w_um", "mw_l_um", "mr_w_um", "mr_l_um")
+NUMBER = r"[0-9]+(\.[0-9]+)?"
+
+
+def read_grid(path):
+    """The points of a grid file, as tuples of the size strings, with their line numbers."""
+    try:
+        with open(path) as handle:
+            lines = handle.read().splitlines()
+    except OSError as error:
+        raise sizefile.SizesError(f"{path}: cannot read grid file ({error.strerror})")
+    points = []
+    for number, text in enumerate(lines, 1):
+        words = text.split()
+        if not words or words[0].startswith("#"):
+            continue
+        if len(words) != len(NAMES) or not all(re.fullmatch(NUMBER, word) for word in words):
+            raise sizefile.SizesError(f"{path}:{number}: expected {' '.join(NAMES)}, got '{text.strip()}'")
+        points.append((number, tuple(words)))
+    if not points:
+        raise sizefile.SizesError(f"{path}: no points in grid file")
+    return points
+
+
+def areas(sizes_path, grid_path):
+    """Lines of the point, the pitch and the array area, one for each point of the grid."""
+    base = sizefile.read(sizes_path)
+    rules = kit.load()
+    lines = []
+    for number, point in read_grid(grid_path):
+        values = dict(base, **dict(zip(NAMES, point)))
+        try:
+            geometry = bitcell.Geometry(values, f"{grid_path}:{number}", rules)
+        except sizefile.SizesError as error:
+            raise bitcell.LayoutError(f"{grid_path}:{number}: {error}")
+        area = bitcell.array_area(geometry, array_layout.ROWS, array_layout.COLUMNS)
+        lines.append(" ".join(point) + f" {geometry.pitch_x:.2f} {geometry.pitch_y:.2f} {area:.4f}")
+    return lines
+
+
+def main():
+    sizes_path = globals().get("sizes")
+    grid_path = globals().get("grid")
+    if not sizes_path or not grid_path:
+        raise bitcell.LayoutError("usage: klayout -zz -r layout/area.py -rd sizes=sizes/NAME.tcl -rd grid=FILE")
+    print("\n".join(areas(sizes_path, grid_path)))
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (bitcell.LayoutError, kit.RuleError, sizefile.SizesError) as error:
+        print(f"area.py: {error}", file=sys.stderr)
+        sys.exit(1)

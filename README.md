@@ -9,7 +9,7 @@ The machine needs Tcl 8.6 with tcltest, Python 3 with venv, GNU make, the IHP SG
     make          # views, layouts and sign-off of the default target gc2t_85c
     make test     # unit tests, then every target built from source and signed off
 
-`make NAME=gc2t_85c predict` runs the equation core (`tclsh siret/siret.tcl predict targets/gc2t_85c.target`), which predicts the couplings, disturb step, leakage and retention of the sized cell at each corner into `build/gc2t_85c/predicted.md`; sign-off holds that prediction against the retention bench. `make NAME=gc2t_85c layout` builds only the layouts into `build/gds/`. While working on a bench, `signoff sim signoff/gc2t_85c.toml read --corner tt` runs one bench on the extracted cell and prints what it measures. After a change of sizes or of the schematic writer, `make update-views` copies the views just built over the committed ones in `cells/`, and sign-off holds the two equal.
+`make NAME=gc2t_85c predict` runs the equation core (`tclsh siret/siret.tcl predict targets/gc2t_85c.target`), which predicts the couplings, disturb step, leakage and retention of the sized cell at each corner into `build/gc2t_85c/predicted.md`; sign-off holds that prediction against the retention bench. `make NAME=gc2t_85c layout` builds only the layouts into `build/gds/`, with a pitch that the generator derives from the sizes and the kit's rules; `klayout -zz -r layout/area.py -rd sizes=sizes/gc2t_85c.tcl -rd grid=FILE` gives that pitch and the 8x8 array's area for a list of MW and MR sizes without drawing them, and `make extremes` draws the four corners of the sizing grid for their DRC and LVS runs. While working on a bench, `signoff sim signoff/gc2t_85c.toml read --corner tt` runs one bench on the extracted cell and prints what it measures. After a change of sizes or of the schematic writer, `make update-views` copies the views just built over the committed ones in `cells/`, and sign-off holds the two equal.
 
 ## Layout of the repository
 
@@ -18,7 +18,7 @@ The machine needs Tcl 8.6 with tcltest, Python 3 with venv, GNU make, the IHP SG
 | `targets/` | target files, one key and value a line |
 | `sizes/` | device sizes and levels of each target, read by every view |
 | `siret/` | the Tcl package: target reader, schematic writer and netlist check, the equation core (coupling, leakage, retention, prediction), the Fowler-Nordheim recomputation of Figure 7 and the count of the pattern test |
-| `layout/` | KLayout generators of the bit cell and the array |
+| `layout/` | KLayout generators of the bit cell and the array, and the area of a grid of sizes |
 | `cells/` | generated schematics, symbols and netlists, committed |
 | `benches/` | ngspice decks that signoff runs on the extracted cell and array |
 | `signoff/` | sign-off configuration, the locked limits and the open items |

@@ -33,13 +33,14 @@ signoff runs every ngspice run on one thread, and so do the bench tests. The pla
 
 | Part | Core-minutes | Source |
 |---|---|---|
-| gc2t_85c sign-off, faults included | 31.0 | measured above |
+| gc2t_85c sign-off, faults sn_open_lvs, sn_open_pattern and wwl_overlap included | 31.0 | measured above |
+| fault write_l_min: a rerun of the equation core and 5 retention runs | about 2.3 | estimated from the runs above |
 | gc2t_85c equation core | 1.0 | measured above |
-| write_l_min, 5 retention runs | 1.2 | estimated from the retention runs above |
-| one target in all | about 33 | |
-| gc2t_27c and gc3t_85c, each like gc2t_85c | about 66 | not built |
+| one target in all | about 34 | |
+| gc2t_27c and gc3t_85c, each like gc2t_85c | about 69 | not built |
 | unit tests | 4.1 | measured above |
+| DRC and LVS of the four corners of the sizing grid (`make extremes` and four `signoff run --only drc,lvs`) | 2.8 | measured on 2026-12-21, 166 core-seconds and 93 s |
 | sizing search, 5 core-minutes a target | 15 | the issue's bound, not built |
-| total | about 118 | |
+| total | about 125 | |
 
-The budget closes on a 2-core machine today, and only barely once all three targets and the sizing search are built. Today's CI, one target with its benches and faults, spends about 36 core-minutes, or 18 minutes of wall time on 2 cores. With the other two targets and the sizing search, about 118 of the 120 core-minutes are expected, which leaves no room for the variation above. Retention is the largest single part (10 core-minutes a target), so it is the first place to save: a retention run that carried the 15 unselected cells of each column as one lumped load would simulate 4 cells instead of 32. Only the rows marked measured are measured; the others wait for their parts, and each adds its figure here when it is built.
+Today's CI, one target with its benches and faults, the grid corners and the unit tests, spends about 41 core-minutes, or about 21 minutes of wall time on 2 cores, so it fits. The budget does not close once the other two targets and the sizing search are built: about 125 core-minutes are expected against 120, before the variation above. Retention is the largest single part (10 core-minutes a target), so it is the first place to save: a retention run that carried the 15 unselected cells of each column as one lumped load would simulate 4 cells instead of 32. Only the rows marked measured are measured; the others wait for their parts, and each adds its figure here when it is built.

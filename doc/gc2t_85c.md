@@ -21,11 +21,32 @@ The sizes and levels are in `sizes/gc2t_85c.tcl`. They were chosen from the writ
 
 The ports are in the order WWL WBL RWL RBL VDD in the schematic and for LVS. The array names them with their row or column: WWL0 to WWL7, RWL0 to RWL7, WBL0 to WBL7, RBL0 to RBL7, and one VDD.
 
-WBL must not move while its column is read. In the array a WBL couples 0.90 fF into the RBL of its own column, whose wiring is 12.5 fF, so a 1.2 V step of WBL during a read would lift the RBL of a stored 1 by about 85 mV, nearly all of the 92 mV margin of the pattern test.
+WBL must not move while its column is read. In the array a WBL couples 0.90 fF into the RBL of its own column, whose wiring is 12.5 fF, so a 1.2 V step of WBL during a read would lift the RBL of a stored 1 by about 85 mV, more than the 67 mV margin of the pattern test.
 
 ## Layout
 
-`layout/bitcell.py` places the kit's `pmos` and `pmosHV` PCells turned by 90 degrees, so that their gates run along the row and their diffusions up the cell. It then flattens them, drops their n-well, thick-oxide and pSD boxes and draws those layers again as single regions over the cell, which merge with the neighbours' in the array. Its spacings, enclosures and pad sizes come from the kit's rule table (`sg13g2_tech.json`) by rule name, and the generator refuses a pitch that breaks TGO.b between the two devices or leaves no room for the VDD lines between the RBLs of mirrored columns.
+`layout/bitcell.py` places the kit's `pmos` and `pmosHV` PCells turned by 90 degrees, so that their gates run along the row and their diffusions up the cell. It then flattens them, drops their n-well, thick-oxide and pSD boxes and draws those layers again as single regions over the cell, which merge with the neighbours' in the array. Its spacings, enclosures and pad sizes come from the kit's rule table (`sg13g2_tech.json`) by rule name.
+
+The generator derives the pitch from the sizes and the kit's rules, rounded up to 10 nm so that the cell's centre lines fall on the 5 nm grid. The sizes file gives the length of the SN finger (`comb_finger_um`) instead of a pitch, and a sizes file that sets a pitch is refused.
+
+| Pitch | Constraint | Binds for |
+|---|---|---|
+| across the row | Mn.b from the RBL line to the Metal5 VDD line on the cell edge | MR up to 0.37 um wide, the present cell (1.24 um) |
+| across the row | Act.b from MW's active to the n-well tap | MW wider than 0.56 um, with MR at 0.30 um |
+| across the row | M1.b from the SN Metal1 bar to the tap's Metal1 | MR wider than 0.37 um |
+| up the cell | TGO.b from MR to the thick oxide below the tap and MW | a long MW with a short finger |
+| up the cell | the SN finger between the bit-line pads on both edges | the present cell (2.64 um with a 1.49 um finger) |
+
+`layout/area.py` gives the pitch and the 8x8 array's area for a whole grid of MW and MR sizes in one call, from the same geometry and without drawing. The array's bounding box is eight pitches plus, on every side, the core's overhang on its left and lower edges (0.35 um and 0.46 um of n-well), because mirroring turns the other two edges inward. `layout/array.py` holds every array it draws to that area and fails if they differ. `make extremes` draws the four corners of the sizing grid (MW 0.30/0.40 um and 0.50/1.00 um, MR 0.30/0.13 um and 0.50/0.30 um) from `tests/cases/sizes_extreme_*.tcl`, and `make test` runs `signoff run signoff/gc2t_85c_extremes.toml -D point=... --only drc,lvs` on each.
+
+| Grid corner | Pitch (um) | Array (um2) | DRC and LVS |
+|---|---|---|---|
+| MW 0.30/0.40, MR 0.30/0.13 | 1.24 by 2.64 | 234.06 | clean |
+| MW 0.30/0.40, MR 0.50/0.30 | 1.41 by 2.64 | 264.04 | clean |
+| MW 0.50/1.00, MR 0.30/0.13 | 1.24 by 2.76 | 244.26 | clean |
+| MW 0.50/1.00, MR 0.50/0.30 | 1.41 by 2.93 | 291.83 | clean |
+
+The figures are from `make extremes` and the four sign-off runs of 2026-12-21. The first runs found two rules that a wide MR breaks and the fixed pitch had hidden: the SN Via1 left the end of the Metal2 finger (M2.c1), and the SN Metal1 bar came within M1.b of the tap's Metal1. The via now stays inside the finger, and the M1.b constraint joined the table above.
 
 From the bottom edge up, the cell holds MR with its RBL contact centred on the edge, then its gate, its RWL contact under the RWL strap, the thick-oxide edge, MW's SN contact, MW's gate (the WWL poly) and MW's WBL contact centred on the top edge. The edge contacts are shared with the row mirrored across that edge. The SN connection leaves MR's gate to the right, runs up beside the RWL contact in poly and meets MW's SN contact on Metal1. The n-well tap sits on the right edge beside MW's SN contact and is shared with the cell mirrored across that edge. The hole it needs in pSD is sized for pSD.l in the array, where two cells share it.
 
@@ -82,19 +103,19 @@ The measurements are tested in `tests/test_benches.py` on stand-in cells whose a
 | 2 | 01110101 | 6 | 01010111 |
 | 3 | 10111010 | 7 | 10101011 |
 
-In cycles 1 to 8 the row's data goes onto all eight WBLs at the start of the cycle, each through a buffer of two kit inverters, and the row's WWL is asserted to VWWL_ON from +2 ns (0.2 ns edge) and returned to VDD from +6 ns (1 ns edge). The rows already written hold with WWL at VDD while their WBLs move, so every write disturbs them. After the last write every WBL goes to VDD and stays there. In cycles 9 to 16 the pre-discharge of all eight RBLs (a kit NMOS of 0.5/0.13 um on each) is released at +1.8 ns, the row's RWL is asserted at +2 ns with a 0.2 ns edge, and each RBL is sampled 5 ns after RWL's 50% point. A bit reads 0 when its RBL is at least 100 mV above 0 V there, and 1 otherwise. Since RBL only rises during a read, that is the same as passing 100 mV within the 5 ns.
+In cycles 1 to 8 the row's data goes onto all eight WBLs at the start of the cycle, each through a buffer of two kit inverters, and the row's WWL is asserted to VWWL_ON from +2 ns (0.2 ns edge) and returned to VDD from +6 ns (1 ns edge). The rows already written hold with WWL at VDD while their WBLs move, so every write disturbs them. After the last write every WBL goes to VDD and stays there. In cycles 9 to 16 the pre-discharge of all eight RBLs (a kit NMOS of 0.5/0.13 um on each) is released at +1.8 ns, the row's RWL is asserted at +2 ns with a 0.2 ns edge, and each RBL is sampled at RWL's 50% point and 5 ns later. A bit reads 0 when its RBL has risen at least 100 mV between the two, and 1 otherwise. The rise is counted from RWL's 50% point because releasing the pre-discharge gate pulls every floating RBL to about -25 mV, so a threshold at 100 mV above 0 V would ask a stored 0 for 125 mV and a stored 1 for only 75 mV. RBL only rises during a read (on the extracted array each RBL's highest level in the window is its level at 5 ns), so the sample at 5 ns stands for the rise within 5 ns. A bit exactly at the threshold reads 0, so a stored 1 there is an error with a margin of zero.
 
-The deck prints every WBL 2 ns into its row's write and every RBL at its strobe. The post script `tclsh siret/siret.tcl pattern` (`siret/pattern.tcl`) takes the written bits from those WBL levels and refuses one more than 10% of the supply from a rail. It checks that the written pattern has both values in every row and column and no two equal rows, and prints the map of each row as written and as read, each wrong bit, `errors` and `margin_mv`, the least distance of any RBL from 100 mV on the side of its written bit. A log with an ngspice error line, a value missing, printed twice or not a number gives no figures. `tests/pattern.test` holds the count against logs written by the test (a bit just past and just short of the threshold for each stored level, the least margin in both orders, one stuck bit, and each kind of bad log). `tests/test_pattern.py` runs the bench on the stand-in array `tests/cases/pattern_array_ideal.spice`, whose stored 0 ramps its RBL to a set level at 5 ns: at 105 mV every bit reads right with a 5 mV margin, at 95 mV each of the 24 stored 0s reads 1, one cell stuck at 1 gives exactly one error at its row and column, and a run whose last RWL never rises gives no figures.
+The deck prints the lowest and highest level of every WBL from the 50% point of its row's WWL assertion until WWL is back within 1% of VDD, and every RBL at its two samples. The post script `tclsh siret/siret.tcl pattern` (`siret/pattern.tcl`) takes the written bits from those WBL levels and refuses a WBL that leaves its rail by more than 10% of the supply during the write, so data that changed before the WWL return had ended fails the run instead of passing it. It checks that the written pattern has both values in every row and column and no two equal rows, and prints the map of each row as written and as read, each wrong bit, `errors` and `margin_mv`, the least distance of any RBL from 100 mV on the side of its written bit. A log with an ngspice error, a time step too small or an aborted run, or with a value missing, printed twice or not a number, gives no figures. `tests/pattern.test` holds the count against logs written by the test (a bit just past and just short of the threshold for each stored level, the least margin in both orders, one stuck bit, and each kind of bad log). `tests/test_pattern.py` runs the bench on the stand-in array `tests/cases/pattern_array_ideal.spice`, where a read first sets RBL to -25 mV and then ramps it from RWL's 50% point by a set rise in 5 ns. With 105 mV for a stored 0 and 95 mV for a stored 1 every bit reads right with a 5 mV margin, with the two swapped all 64 bits read wrong, one cell stuck at 1 gives exactly one error at its row and column, data edges moved 3.6 ns early (into the WWL return) fail the run, and a run whose last RWL never rises gives no figures.
 
-The first layout, at a pitch of 1.22 um, failed the test. The RBLs of two mirrored columns ran on Metal5 0.58 um apart with their contact stacks facing each other, and the extracted array coupled 2.85 fF between them and 0.92 fF between the RBLs across the other edge, against about 7.5 fF of wiring on each. A stored 1 between two columns that read 0 was pulled up to 0.36 V. Each attempt was run with `signoff sim signoff/gc2t_85c.toml pattern` on 2026-12-21, and the last one by the sign-off run of `make`.
+The first layout, at a pitch of 1.22 um, failed the test. The RBLs of two mirrored columns ran on Metal5 0.58 um apart with their contact stacks facing each other, and the extracted array coupled 2.85 fF between them and 0.92 fF between the RBLs across the other edge, against about 7.5 fF of wiring on each. A stored 1 between two columns that read 0 was pulled up to 0.36 V. Each attempt was run with `signoff sim signoff/gc2t_85c.toml pattern` on 2026-12-21. The margins of the first two were counted by the first version of the count, from 0 V at the strobe; the review of the bench then moved the count to the rise from RWL's 50% point, and the last row gives both.
 
 | Layout | RBL to RBL, across the tap edge and the other edge (fF) | RBL wiring in the array (fF) | Errors at tt | Least margin |
 |---|---|---|---|---|
 | as first drawn, pitch 1.22 um | 2.85, 0.92 | 7.5 | 24 | -258.6 mV |
 | Metal5 VDD lines on both side edges, pitch 1.24 um | 0.91, 0.16 | 11.2 | 0 | 44.4 mV |
-| and VDD from Metal2 to Metal4 between the contact stacks on the right edge | 0.28, 0.16 | 12.5 | 0 | 91.5 mV (fs) to 92.1 mV (sf) |
+| and VDD from Metal2 to Metal4 between the contact stacks on the right edge | 0.28, 0.16 | 12.5 | 0 | 91.5 mV (fs) to 92.1 mV (sf) from 0 V, 66.6 mV (ss) to 67.4 mV (ff) as a rise |
 
-The last layout is the one built. A variant with the Metal5 line on the tap edge alone, extracted by Magic outside signoff and run through the same deck, still read 12 bits wrong, so both edges need their line. The worst bit left is a stored 1 between two columns that read 0, which rises to about 8 mV. One run of the bench costs about 51 core-seconds (see `doc/budget.md`).
+The last layout is the one built. A variant with the Metal5 line on the tap edge alone, extracted by Magic outside signoff and run through the same deck, still read 12 bits wrong, so both edges need their line. The worst bit left is a stored 1 between two columns that read 0, which rises about 33 mV, from -25 mV to +8 mV. One run of the bench costs about 51 core-seconds (see `doc/budget.md`).
 
 ## Specification results
 
@@ -110,7 +131,7 @@ From the sign-off run of `make` on 2026-12-21 (`signoff run signoff/gc2t_85c.tom
 | read_mc | at most 5 ns | 0.396 ns | tt, 85 C, sample 11 | |
 | disturb | at most 150 mV | 61.0 mV | ff, 85 C, stored 0 | 43.7 mV to 58.5 mV elsewhere |
 | disturb_mc | at most 150 mV | 57.5 mV | tt, 85 C, sample 17 | |
-| pattern | no error | 0 errors | every corner | least margin 91.5 mV (fs) to 92.1 mV (sf) |
+| pattern | no error | 0 errors | every corner | least margin 66.6 mV (ss) to 67.4 mV (ff) |
 | mr_stress | at most 1.5 V | 1.475 V | ss, 85 C, 1.32 V | 1.472 V the least |
 | leakage (stretch, no limit) | | 22.3 pA | ff, stored 1 | 3.76 pA tt, 0.69 pA ss |
 | retention_100 (stretch) | at least 100 us | 73.3 us | ff, 85 C | missed |
@@ -144,19 +165,19 @@ The prediction row (0.6667 to 1.5) holds at every corner. The agreement was not 
 
 The predicted steps use the post-layout devices too. With the kit's pre-layout devices, which add their own estimate of the gate fringe, the disturb bench on the extracted cell stepped a stored 0 by up to 108.5 mV at ff and 85 C instead of 61.5 mV, on the layout before the RBL shields (`doc/studies/fringe.sh`, results in `doc/studies/fringe.md`). The row holds either way. Magic's extraction of the drawn cell gives 0.0147 fF of WWL wiring on SN and nothing for the fringe between MW's gate and its SN diffusion, so the true step lies between the two columns of that study.
 
-MW is at the kit's minimum length for the thick-oxide PMOS (Gat.a4, 0.40 um), so the retention with MW at its minimum is the one above, 74.0 us predicted at ff. The planted fault write_l_min, which cuts MW to that length, would change nothing and stays in `signoff/pending` (design review, finding 1).
+MW is at the kit's minimum length for the thick-oxide PMOS (Gat.a4, 0.40 um), so the retention with MW at its minimum is the one above, 74.0 us predicted at ff. The planted fault write_l_min, which cuts MW to that length, changes nothing and stands in `signoff/pending` with these figures (design review, finding 1).
 
 `make test` also prints Figure 7 of the same paper recomputed by `siret/fowler.tcl` from equations 8a and 9a with the parameters the paper lists. Read plainly (J = alpha E^2 exp(-beta / E) with E in V/cm, C_FI taken equal to C_INJ), the equations give -1.4e-6 V, -1.9e-5 V and -4.1e-5 V after 1 us for 15 V, 16.5 V and 17 V on the control gate, against the published -0.054 V, -0.361 V and -0.834 V. No reading of the listed parameters that was tried reproduces the figure, so the comparison is printed and gates nothing.
 
 ## Planted faults
 
-Each fault is a patch in `tests/faults/` that signoff applies to a copy of the project before it rebuilds the layouts with `make layout` and reruns the check the fault must fail. All four entries of `signoff/gc2t_85c.toml` run in every sign-off run. The figures are from the sign-off run of `make` on 2026-12-21.
+Each fault is a patch in `tests/faults/` that signoff applies to a copy of the project before it rebuilds and reruns the check the fault must fail. All four entries of `signoff/gc2t_85c.toml` run in every sign-off run. The layout faults rebuild the layouts with `make layout`, and write_l_min also reruns `make predict`, so that the retention bench's post script reads a predicted table of the patched sizes. The figures are from the sign-off run of `make` on 2026-12-21.
 
 | Fault | Patch | Must fail | Result |
 |---|---|---|---|
 | sn_open_lvs | `sn_open.patch`: the SN poly contact above MR is left out, so MR's gate floats | lvs | caught |
-| sn_open_pattern | the same patch | spec:pattern | caught: 40 errors at every corner, every stored 1 read as 0, least margin -593 mV at tt |
+| sn_open_pattern | the same patch | spec:pattern | caught: 40 errors at every corner, every stored 1 read as 0, least margin -617 mV at tt |
 | wwl_overlap | `wwl_overlap.patch`: a Metal1 plate on WWL, contacted on the WWL poly beside MW, runs 0.23 um down beside the SN Metal1 | spec:disturb | missed: 119.9 mV at ff and 85 C against the 150 mV row |
-| write_l_min | not written yet | spec:retention | MW is already at the kit minimum (see Equation core) |
+| write_l_min | `write_l_min.patch`: MW's length set to the kit minimum (Gat.a4, 0.4 um) | spec:retention | missed: MW is already at 0.40 um, so the patch changes nothing |
 
 The floating gate of sn_open_pattern left the operating point solvable at every corner, so the pattern bench needed no shunt to ground, and the fault is caught by wrong bits. Magic extracts 0.0726 fF from WWL to SN with the wwl_overlap plate and 0.0147 fF without it, so the plate adds 0.058 fF, the large-signal C_WWL of a stored 0 at ff and 85 C (0.056 fF in the predicted table). The whole coupling is therefore doubled, and the step of a stored 0 goes from 61.0 mV to 119.9 mV there (105.1 mV to 119.9 mV over the ten corner and temperature runs). The design review expected a step near 80 mV to reach the row. This cell steps 61 mV, so twice its coupling stays 30 mV inside the row, and the fault stands in `signoff/pending` with these figures. The design is not changed to make it bite.
