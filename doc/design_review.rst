@@ -221,12 +221,11 @@ finding makes a row or a figure wrong, and a minor one affects a view or a claim
    * - 21
      - A planted fault could fail to build at random. signoff builds the faults side by side, and
        the kit's PCell library writes its preprocessed modules under fixed names in the temporary
-       folder, so one KLayout run deleted a file that another was reading
-       (``/tmp/via_stack_code_pre.py``), and sn_open_lvs stopped with an error instead of a
-       verdict.
+       folder, so one KLayout run deleted a file that another was reading (the kit's
+       ``via_stack_code_pre.py``), and sn_open_lvs stopped with an error instead of a verdict.
      - major
      - Each KLayout run of the Makefile gets a temporary folder of its own (``TMPDIR``).
-     - Every sign-off run, which builds the three layout faults side by side.
+     - Every sign-off run, which builds the layouts of all four faults side by side.
    * - 22
      - The count judged each RBL against 100 mV above 0 V, but the specification asks for a rise
        of 100 mV. Releasing the pre-discharge gate pulls every floating RBL to about -25 mV, so

@@ -6,21 +6,14 @@
 # the sizes file. Each printed line repeats the point and adds pitch_x_um, pitch_y_um and the
 # array's area in um2.
 
-import importlib.util
 import os
 import re
 import sys
 
-HERE = os.path.dirname(os.path.abspath(__file__))
-sys.path.insert(0, HERE)
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import bitcell  # noqa: E402
 import rules as kit  # noqa: E402
 import sizes as sizefile  # noqa: E402
-
-# layout/array.py by its path, since "array" is also a module of Python's own
-_spec = importlib.util.spec_from_file_location("array_layout", os.path.join(HERE, "array.py"))
-array_layout = importlib.util.module_from_spec(_spec)
-_spec.loader.exec_module(array_layout)
 
 NAMES = ("mw_w_um", "mw_l_um", "mr_w_um", "mr_l_um")
 NUMBER = r"[0-9]+(\.[0-9]+)?"
@@ -53,11 +46,8 @@ def areas(sizes_path, grid_path):
     lines = []
     for number, point in read_grid(grid_path):
         values = dict(base, **dict(zip(NAMES, point)))
-        try:
-            geometry = bitcell.Geometry(values, f"{grid_path}:{number}", rules)
-        except sizefile.SizesError as error:
-            raise bitcell.LayoutError(f"{grid_path}:{number}: {error}")
-        area = bitcell.array_area(geometry, array_layout.ROWS, array_layout.COLUMNS)
+        geometry = bitcell.Geometry(values, f"{grid_path}:{number}", rules)
+        area = bitcell.array_area(geometry, bitcell.ARRAY_ROWS, bitcell.ARRAY_COLUMNS)
         lines.append(" ".join(point) + f" {geometry.pitch_x:.2f} {geometry.pitch_y:.2f} {area:.4f}")
     return lines
 

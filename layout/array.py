@@ -15,8 +15,8 @@ import bitcell  # noqa: E402
 import rules as kit  # noqa: E402
 import sizes as sizefile  # noqa: E402
 
-ROWS = 8
-COLUMNS = 8
+ROWS = bitcell.ARRAY_ROWS
+COLUMNS = bitcell.ARRAY_COLUMNS
 
 
 def placement(geometry, row, column):

@@ -21,6 +21,10 @@ import sizes as sizefile  # noqa: E402
 
 GRID = 5  # nm
 
+# the array: rows and columns, mirrored in pairs
+ARRAY_ROWS = 8
+ARRAY_COLUMNS = 8
+
 
 class LayoutError(Exception):
     pass
@@ -64,34 +68,26 @@ class Geometry:
                 raise LayoutError(f"{path}: {name} is set, but the generator derives the pitch from the sizes and the kit's rules")
         self.rules = rules
         self.path = path
+
+        # Every position across the row moves one for one with pitch_x, and every position up the
+        # cell with pitch_y, so each constraint on the pitch is read off the cell at zero pitch.
+        self.pitch_x = self.pitch_y = 0.0
+        self.derive()
         self.pitch_x, self.pitch_y = self.pitch()
         self.derive()
 
     def pitch(self):
         """The smallest pitch, on a 10 nm grid so that the cell's centre lines fall on the 5 nm grid."""
         r = self.rules
-        cont = r["Cnt_a"]
-        cont_end = r["Cnt_c"] + cont / 2
-        to_gate = r["Cnt_c"] + cont + r["Cnt_f"]
-        x0 = r["Gat_b"] / 2 + r["Gat_c"]
-        tap_h = 2 * r["Cnt_c"] + cont
-        tap_w = max(tap_h, r["Act_d"] / tap_h)
-        pad_half_h = up(r["Mn_d"] / r["Mn_a"] / 2 + GRID / 1000)
-
         # across the row: the Metal5 VDD line between the RBLs of mirrored cells, Act.b from MW
         # to the n-well tap, and M1.b from the SN Metal1 bar to the tap's Metal1
-        x_rbl = x0 + self.mr_w / 2 + r["Mn_a"] + r["Mn_b"]
-        sn_m1_x1 = x0 + self.mr_w + r["Gat_d"] + r["Cnt_d"] + cont + r["M1_c1"]
-        width = max(x_rbl + r["Mn_a"] + r["Mn_b"],
-                    x0 + self.mw_w + r["Act_b"] + tap_w / 2,
-                    sn_m1_x1 + r["M1_b"] + r["V1_a"] / 2 + r["V1_c"])
-
+        width = max(self.x_rbl + r["Mn_a"] + r["Mn_b"],
+                    self.x0 + self.mw_w + r["Act_b"] - self.tap[0],
+                    self.sn_m1_x1 + r["M1_b"] + self.via1_side)
         # up the cell: TGO.b from MR to the thick oxide below the tap and MW, and the SN finger
-        # between the bit-line pads. MW's gate starts gate_from_top below the top edge.
-        mr_y1 = -cont_end + 2 * to_gate + self.mr_l
-        gate_from_top = to_gate + self.mw_l - cont_end
-        height = max(mr_y1 + r["TGO_b"] + r["TGO_a"] + max(tap_h + r["Gat_d"], to_gate) + gate_from_top,
-                     self.comb_finger + 2 * (pad_half_h + r["Mn_b"]))
+        # between the bit-line pads
+        height = max(self.mr_y1 + r["TGO_b"] - self.tgo_y0,
+                     self.comb_finger - (self.finger_y1 - self.finger_y0))
         return math.ceil(round(width * 100, 6)) / 100, math.ceil(round(height * 100, 6)) / 100
 
     def derive(self):
@@ -132,6 +128,7 @@ class Geometry:
         self.sn_poly_x = (self.x0 + self.mr_w + r["Gat_d"], self.x0 + self.mr_w + r["Gat_d"] + cont + 2 * r["Cnt_d"])
         self.sn_bar = (self.mr_y1 + r["M1_b"], self.mr_y1 + r["M1_b"] + 2 * self.via1_side)
         self.sn_cont_y = (self.sn_bar[0] + self.sn_bar[1]) / 2
+        self.sn_m1_x1 = sum(self.sn_poly_x) / 2 + cont / 2 + r["M1_c1"]
 
         # bit-line stacks: WBL straight above the column, RBL to its right
         self.x_wbl = self.x_col
@@ -256,7 +253,7 @@ def draw_core(layout, geometry, name):
     d.add("GatPoly", box(px0, g.mr_gate[0], px1, g.sn_cont_y + cont / 2 + r["Cnt_d"]))
     sn_cx = (px0 + px1) / 2
     d.add("Cont", square(sn_cx, g.sn_cont_y, cont))
-    sn_m1_x1 = sn_cx + cont / 2 + r["M1_c1"]
+    sn_m1_x1 = g.sn_m1_x1
     d.add("Metal1", box(xa + inset, g.sn_bar[0], sn_m1_x1, g.sn_bar[1]))
     d.add("Metal1", box(xa + inset, g.sn_bar[0], xb - inset, g.mw_y0 + 2 * g.cont_end))
     # inside both the Metal1 bar and the Metal2 finger, whose end a wide MR brings close

@@ -158,21 +158,13 @@ proc ::siret::predict::write_table {name sizes results minimum folder} {
     close $channel
 }
 
-proc ::siret::predict::Slurp {file} {
-    if {[catch {open $file r} channel]} {
-        Fail MISSING $file "cannot read the file"
-    }
-    set text [read $channel]
-    close $channel
-    return $text
-}
 
 # Predicted retention in us by corner and temperature, from predicted.txt
 proc ::siret::predict::read_predictions {file} {
     if {![file exists $file]} {
         Fail MISSING $file "no predicted table; run siret/siret.tcl predict first"
     }
-    set text [Slurp $file]
+    set text [::siret::spice::slurp $file "predicted table"]
     set table [dict create]
     set number 0
     foreach line [split $text \n] {

@@ -109,7 +109,7 @@ proc ::siret::cli::pred-ratio {file} {
     }
     set predicted [dict get $predictions $key]
     set log [file join $env(SIGNOFF_DIR) run.log]
-    set text [::siret::predict::Slurp $log]
+    set text [::siret::spice::slurp $log "retention run log"]
     set simulated [dict get [::siret::spice::values $text $log t_ret_us] t_ret_us]
 
     # the bench prints 0.1 us with a note when the first read fails, which bounds the retention
@@ -131,11 +131,7 @@ proc ::siret::cli::pattern {} {
         return -code error -errorcode {SIRET PATTERN ENVIRONMENT} "pattern: SIGNOFF_DIR is not set; it runs as a signoff post script"
     }
     set log [file join $env(SIGNOFF_DIR) run.log]
-    if {[catch {open $log r} channel]} {
-        return -code error -errorcode {SIRET PATTERN MISSING} "$log: no run log"
-    }
-    set text [read $channel]
-    close $channel
+    set text [::siret::spice::slurp $log "pattern run log"]
     puts [join [::siret::pattern::report [::siret::pattern::count $text $log]] \n]
 }
 

@@ -4,7 +4,7 @@ package require Tcl 8.6
 package provide siret::spice 0.1
 
 namespace eval ::siret::spice {
-    namespace export header run check values table
+    namespace export header run check slurp values table
 
     variable kit ihp-sg13g2
     variable corners {tt ss ff sf fs}
@@ -88,19 +88,25 @@ proc ::siret::spice::check {log file} {
     }
 }
 
-# Figures printed as "name = value", each of NAMES exactly once. PATTERN, when given, takes the
-# place of the exact form, for logs where meas pads the sign.
-proc ::siret::spice::values {log file names {pattern ""}} {
+# The text of a file; WHAT names it in the error
+proc ::siret::spice::slurp {file what} {
+    if {[catch {open $file r} channel]} {
+        Fail MISSING $file "cannot read the $what"
+    }
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# Figures printed as "name = value", each of NAMES exactly once
+proc ::siret::spice::values {log file names} {
     variable figurePattern
     variable decimalPattern
-    if {$pattern eq ""} {
-        set pattern $figurePattern
-    }
     set found [dict create]
     set number 0
     foreach line [split $log \n] {
         incr number
-        if {![regexp $pattern [string trim $line] -> name value]} {
+        if {![regexp $figurePattern [string trim $line] -> name value]} {
             continue
         }
         if {$name ni $names} {

@@ -147,7 +147,7 @@ namespace eval ::coreTest {
         string map [list $path FILE] [outcome {::siret::coupling::report_table $path RBL}]
     } -result {{SIRET COUPLING TABLE} {FILE: no "| RBL to | fF |" table with a total line}}
 
-    test coupling-2.1 {ratios of a hand-made node} -body {
+    test coupling-2.1 {ratios of a node written for the test} -body {
         lassign [::siret::coupling::ratios {A 1e-15 B 3e-15}] total shares
         list [format %.3g $total] [format %.4g [dict get $shares A]] [format %.4g [dict get $shares B]]
     } -result {4e-15 0.25 0.75}
@@ -316,7 +316,7 @@ namespace eval ::coreTest {
 
     test retention-1.7 {a report without the RBL table fails} -body {
         set path [case wiring_bad_total.md]
-        set text [string map [list "| RBL to | fF |" "| WBL to | fF |"] [::siret::predict::Slurp $path]]
+        set text [string map [list "| RBL to | fF |" "| WBL to | fF |"] [::siret::spice::slurp $path report]]
         set other [file join $work no_rbl.md]
         file mkdir $work
         set channel [open $other w]

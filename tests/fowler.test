@@ -115,7 +115,7 @@ namespace eval ::fowlerTest {
     }
 
     # Equation values
-    test fowler-1.1 {equation 8a by hand at 30 V and 1 ms} -body {
+    test fowler-1.1 {equation 8a in closed form at 30 V and 1 ms} -body {
         # M = 2.57e8 V/cm * 2.5e-6 cm = 642.5 V
         # beta N t = 2.57e8 V/cm * 5000 cm/(V s) * 1e-3 s = 1.285e9
         set hand [expr {-30 + 642.5 / log(exp(642.5 / 30) + 1.285e9)}]

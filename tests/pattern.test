@@ -172,7 +172,7 @@ namespace eval ::patternTest {
 
     test pattern-3.2 {a missing run log fails} -body {
         post {}
-    } -result {1 {{DIR/run.log: no run log}}}
+    } -result {1 {{DIR/run.log: cannot read the pattern run log}}}
 
     test pattern-3.3 {a run outside signoff fails} -body {
         post [log] 0

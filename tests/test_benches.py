@@ -1,4 +1,4 @@
-# Bench measurements on stand-in cells whose answers are known by hand.
+# Bench measurements on stand-in cells whose answers follow in closed form.
 #
 # Each test runs a bench deck from benches/ as signoff would, with the kit's typical models, but
 # with a stand-in for gc2t_85c_bit from tests/cases/ in place of the extracted cell.

@@ -127,12 +127,11 @@ def test_default_geometry():
 
 def slacks(g):
     r = g.rules
-    tap_m1_x0 = g.pitch_x - r["V1_a"] / 2 - r["V1_c"]
-    sn_m1_x1 = (g.sn_poly_x[0] + g.sn_poly_x[1]) / 2 + r["Cnt_a"] / 2 + r["M1_c1"]
+    tap_m1_x0 = g.pitch_x - g.via1_side
     return {
         "rbl_shield": g.pitch_x - r["Mn_a"] / 2 - r["Mn_b"] - (g.x_rbl + r["Mn_a"] / 2),
         "mw_to_tap": g.tap[0] - (g.x0 + g.mw_w) - r["Act_b"],
-        "sn_bar_to_tap": tap_m1_x0 - sn_m1_x1 - r["M1_b"],
+        "sn_bar_to_tap": tap_m1_x0 - g.sn_m1_x1 - r["M1_b"],
         "thick_oxide": g.tgo_y0 - g.mr_y1 - r["TGO_b"],
         "sn_contact": g.mw_y0 - (g.sn_cont_y + r["Cnt_a"] / 2) - r["Cnt_e"],
         "comb": g.finger_y1 - g.finger_y0 - g.comb_finger,
@@ -243,7 +242,7 @@ def test_missing_grid_fails(tmp_path):
 
 def test_refused_point_names_its_line(tmp_path):
     # MW below the kit's minimum thick-oxide length
-    with pytest.raises(bitcell.LayoutError, match=r"grid.txt:2: .*mw_l_um 0.35 is below 0.4"):
+    with pytest.raises(sizefile.SizesError, match=r"^\S*grid.txt:2: mw_l_um 0.35 is below 0.4$"):
         area.areas(DEFAULT, grid(tmp_path, "0.30 0.40 0.30 0.30\n0.30 0.35 0.30 0.30\n"))
 
 

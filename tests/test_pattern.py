@@ -1,4 +1,4 @@
-# Pattern bench on a stand-in 8x8 array whose reads are known by hand, counted by its post script.
+# Pattern bench on a stand-in 8x8 array whose reads follow in closed form, counted by its post script.
 #
 # In tests/cases/pattern_array_ideal.spice a read first sets RBL to a start level and then ramps it
 # from RWL's 50% point by rise0 (stored 0) or rise1 (stored 1) in 5 ns.

@@ -1,4 +1,4 @@
-* Behavioural stand-in for gc2t_85c_bit in the bench tests, with answers known by hand
+* Behavioural stand-in for gc2t_85c_bit in the bench tests, with answers that follow in closed form
 * Parameters are global and set by each test: csn, rwrite1, rwrite0, kfinal1, kfinal0, gleak1, gleak0,
 * cwwl1, cwwl0, gread, vread, crbl, gsink1, gsink0; vdd and vwwl come from the deck
 .subckt gc2t_85c_bit WWL WBL RWL RBL VDD crs=1e-21

@@ -1,4 +1,4 @@
-* Behavioural stand-in for gc2t_85c_array8 in the pattern bench tests, with answers known by hand
+* Behavioural stand-in for gc2t_85c_array8 in the pattern bench tests, with answers that follow in closed form
 * Parameters are global and set by each test: start (the RBL level that a read sets from 10% of
 * RWL's rise), rise0 and rise1 (how far RBL then rises by 5 ns after RWL's 50% point, for a
 * stored 0 and a stored 1), stuck_row and stuck_col (the cell that always stores 1); vdd and vwwl

@@ -77,7 +77,7 @@ The stress bench below repeats the case at 1.2 V and 1.32 V for the locked corne
 
 ## Benches
 
-The benches in `benches/` are plain ngspice decks, written by hand until the bench writer produces them. Each instantiates `gc2t_85c_bit` by name, which signoff replaces with the extracted cell, takes the supply from `{vdd}` and VWWL_ON (-1.3 V) from `sizes/gc2t_85c.tcl`, and prints its figures as `name = value`. WWL and RWL assert with linear ramps of 0.25 ns (0.2 ns from 10% to 90%), and WWL returns in 1.25 ns (1 ns from 10% to 90%). A column is 16 extracted cells sharing WBL and RBL, so the bitlines carry the wiring, junctions and couplings of 16 cells. RBL is pre-discharged by a kit NMOS (0.5/0.13 um) that is released 0.2 ns before RWL asserts, and the write bench drives WBL through an inverter of kit devices (1/0.13 um NMOS, 2/0.13 um PMOS). The wordline and data sources are ideal. The pattern bench on the extracted array has its own section below. The other 15 cells of the write column are not written and keep the SN level of the operating point (0.50 V at ss and 85 C), because their data changes only their small leakage into WBL.
+The benches in `benches/` are plain ngspice decks, written directly until the bench writer produces them. Each instantiates `gc2t_85c_bit` by name, which signoff replaces with the extracted cell, takes the supply from `{vdd}` and VWWL_ON (-1.3 V) from `sizes/gc2t_85c.tcl`, and prints its figures as `name = value`. WWL and RWL assert with linear ramps of 0.25 ns (0.2 ns from 10% to 90%), and WWL returns in 1.25 ns (1 ns from 10% to 90%). A column is 16 extracted cells sharing WBL and RBL, so the bitlines carry the wiring, junctions and couplings of 16 cells. RBL is pre-discharged by a kit NMOS (0.5/0.13 um) that is released 0.2 ns before RWL asserts, and the write bench drives WBL through an inverter of kit devices (1/0.13 um NMOS, 2/0.13 um PMOS). The wordline and data sources are ideal. The pattern bench on the extracted array has its own section below. The other 15 cells of the write column are not written and keep the SN level of the operating point (0.50 V at ss and 85 C), because their data changes only their small leakage into WBL.
 
 | Bench | Deck | What it runs | Prints |
 |---|---|---|---|
@@ -90,7 +90,7 @@ The benches in `benches/` are plain ngspice decks, written by hand until the ben
 
 Only a stored 0 moves RBL in a read, so the read row times the 0. Its 100 mV are counted from 0 V, the level RBL is pre-discharged to. Releasing the pre-discharge device pulls RBL a little below 0 V through its gate, so the figure also covers that recovery and is longer than a swing counted from the level at the start of the read. It is taken as the bench leaves it, raised by the WWL step and by WBL's return to VDD, which is the weaker 0. The row asks for the other 15 cells to hold the data that opposes the swing. Both patterns are run and the slower is printed, because unselected cells holding 0 drain a rising RBL more than cells holding 1: the second read is 2 ps slower at every corner. The retention bench brackets the crossing on a 1-3-10 grid from 0.1 us to 10 s and narrows it by 8 bisection steps in log time, so its figure is the last hold that passed, within 0.5% of the crossing. A cell with no crossing by 10 s fails the run, and one that fails the first read prints 0.1 us with a note.
 
-The measurements are tested in `tests/test_benches.py` on stand-in cells whose answers are known by hand (`tests/cases/bench_cell_ideal.spice`): an RC write and its 90% point, a coupling capacitor for the step, a read current against draining neighbours, and an exponential leak for the retention search, each with a case just past its threshold and, where a bench takes the slower or larger of two, both orders. A stand-in without a node `sn` must fail the benches that probe it, and a further test measures the wordline edges as each deck drives them. On a stand-in of kit devices with 1.84 fF on SN, the step of a held 1 comes within 10% of the WWL swing times MW's gate overlap over the SN capacitance from the operating point (64.6 mV against 64.0 mV at tt and 27 C), and a written 0 steps 24% more. Both steps include part of MW's channel charge, which depends on the return edge, so the match holds at the specified 1 ns edge and is used only to catch a factor of 2 or a wrong edge.
+The measurements are tested in `tests/test_benches.py` on stand-in cells whose answers follow in closed form (`tests/cases/bench_cell_ideal.spice`): an RC write and its 90% point, a coupling capacitor for the step, a read current against draining neighbours, and an exponential leak for the retention search, each with a case just past its threshold and, where a bench takes the slower or larger of two, both orders. A stand-in without a node `sn` must fail the benches that probe it, and a further test measures the wordline edges as each deck drives them. On a stand-in of kit devices with 1.84 fF on SN, the step of a held 1 comes within 10% of the WWL swing times MW's gate overlap over the SN capacitance from the operating point (64.6 mV against 64.0 mV at tt and 27 C), and a written 0 steps 24% more. Both steps include part of MW's channel charge, which depends on the return edge, so the match holds at the specified 1 ns edge and is used only to catch a factor of 2 or a wrong edge.
 
 ## Pattern test
 
