@@ -176,7 +176,7 @@ finding makes a row or a figure wrong, and a minor one affects a view or a claim
        columns ran on Metal5 0.58 um apart with their contact stacks facing each other: 2.85 fF
        between them and 0.92 fF across the other edge, against about 7.5 fF of wiring on each.
        A stored 1 between two columns that read 0 rose to 0.36 V at the strobe, and the pattern
-       test read 24 of 64 bits wrong at tt.
+       test read 24 of 64 bits wrong at tt (``signoff sim`` of the pattern bench, 2026-12-21).
      - blocker
      - VDD lines on Metal5 along both side edges, and VDD from Metal2 to Metal4 between the
        contact stacks on the right edge. The pitch grew from 1.22 um to 1.24 um (234.06 um2 for
@@ -229,8 +229,9 @@ finding makes a row or a figure wrong, and a minor one affects a view or a claim
    * - 22
      - The count judged each RBL against 100 mV above 0 V, but the specification asks for a rise
        of 100 mV. Releasing the pre-discharge gate pulls every floating RBL to about -25 mV, so
-       a stored 0 had to rise 125 mV and a stored 1 could rise 75 mV. The worst stored 1 rose
-       33 mV and was reported with 92 mV of margin instead of about 67 mV.
+       a stored 0 had to rise 125 mV and a stored 1 could rise 75 mV. In the sign-off run of
+       ``make`` on 2026-12-21 the worst stored 1 rose 33 mV and was reported with 92 mV of margin
+       instead of about 67 mV.
      - major
      - The deck samples each RBL at RWL's 50% point as well, and the count judges the rise
        between the two samples.
@@ -238,8 +239,8 @@ finding makes a row or a figure wrong, and a minor one affects a view or a claim
        and ``test_rises_just_past_the_threshold_read_right`` on a stand-in whose reads start at
        -25 mV.
    * - 23
-     - The written data was taken from each WBL at one instant, 2 ns into the write. Data edges
-       moved 3.4 ns early, so that each row's WBLs changed just before WWL's 50% return point,
+     - The written data was taken from each WBL at one instant, 2 ns into the write. In a review
+       run of the bench on the extracted array on 2026-12-21, data edges moved 3.4 ns early, so that each row's WBLs changed just before WWL's 50% return point,
        still passed with no error, while the stored 0s of the cells concerned rose from 0.17 V
        to 0.25 V.
      - major
