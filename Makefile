@@ -11,8 +11,9 @@ VENV    := build/venv
 LAYOUT_SOURCES := layout/bitcell.py layout/rules.py layout/sizes.py
 VIEW_SOURCES   := siret/xschem.tcl xschemrc
 CORE_SOURCES   := siret/spice.tcl siret/coupling.tcl siret/leakage.tcl siret/retention.tcl siret/predict.tcl
+SEARCH_SOURCES := siret/search.tcl siret/target.tcl siret/siret.tcl layout/area.py $(CORE_SOURCES) $(LAYOUT_SOURCES)
 
-.PHONY: all views layout caps predict signoff test update-views clean kit extremes
+.PHONY: all views layout caps predict size update-sizes signoff test update-views clean kit extremes
 
 all: signoff
 
@@ -73,13 +74,24 @@ build/reports/$(NAME)_sn.md: build/gds/$(NAME)_bit.gds build/gds/$(NAME)_array8.
 	mv $@.part $@
 	cat $@
 
-# couplings, leakage and retention predicted by the equation core
-predict: build/$(NAME)/predicted.md
+# couplings, leakage and retention of the sized cell predicted by the equation core
+predict: build/$(NAME)/core.md
 
-build/$(NAME)/predicted.md: targets/$(NAME).target $(SIZES) doc/reports/$(NAME)_sn.md $(CORE_SOURCES) | kit
+build/$(NAME)/core.md: targets/$(NAME).target $(SIZES) doc/reports/$(NAME)_sn.md $(CORE_SOURCES) | kit
 	tclsh siret/siret.tcl predict targets/$(NAME).target
 
-signoff: views layout caps predict
+# the sizing search, written to build/sizes and compared with sizes/ by signoff
+size: build/sizes/$(NAME).tcl
+
+build/sizes/$(NAME).tcl: targets/$(NAME).target signoff/$(NAME).limits.toml doc/reports/$(NAME)_sn.md \
+		benches/$(NAME)_bit_write.sp $(SEARCH_SOURCES) | kit
+	tclsh siret/siret.tcl size targets/$(NAME).target -sizes $@
+
+# copy the sizes just searched over the committed ones
+update-sizes: size
+	cp build/sizes/$(NAME).tcl sizes/
+
+signoff: views layout caps predict size
 	signoff run signoff/$(NAME).toml
 
 $(VENV)/.done:

@@ -1,6 +1,6 @@
 * gc2t_85c_array8 pattern test: 8 row writes and 8 row reads (deck written directly until the bench writer produces it)
 * VWWL_ON from sizes/gc2t_85c.tcl. The post script siret/siret.tcl pattern counts the errors and the margin
-.param vwwl=-1.3
+.param vwwl=-1.2
 .csparam vsup={vdd} vlow={vwwl}
 
 Vdd vdd 0 {vdd}

@@ -1,6 +1,6 @@
 * gc2t_85c_bit retention on two 16-cell columns, a stored 1 and a stored 0 (deck written directly until the bench writer produces it)
 * VWWL_ON from sizes/gc2t_85c.tcl; thold is set by the search below
-.param vwwl=-1.3 thold=1e-7
+.param vwwl=-1.2 thold=1e-7
 .param tread={6.25n + thold}
 .param tsense={tread + 5.125n}
 .csparam vsup={vdd}

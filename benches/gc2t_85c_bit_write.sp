@@ -1,6 +1,6 @@
 * gc2t_85c_bit write and WWL disturb on a 16-cell column (deck written directly until the bench writer produces it)
 * VWWL_ON from sizes/gc2t_85c.tcl
-.param vwwl=-1.3
+.param vwwl=-1.2
 .csparam vsup={vdd} vlow={vwwl}
 
 Vdd vdd 0 {vdd}

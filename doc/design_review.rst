@@ -6,7 +6,8 @@ first change (the SN capacitor and layout), row 14 the case of a second reading 
 specification, row 15 a fault found while the equation core was compared with the extracted
 cell, row 16 the failure that the pattern test found on the extracted array, rows 17 to 20
 the review of its fix, row 21 a fault of the build found while the faults were timed, and
-rows 22 to 24 the review of the pattern bench and its count. Every finding is kept here with the case that fails, how severe it is, what was done about
+rows 22 to 24 the review of the pattern bench and its count, and rows 25 to 36 the review of
+the sizing search. Every finding is kept here with the case that fails, how severe it is, what was done about
 it, and the test or run that covers it. Where the covering part is not built yet, the row names the
 part that will bring it and the item in ``signoff/pending`` that stays open until then.
 
@@ -256,3 +257,105 @@ finding makes a row or a figure wrong, and a minor one affects a view or a claim
      - The count uses the log check of the equation core's runs, refuses a named line that does
        not parse, and the tests cover each form.
      - pattern-1.8, pattern-2.4 and pattern-2.10 in ``tests/pattern.test``.
+   * - 25
+     - Where no candidate reached its margins, the search kept the largest least reach even when
+       its worst sample or transient missed a limit itself, for example a point of 120 us nominal
+       whose worst sample held 80 us against a 100 us row, and it ranked an untried fallback on
+       nominal reach alone.
+     - major
+     - A candidate counts as met only if its nominal figures, its worst samples and its
+       transients all meet their limits. The fallback ranks completed candidates by their least
+       reach over all three, takes one that meets every limit first, and where none does the
+       search writes its table, says so and stops without a sizes file.
+     - ``tests/search.test`` search-2.7, search-2.9 and search-2.10.
+   * - 26
+     - With 288 points at the smallest array, twelve tries could all fall on one area, so a longer
+       MW of the next area that reaches its margins would never be tried, and the table would not
+       say so.
+     - major
+     - The walk takes at most three points of one area and twelve in all, and the table gives
+       the number of points that reached their margins nominally but were not tried.
+     - search-2.8 and search-2.11.
+   * - 27
+     - The area row (256 um2) was not read, so a search for a long retention could keep a point
+       whose array exceeds it.
+     - major
+     - The limits reader takes the area row's max, points above it are dropped, and the table
+       prints the area against the row. Area is what the search minimises, so it is not one of
+       the reaches.
+     - search-4.1; in the search run of ``make size`` on 2026-12-22 the count of points that meet
+       every row fell from 469 to 308.
+   * - 28
+     - Every grid point takes its wiring from the extraction of the committed cell, so a point of
+       another pitch or shape is predicted with the wrong wiring, and a search whose choice
+       changed the layout could flip between two points.
+     - major
+     - None for the grid, since drawing and extracting 162 cells would cost more than the whole
+       budget. The committed sizes are a fixed point: sign-off's rebuilt check holds the sizes
+       file and the wiring report equal to the ones CI builds from them, so a flip fails CI. The
+       100 us case is not a fixed point, and ``doc/gc2t_85c.md`` says its table uses the wiring
+       of the 10 us cell.
+     - rebuilt items of ``signoff/gc2t_85c.toml``; an open point of the 100 us case.
+   * - 29
+     - The search's mismatch samples are not sign-off's, and a sample's stored 0 and 1, and its
+       write of 0 and of 1, were different draws, so the worst sample could be milder than
+       sign-off's worst.
+     - major
+     - Each sample is now one device for both levels: the retention deck alters WBL between its
+       two sweeps, the disturb deck writes each sample to 0 and then to 1 through its own MW, and
+       the write deck writes 1 and then 0 as the bench does. Sign-off draws the whole extracted
+       cell once for each seed, which the search cannot repeat without extracting each
+       candidate, so its samples stay a second estimate of the same spread.
+     - the comparison of the chosen point in ``doc/gc2t_85c.md``: the search's worst sample is
+       within 2% of sign-off's for write and disturb and 21% longer for retention.
+   * - 30
+     - The write_l_min fault cannot bite while the search keeps MW at 0.40 um.
+     - major
+     - It stands in ``signoff/pending`` with the retention predicted and simulated at that length.
+       MW is not lengthened.
+     - the faults check of the sign-off run of ``make`` on 2026-12-22.
+   * - 31
+     - A search that found no point meeting every row stopped without a table, so it could not
+       say which row binds.
+     - major
+     - Where no point meets every row, the walk completes the points of largest nominal least
+       reach, the table names the binding row of the one kept, and the search then stops.
+     - search-2.12.
+   * - 32
+     - The plan named no measured cost, no test of a garbled ngspice output and no test of the
+       margins.
+     - major
+     - The search's core-seconds are in ``doc/budget.md``, and ``tests/search.test`` holds each
+       margin on both sides, every worst pick in both orders and each kind of bad output.
+     - search-1.1 to search-1.7, search-2.1 to search-2.6, search-5.1 to search-5.7.
+   * - 33
+     - The write study gave 2.4 ns at -40 C with -1.0 V, far from the 0.63 ns predicted at
+       -1.2 V, and the confirmation might not measure what sign-off measures.
+     - minor
+     - None needed. The confirmation runs the sign-off write bench itself, with its own measure
+       statements, and its write (0.633 ns) equals sign-off's on the extracted cell. The write
+       falls steeply with underdrive there: for the chosen sizes at ss and -40 C the search's
+       tables give no write within 4.3 ns at -1.0 V, 1.10 ns at -1.1 V and 0.63 ns at -1.2 V,
+       on 2.3 fF of SN against the study's 1 fF to 1.5 fF.
+     - the chosen point's table in ``doc/gc2t_85c.md``; the grid runs of the search run of
+       ``make size`` on 2026-12-22.
+   * - 34
+     - The confirmation ran at one condition, which could be a crossing supply or the wrong
+       temperature.
+     - minor
+     - The write is confirmed at both of its row's conditions at the target supply, and the
+       disturb at the two conditions of its largest predicted step.
+     - the search run of ``make size`` on 2026-12-22 (four bench runs a candidate).
+   * - 35
+     - The least reach is compared to three digits, so two candidates near a rounding edge could
+       be ordered differently on another machine and write another sizes file.
+     - minor
+     - None. Ordering equal areas by grid order alone would throw away the margin, and a
+       different choice in CI fails the rebuilt check of the sizes file.
+     - rebuilt check of ``sizes/gc2t_85c.tcl``.
+   * - 36
+     - The read row was not sampled, though its 40 samples are binding.
+     - minor
+     - Read is sampled at the target temperature with the MR threshold shift of the retention
+       deck. At -40 C it is not sampled, and the predicted table says so.
+     - the worst-sample read in ``build/gc2t_85c/predicted.md``.

@@ -135,23 +135,35 @@ proc ::siret::leakage::fit {stored points where} {
     return [list $kept $logs $raised]
 }
 
-# Current of a fitted table at LEVEL, or 0 outside it
+# Current of a fitted table at LEVEL, or 0 outside it. The levels run one
+# way, rising or falling.
 proc ::siret::leakage::current {table level} {
     lassign $table levels logs
+    set count [llength $levels]
     set first [lindex $levels 0]
     set last [lindex $levels end]
     if {$level < min($first, $last) || $level > max($first, $last)} {
         return 0.0
     }
-    for {set index 1} {$index < [llength $levels]} {incr index} {
-        set low [lindex $levels [expr {$index - 1}]]
-        set high [lindex $levels $index]
-        if {($level - $low) * ($level - $high) <= 0} {
-            set span [expr {$high - $low}]
-            set weight [expr {$span == 0 ? 0.0 : ($level - $low) / $span}]
-            set log [expr {[lindex $logs [expr {$index - 1}]] * (1 - $weight) + [lindex $logs $index] * $weight}]
-            return [expr {10 ** $log}]
+    if {$count < 2} {
+        return [expr {10 ** [lindex $logs 0]}]
+    }
+
+    # first segment whose far end is at or past LEVEL, by bisection
+    set sense [expr {$last >= $first ? 1.0 : -1.0}]
+    set low 1
+    set high [expr {$count - 1}]
+    while {$low < $high} {
+        set middle [expr {($low + $high) / 2}]
+        if {$sense * ([lindex $levels $middle] - $level) < 0} {
+            set low [expr {$middle + 1}]
+        } else {
+            set high $middle
         }
     }
-    return 0.0
+    set start [lindex $levels [expr {$low - 1}]]
+    set span [expr {[lindex $levels $low] - $start}]
+    set weight [expr {$span == 0 ? 0.0 : ($level - $start) / $span}]
+    set log [expr {[lindex $logs [expr {$low - 1}]] * (1 - $weight) + [lindex $logs $low] * $weight}]
+    return [expr {10 ** $log}]
 }

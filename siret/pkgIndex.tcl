@@ -8,3 +8,4 @@ package ifneeded siret::leakage 0.1 [list source -encoding utf-8 [file join $dir
 package ifneeded siret::retention 0.1 [list source -encoding utf-8 [file join $dir retention.tcl]]
 package ifneeded siret::predict 0.1 [list source -encoding utf-8 [file join $dir predict.tcl]]
 package ifneeded siret::pattern 0.1 [list source -encoding utf-8 [file join $dir pattern.tcl]]
+package ifneeded siret::search 0.1 [list source -encoding utf-8 [file join $dir search.tcl]]

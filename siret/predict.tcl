@@ -1,4 +1,4 @@
-# Predicted table of a sized cell: couplings, disturb, leakage and retention by corner
+# Equation core table of a sized cell: couplings, disturb, leakage and retention by corner
 
 package require Tcl 8.6
 package require siret::target
@@ -100,13 +100,13 @@ proc ::siret::predict::Retention {seconds} {
     format %.4g [expr {$seconds * 1e6}]
 }
 
-# predicted.md for people and predicted.txt for the prediction row
+# core.md for people and predicted.txt for the prediction row
 proc ::siret::predict::write_table {name sizes results minimum folder} {
     variable terminals
     file mkdir $folder
     set lines [list \
         "<!-- written by siret/siret.tcl predict; do not edit -->" "" \
-        "# Predicted table of $name" "" \
+        "# Equation core of $name" "" \
         "MW [dict get $sizes mw_model] [dict get $sizes mw_w_um]/[dict get $sizes mw_l_um] um, MR [dict get $sizes mr_model] [dict get $sizes mr_w_um]/[dict get $sizes mr_l_um] um, VWWL_ON [dict get $sizes vwwl_on_v] V, SN capacitor [dict get $sizes sn_cap]. Device capacitance from ngspice operating points of the kit's PSP models, wiring from Magic's extraction of the drawn cell." ""]
 
     lappend lines "## Storage node" "" \
@@ -150,7 +150,7 @@ proc ::siret::predict::write_table {name sizes results minimum folder} {
         lappend lines "With MW at the kit's minimum length of $length um the shortest retention would be [Retention $seconds] us."
     }
 
-    set channel [open [file join $folder predicted.md] w]
+    set channel [open [file join $folder core.md] w]
     puts $channel [join $lines \n]
     close $channel
     set channel [open [file join $folder predicted.txt] w]

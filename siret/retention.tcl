@@ -84,21 +84,46 @@ proc ::siret::retention::read_table {sizes wires rblWiring cells corner temperat
     return $table
 }
 
-# Linear interpolation in a flat {x y ...} list with rising x
-proc ::siret::retention::Interpolate {points x} {
-    set previous {}
-    foreach {px py} $points {
-        if {$previous ne {}} {
-            lassign $previous qx qy
-            if {$x <= $px} {
-                return [expr {$qy + ($py - $qy) * ($x - $qx) / ($px - $qx)}]
-            }
-        } elseif {$x < $px} {
-            return $py
+# Index of the first pair of a flat {a b ...} list whose element SLOT
+# (0 or 1) is at or above VALUE, by bisection over a rising SLOT
+proc ::siret::retention::FirstAtOrAbove {pairs slot value} {
+    set low 0
+    set high [expr {[llength $pairs] / 2 - 1}]
+    while {$low < $high} {
+        set middle [expr {($low + $high) / 2}]
+        if {[lindex $pairs [expr {2 * $middle + $slot}]] < $value} {
+            set low [expr {$middle + 1}]
+        } else {
+            set high $middle
         }
-        set previous [list $px $py]
     }
-    return [lindex $points end]
+    return $low
+}
+
+# The other element at VALUE of SLOT, linear between pairs INDEX - 1 and
+# INDEX, or that of the first pair at INDEX 0
+proc ::siret::retention::Segment {pairs index slot value} {
+    set other [expr {1 - $slot}]
+    if {$index == 0} {
+        return [lindex $pairs $other]
+    }
+    set at [lindex $pairs [expr {2 * $index + $slot}]]
+    set result [lindex $pairs [expr {2 * $index + $other}]]
+    set before [lindex $pairs [expr {2 * $index - 2 + $slot}]]
+    set start [lindex $pairs [expr {2 * $index - 2 + $other}]]
+    expr {$start + ($result - $start) * ($value - $before) / ($at - $before)}
+}
+
+# Linear interpolation in a flat {x y ...} list with rising x, held flat
+# beyond both ends
+proc ::siret::retention::Interpolate {points x} {
+    if {$x < [lindex $points 0]} {
+        return [lindex $points 1]
+    }
+    if {$x > [lindex $points end-1]} {
+        return [lindex $points end]
+    }
+    Segment $points [FirstAtOrAbove $points 0 $x] 0 $x
 }
 
 # Time for the leakage to carry a stored level from START towards the
@@ -147,15 +172,10 @@ proc ::siret::retention::Rate {table capacitance level} {
 
 # SN level after TIME from a {level seconds ...} list, or the last level
 proc ::siret::retention::LevelAt {times time} {
-    set previous {}
-    foreach {level elapsed} $times {
-        if {$previous ne {} && $time <= $elapsed} {
-            lassign $previous qlevel qelapsed
-            return [expr {$qlevel + ($level - $qlevel) * ($time - $qelapsed) / ($elapsed - $qelapsed)}]
-        }
-        set previous [list $level $elapsed]
+    if {$time > [lindex $times end]} {
+        return [lindex $times end-1]
     }
-    return [lindex $times end-1]
+    Segment $times [FirstAtOrAbove $times 1 $time] 1 $time
 }
 
 # Hold time at which the RBL of the 0 falls within the sense margin of the
@@ -186,7 +206,7 @@ proc ::siret::retention::predict {fits capacitance held reads} {
     if {[{*}$difference $pass] < $sense} {
         return 0.0
     }
-    for {set index 0} {$index < 60} {incr index} {
+    for {set index 0} {$index < 40} {incr index} {
         set middle [expr {sqrt($pass * $fail)}]
         if {[{*}$difference $middle] >= $sense} {
             set pass $middle

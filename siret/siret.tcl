@@ -23,6 +23,11 @@ namespace eval ::siret::cli {
             arguments TARGET
             help "predict the couplings, leakage and retention of the sized cell into build/NAME/"
         }
+        size {
+            package siret::search
+            arguments {TARGET args}
+            help "search the sizes of TARGET into sizes/NAME.tcl and build/NAME/predicted.md (-sizes FILE, -design NAME)"
+        }
         pred-ratio {
             package siret::predict
             arguments PREDICTED
@@ -89,6 +94,50 @@ proc ::siret::cli::predict {file} {
     set worst [::siret::predict::worst $shortened]
     set shortest [expr {$worst eq {} ? -1 : [dict get $worst retention]}]
     ::siret::predict::write_table $name $sizes $results [list $minimum $shortest] $folder
+    puts [file join $folder core.md]
+}
+
+proc ::siret::cli::size {file args} {
+    global env
+    set root [file dirname [file dirname [file normalize [info script]]]]
+    set name [file rootname [file tail $file]]
+    set options [dict create -sizes [file join $root sizes $name.tcl] -design $name]
+    foreach {option value} $args {
+        if {![dict exists $options $option] || $value eq ""} {
+            return -code error -errorcode {SIRET SEARCH USAGE} "size: expected -sizes FILE or -design NAME, got \"$option\""
+        }
+        dict set options $option $value
+    }
+    set design [dict get $options -design]
+    set target [::siret::target::read $file]
+    if {[dict get $target cell] ne "2T"} {
+        return -code error -errorcode {SIRET SEARCH CELL} "$file: the search sizes the 2T cell only"
+    }
+    set limits [::siret::search::limits [file join $root signoff $design.limits.toml]]
+    dict set limits retention [dict get $target retention_us]
+    set folder [file join $root build $name]
+    set search [file join $folder search]
+    file mkdir $search
+
+    # the generator takes the sizes that the grid leaves alone from a sizes file
+    set template [file join $search template.tcl]
+    ::siret::search::write_sizes $template [file tail $file] $name \
+        [lindex [::siret::search::points $::siret::search::grid] 0] [dict get $target supply]
+
+    set workers [expr {[info exists env(SIRET_JOBS)] ? $env(SIRET_JOBS) : [exec nproc]}]
+    set result [::siret::search::run $target $limits [file join $root doc reports ${design}_sn.md] $template \
+        [file join $root benches ${design}_bit_write.sp] ${design}_bit $search \
+        [file join $root build search $design] $workers]
+    set targetName [expr {[string first $root/ [file normalize $file]] == 0
+        ? [string range [file normalize $file] [string length $root/] end] : [file tail $file]}]
+    ::siret::search::write_table [file join $folder predicted.md] $targetName $name $result $limits 64
+    if {![dict get $result chosen meets_all]} {
+        return -code error -errorcode {SIRET SEARCH NONE} \
+            "$file: no point meets every row with its samples and transients; see [file join $folder predicted.md]"
+    }
+    ::siret::search::write_sizes [dict get $options -sizes] $targetName $name \
+        [dict get $result chosen point] [dict get $target supply]
+    puts [dict get $options -sizes]
     puts [file join $folder predicted.md]
 }
 
@@ -154,7 +203,7 @@ proc ::siret::cli::usage {} {
     variable commands
     set lines [list "usage: [file tail [info script]] SUBCOMMAND ARGUMENTS..."]
     dict for {name command} $commands {
-        set call [string trim "$name [dict get $command arguments]"]
+        set call [string trim "$name [string map {args ?OPTIONS?} [dict get $command arguments]]"]
         lappend lines [format "  %-20s %s" $call [dict get $command help]]
     }
     puts stderr [join $lines \n]
@@ -172,7 +221,9 @@ proc ::siret::cli::main {argv} {
         usage
     }
     set command [dict get $commands $name]
-    if {[llength $arguments] != [llength [dict get $command arguments]]} {
+    set expected [dict get $command arguments]
+    if {[lindex $expected end] eq "args" ? [llength $arguments] < [llength $expected] - 1
+            : [llength $arguments] != [llength $expected]} {
         puts stderr "wrong number of arguments for $name"
         usage
     }

@@ -4,7 +4,7 @@ package require Tcl 8.6
 package provide siret::spice 0.1
 
 namespace eval ::siret::spice {
-    namespace export header run check slurp values table
+    namespace export header run run_all check slurp values table
 
     variable kit ihp-sg13g2
     variable corners {tt ss ff sf fs}
@@ -25,24 +25,30 @@ proc ::siret::spice::Models {} {
     return [file join $env(PDK_ROOT) $kit libs.tech ngspice]
 }
 
-# Model and condition lines of a deck
-proc ::siret::spice::header {corner temperature supply} {
+# Model and condition lines of a deck; with a SEED, the mismatch models
+# and that seed
+proc ::siret::spice::header {corner temperature supply {seed ""}} {
     variable corners
     if {$corner ni $corners} {
         Fail CORNER $corner "is not a corner of the kit's MOS models ([join $corners {, }])"
     }
     set models [file join [Models] models]
+    set section mos_$corner
+    set lines {}
+    if {$seed ne ""} {
+        append section _mismatch
+        lappend lines ".option seed=$seed"
+    }
     return [join [list \
-        ".lib [file join $models cornerMOSlv.lib] mos_$corner" \
-        ".lib [file join $models cornerMOShv.lib] mos_$corner" \
+        ".lib [file join $models cornerMOSlv.lib] $section" \
+        ".lib [file join $models cornerMOShv.lib] $section" \
+        {*}$lines \
         ".temp $temperature" \
         ".param vdd=$supply"] \n]
 }
 
-# Runs DECK (text) in FOLDER and returns the log. A run that exits
-# non-zero, logs an error or gets its operating point only by falling back
-# from source stepping is a failed run.
-proc ::siret::spice::run {folder deck} {
+# Deck and .spiceinit of one run in an emptied FOLDER
+proc ::siret::spice::Prepare {folder deck} {
     file delete -force $folder
     file mkdir $folder
     set ngspice [Models]
@@ -56,12 +62,17 @@ proc ::siret::spice::run {folder deck} {
     set channel [open [file join $folder .spiceinit] a]
     puts $channel "set num_threads=1"
     close $channel
+}
 
+proc ::siret::spice::Command {folder} {
+    variable kit
+    list env PDK=$kit OMP_NUM_THREADS=1 HOME=[file normalize $folder] \
+        sh -c {cd "$1" && exec ngspice -b run.sp > run.log 2>&1} sh [file normalize $folder]
+}
+
+# Log of a finished run, checked
+proc ::siret::spice::Finish {folder status message} {
     set log [file join $folder run.log]
-    set status [catch {
-        exec env PDK=[set [namespace current]::kit] OMP_NUM_THREADS=1 HOME=[file normalize $folder] \
-            sh -c {cd "$1" && exec ngspice -b run.sp > run.log 2>&1} sh [file normalize $folder]
-    } message]
     set text ""
     if {[file exists $log]} {
         set channel [open $log r]
@@ -73,6 +84,88 @@ proc ::siret::spice::run {folder deck} {
     }
     check $text $log
     return $text
+}
+
+# Runs DECK (text) in FOLDER and returns the log. A run that exits
+# non-zero, logs an error or gets its operating point only by falling back
+# from source stepping is a failed run.
+proc ::siret::spice::run {folder deck} {
+    Prepare $folder $deck
+    set status [catch {exec {*}[Command $folder]} message]
+    Finish $folder $status $message
+}
+
+# Runs {folder deck ...}, up to WORKERS at a time, each on one thread, and
+# returns their logs in the same order. Every run ends before the first
+# failure is reported. With REUSE, a folder that holds a passed run of the
+# very same deck is not run again.
+proc ::siret::spice::run_all {runs workers {reuse 0}} {
+    variable finished
+    array unset finished
+    set folders {}
+    set queue {}
+    foreach {folder deck} $runs {
+        lappend folders $folder
+        if {$reuse && [Passed $folder $deck]} {
+            set finished($folder) {0 ""}
+            continue
+        }
+        file delete -force [file join $folder passed]
+        Prepare $folder $deck
+        lappend queue $folder
+    }
+    set running 0
+    while {[llength $queue] > 0 || $running > 0} {
+        while {$running < max(1, $workers) && [llength $queue] > 0} {
+            set queue [lassign $queue folder]
+            set channel [open |[concat [Command $folder] [list 2>@1]] r]
+            fconfigure $channel -blocking 0
+            fileevent $channel readable [list [namespace current]::Done $channel $folder]
+            incr running
+        }
+        vwait [namespace current]::finished(last)
+        incr running -1
+    }
+    set logs {}
+    set failures {}
+    foreach folder $folders {
+        lassign $finished($folder) status message
+        if {[catch {Finish $folder $status $message} text]} {
+            lappend failures $text
+        } else {
+            lappend logs $text
+            if {$reuse} {
+                close [open [file join $folder passed] w]
+            }
+        }
+    }
+    if {$failures ne {}} {
+        return -code error -errorcode {SIRET SPICE RUN} [join $failures \n]
+    }
+    return $logs
+}
+
+proc ::siret::spice::Passed {folder deck} {
+    set file [file join $folder run.sp]
+    if {![file exists [file join $folder passed]] || ![file exists $file]} {
+        return 0
+    }
+    set channel [open $file r]
+    set text [read $channel]
+    close $channel
+    expr {$text eq "$deck\n"}
+}
+
+proc ::siret::spice::Done {channel folder} {
+    variable finished
+    read $channel
+    if {![eof $channel]} {
+        return
+    }
+    fconfigure $channel -blocking 1
+    set status [catch {close $channel} message]
+    set finished($folder) [list $status $message]
+    set finished(last) $folder
 }
 
 # A log with an error line, a time step too small, an aborted run or a failed source stepping

@@ -1,12 +1,4 @@
-# Chosen from the write, hold and layout-probe studies of the plan, not by the sizing search, which will write this file later.
-#
-# The write study deck, rerun with 2.3 fF on SN and a 1 ns WWL return, gave for
-# VWWL_ON = -1.3 V a write of 0 to 90% in 0.50 ns at ss and -40 C and SN steps
-# of 80 mV (stored 0) and 59 mV (stored 1) at ff and 85 C; with only 1.5 fF the
-# steps were 107 mV and 70 mV. -1.2 V wrote in 0.73 ns and -1.5 V stepped 90 mV.
-# The shielded-comb probe reached 2.32 fF with one SN finger on Metal2 and Metal3.
-# The pitch grew from 1.22 to 1.24 um to fit a Metal5 VDD line between the RBLs of
-# mirrored columns, after the pattern bench read 24 bits wrong without it.
+# Written by tclsh siret/siret.tcl size targets/gc2t_85c.target; do not edit
 
 set cell            gc2t_85c
 
@@ -21,7 +13,7 @@ set mr_w_um         0.30
 set mr_l_um         0.30
 
 # write wordline levels
-set vwwl_on_v       -1.3
+set vwwl_on_v       -1.2
 set vwwl_hold_v     1.2
 
 # storage-node capacitor: metal comb, one SN finger a layer between VDD lines

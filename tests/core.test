@@ -405,7 +405,7 @@ namespace eval ::coreTest {
             held {0 0.1 1 1.1} leakage {0 2e-14 1 3e-14} retention 8e-5]
         set folder [file join $work table]
         ::siret::predict::write_table test [dict replace $sizes mw_l_um $length] [list $result] $minimum $folder
-        set channel [open [file join $folder predicted.md] r]
+        set channel [open [file join $folder core.md] r]
         set text [read $channel]
         close $channel
         lindex [split [string trim $text] \n] end
@@ -429,7 +429,7 @@ namespace eval ::coreTest {
             held {0 0.1 1 1.1} leakage {0 2e-14 1 3e-14} retention -1]
         set folder [file join $work long]
         ::siret::predict::write_table test $sizes [list $result] {0.40 -1} $folder
-        set channel [open [file join $folder predicted.md] r]
+        set channel [open [file join $folder core.md] r]
         set lines [split [string trim [read $channel]] \n]
         close $channel
         lrange $lines end-1 end

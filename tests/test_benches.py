@@ -16,7 +16,8 @@ ROOT = os.path.dirname(HERE)
 KIT = os.path.join(os.environ.get("PDK_ROOT", "/nonexistent"), "ihp-sg13g2", "libs.tech", "ngspice")
 
 VDD = 1.2
-VWWL = -1.3
+with open(os.path.join(ROOT, "sizes", "gc2t_85c.tcl")) as sizes:
+    VWWL = float(re.search(r"^set vwwl_on_v\s+(\S+)", sizes.read(), re.M).group(1))
 MID = (VDD + VWWL) / 2
 LN10 = math.log(10)
 
@@ -327,6 +328,6 @@ def test_decks_keep_the_wordline_edges(tmp_path, bench):
 def test_decks_take_the_underdrive_of_the_sizes_file():
     sizes = open(os.path.join(ROOT, "sizes", "gc2t_85c.tcl")).read()
     level = float(re.search(r"^set vwwl_on_v\s+(\S+)", sizes, re.M).group(1))
-    for bench in ("write", "read", "retention"):
-        deck = open(os.path.join(ROOT, "benches", f"gc2t_85c_bit_{bench}.sp")).read()
+    for bench in ("bit_write", "bit_read", "bit_retention", "array8_pattern"):
+        deck = open(os.path.join(ROOT, "benches", f"gc2t_85c_{bench}.sp")).read()
         assert float(re.search(r"^\.param vwwl=(\S+)", deck, re.M).group(1)) == level, bench

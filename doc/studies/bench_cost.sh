@@ -1,6 +1,6 @@
 #!/bin/sh
-# Core-seconds of each bench through signoff sim, of the equation core, of the unit tests and of
-# the whole sign-off run.
+# Core-seconds of each bench through signoff sim, of the equation core, of the sizing search, of
+# the unit tests and of the whole sign-off run.
 # Run from the project root after make test: sh doc/studies/bench_cost.sh > doc/reports/gc2t_85c_cost.md
 set -eu
 name=gc2t_85c
@@ -43,15 +43,25 @@ for bench in write disturb read stress retention leakage pattern; do
     awk -v b="$bench" -v r="$runs" -v s="$seconds" 'BEGIN { printf "| %s | %d | %d | %.1f |\n", b, r, s, s / r }'
 done
 
+step() { # label command...: one row of the step table
+    label=$1
+    shift
+    start=$(date +%s)
+    seconds=$(cost "$@")
+    printf '| %s | %d | %d |\n' "$label" "$seconds" "$(( $(date +%s) - start ))"
+}
+
 echo
 echo "| Step | Core-seconds | Seconds |"
 echo "|---|---|---|"
-for step in "equation core:tclsh siret/siret.tcl predict targets/$name.target" \
-            "tcl unit tests:tclsh tests/all.tcl" \
-            "python unit tests:build/venv/bin/python -m pytest -q -p no:cacheprovider tests" \
-            "signoff run:signoff run $config"; do
-    label=${step%%:*}
-    start=$(date +%s)
-    seconds=$(cost ${step#*:})
-    printf '| %s | %d | %d |\n' "$label" "$seconds" "$(( $(date +%s) - start ))"
-done
+step "equation core" tclsh siret/siret.tcl predict targets/$name.target
+
+# the Tcl tests run first in CI, so their search of the 100 us case finds no earlier grid runs
+rm -rf build/search
+step "tcl unit tests, the 100 us search among them" tclsh tests/all.tcl
+step "sizing search, reusing the grid runs of the tests" \
+    tclsh siret/siret.tcl size targets/$name.target -sizes "$work/sizes.tcl"
+rm -rf build/search
+step "sizing search, every run" tclsh siret/siret.tcl size targets/$name.target -sizes "$work/sizes.tcl"
+step "python unit tests" build/venv/bin/python -m pytest -q -p no:cacheprovider tests
+step "signoff run" signoff run "$config"

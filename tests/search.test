@@ -1,0 +1,279 @@
+# Tests for the sizing search: margins, worst picks, order, parsing and its failures
+
+package require tcltest 2.5
+
+namespace eval ::searchTest {
+    namespace import ::tcltest::*
+
+    variable tests [file dirname [file normalize [info script]]]
+    variable root [file dirname $tests]
+    variable cases [file join $tests cases]
+    variable tclsh [info nameofexecutable]
+    variable work [file join $root build test search]
+
+    set ::auto_path [linsert $::auto_path 0 [file join $root siret]]
+    package require siret::search 0.1
+    package require siret::xschem 0.1
+
+    variable limits {retention 10 write 2 read 5 disturb 150}
+
+    proc case {name} {
+        variable cases
+        file join $cases $name
+    }
+
+    # {ERRORCODE MESSAGE} of a failing script, or {ok RESULT}
+    proc outcome {script} {
+        if {[catch {uplevel 1 $script} result options]} {
+            return [list [lrange [dict get $options -errorcode] 0 2] $result]
+        }
+        list ok $result
+    }
+
+    proc reaches {row figures} {
+        variable limits
+        lmap figure $figures {expr {[::siret::search::reach $row $figure [dict get $limits $row]] >= 1}}
+    }
+
+    proc meet {row figures} {
+        variable limits
+        lmap figure $figures {::siret::search::meets $row $figure [dict get $limits $row]}
+    }
+
+    # Margins: 1.5x retention, 1.3x write and read, 0.8x disturb
+    test search-1.1 {retention reaches its margin at 15 us of a 10 us row, not just below} -body {
+        reaches retention {15.01 14.99}
+    } -result {1 0}
+
+    test search-1.2 {write reaches its margin at 2/1.3 ns, not just above} -body {
+        reaches write {1.538 1.539}
+    } -result {1 0}
+
+    test search-1.3 {read reaches its margin at 5/1.3 ns, not just above} -body {
+        reaches read {3.846 3.847}
+    } -result {1 0}
+
+    test search-1.4 {disturb reaches its margin at 120 mV of a 150 mV row, not just above} -body {
+        reaches disturb {119.99 120.01}
+    } -result {1 0}
+
+    test search-1.5 {a write or read that never happens reaches nothing; a retention over 10 s reaches} -body {
+        list {*}[reaches write {Inf -1}] {*}[reaches retention {Inf}]
+    } -result {0 0 1}
+
+    test search-1.6 {the limits themselves, without margin, on both sides} -body {
+        list [meet retention {10 9.99}] [meet write {2 2.01}] [meet read {5 5.01}] [meet disturb {150 150.1}]
+    } -result {{1 0} {1 0} {1 0} {1 0}}
+
+    test search-1.7 {a missing figure meets no row} -body {
+        list [meet retention {{}}] [meet write {Inf}]
+    } -result {0 0}
+
+    # Worst picks, in both orders
+    test search-2.1 {the least reach and its row, in either order} -body {
+        list [::siret::search::least {write 2.0 disturb 1.2}] [::siret::search::least {disturb 1.2 write 2.0}]
+    } -result {{disturb 1.2} {disturb 1.2}}
+
+    test search-2.2 {the worst corner is the shortest retention and the largest write, in either order} -body {
+        set a [::siret::search::worst {retention {ff 70.0 tt 400.0} write {{ss -40} 0.6 {ss 85} 0.5}}]
+        set b [::siret::search::worst {retention {tt 400.0 ff 70.0} write {{ss 85} 0.5 {ss -40} 0.6}}]
+        list $a $b
+    } -result {{retention {ff 70.0} write {{ss -40} 0.6}} {retention {ff 70.0} write {{ss -40} 0.6}}}
+
+    test search-2.3 {the worst sample is the shortest retention and the largest disturb, in either order} -body {
+        set a [::siret::search::worst_sample {retention {A {3 200.0} B {9 150.0}} disturb {A {4 50.0} B {7 55.0}}}]
+        set b [::siret::search::worst_sample {retention {B {9 150.0} A {3 200.0}} disturb {B {7 55.0} A {4 50.0}}}]
+        list $a $b
+    } -result {{retention {B 9 150.0} disturb {B 7 55.0}} {retention {B 9 150.0} disturb {B 7 55.0}}}
+
+    test search-2.4 {the smaller area comes first, in either order} -body {
+        set small {index 5 area 230.0 least 1.2}
+        set large {index 1 area 240.0 least 3.0}
+        list [lmap c [::siret::search::order [list $small $large]] {dict get $c index}] \
+            [lmap c [::siret::search::order [list $large $small]] {dict get $c index}]
+    } -result {{5 1} {5 1}}
+
+    test search-2.5 {of equal areas the larger least reach comes first, in either order} -body {
+        set low {index 1 area 234.0 least 1.5}
+        set high {index 7 area 234.0 least 2.1}
+        list [lmap c [::siret::search::order [list $low $high]] {dict get $c index}] \
+            [lmap c [::siret::search::order [list $high $low]] {dict get $c index}]
+    } -result {{7 1} {7 1}}
+
+    test search-2.6 {reaches equal to 0.1% fall back on the grid order} -body {
+        set first {index 2 area 234.0 least 2.0001}
+        set second {index 9 area 234.0 least 2.0002}
+        lmap c [::siret::search::order [list $second $first]] {dict get $c index}
+    } -result {2 9}
+
+    # The walk, with completions that a table gives
+    proc walked {candidates outcomes {tries 12} {areaTries 3}} {
+        set complete [list apply {{outcomes candidate number} {
+            dict merge $candidate [dict get $outcomes [dict get $candidate index]]
+        }} $outcomes]
+        lassign [::siret::search::walk $candidates $complete $tries $areaTries] chosen tried untried reached
+        list [dict get $chosen index] $tried $untried $reached
+    }
+
+    proc point {index area least {meets 1}} {
+        dict create index $index area $area least $least meets $meets
+    }
+
+    test search-2.7 {a candidate that misses with its samples is passed over for the next one} -body {
+        walked [list [point 1 230.0 2.0] [point 2 230.0 1.5]] \
+            {1 {meets_all 0 overall 1.8} 2 {meets_all 1 overall 1.2}}
+    } -result {2 2 0 1}
+
+    test search-2.8 {at most three tries at one area, then the next area} -body {
+        walked [list [point 1 230.0 2.0] [point 2 230.0 1.9] [point 3 230.0 1.8] [point 4 230.0 1.7] \
+            [point 5 240.0 1.6]] \
+            {1 {meets_all 1 overall 0.9} 2 {meets_all 1 overall 0.8} 3 {meets_all 1 overall 0.7}
+             4 {meets_all 1 overall 1.5} 5 {meets_all 1 overall 1.1}}
+    } -result {5 4 1 1}
+
+    test search-2.9 {where none reaches, the largest overall reach of those that meet, in either order} -body {
+        set outcomes {1 {meets_all 1 overall 0.7} 2 {meets_all 1 overall 0.9} 3 {meets_all 0 overall 0.95}}
+        list [walked [list [point 1 230.0 2.0] [point 2 230.0 1.9] [point 3 240.0 1.8]] $outcomes] \
+            [walked [list [point 2 230.0 1.9] [point 1 230.0 2.0] [point 3 240.0 1.8]] $outcomes]
+    } -result {{2 3 0 0} {2 3 0 0}}
+
+    test search-2.10 {where none meets with its samples, the largest overall reach is kept and marked} -body {
+        walked [list [point 1 230.0 2.0] [point 2 240.0 1.9]] {1 {meets_all 0 overall 0.5} 2 {meets_all 0 overall 0.6}}
+    } -result {2 2 0 0}
+
+    test search-2.11 {the tries stop at the cap, and the rest are counted as untried} -body {
+        walked [list [point 1 230.0 2.0] [point 2 240.0 1.9] [point 3 250.0 1.8]] \
+            {1 {meets_all 1 overall 0.5} 2 {meets_all 1 overall 0.6} 3 {meets_all 1 overall 1.6}} 2
+    } -result {2 2 1 0}
+
+    test search-2.12 {with no point that meets every row, the largest nominal reaches are completed} -body {
+        walked [list [point 1 260.0 0.4 0] [point 2 230.0 0.8 0] [point 3 230.0 0.6 0]] \
+            {1 {meets_all 0 overall 0.4} 2 {meets_all 0 overall 0.7} 3 {meets_all 0 overall 0.6}} 2
+    } -result {2 2 0 0}
+
+    # Coupling carried from the step deck to a point, against a hand calculation
+    test search-3.1 {the large-signal C_WWL of the deck gives the point's step} -body {
+        # deck: 2.0 fF of load plus 0.1 fF of MW, a 50 mV step over 2.4 V gives
+        # C_WWL = 2.1 * 0.05 / 2.35 = 0.044681 fF; the point's 1.7 fF of other
+        # capacitance then steps 2.4 * 0.044681 / (0.044681 + 1.7) = 61.46 mV
+        set wires {WWL 1e-17 WBL 1e-16 RWL 1e-16 RBL 1e-16 VDD 1e-15 ground 1e-16}
+        set mw {WWL 2e-17 WBL 5e-17 VDD 5e-17}
+        set mr {VDD 1e-16 RWL 5e-17 RBL 5e-17}
+        set table [::siret::search::Coupling $wires $mw $mr 2e-15 0.05 2.4 0]
+        format %.2f [expr {[dict get $table disturb] * 1e3}]
+    } -result 61.46
+
+    test search-3.2 {a step outside the swing stops the search} -body {
+        lindex [outcome {::siret::search::Coupling {WWL 0 WBL 0 RWL 0 RBL 0 VDD 1e-15 ground 0} \
+            {WWL 0 WBL 0 VDD 0} {VDD 0 RWL 0 RBL 0} 1e-15 -0.01 2.4 0}] 0
+    } -result {SIRET SEARCH STEP}
+
+    test search-3.3 {interpolation inside its points and nothing outside} -body {
+        list [::siret::search::Between {0.0 1.0 0.1 2.0} 0.05] [::siret::search::Between {0.0 1.0 0.1 2.0} 0.15] \
+            [::siret::search::Between {0.0 1.0 0.1 2.0} -0.01]
+    } -result {1.5 {} {}}
+
+    # Limits file
+    test search-4.1 {the four limits of the 85 C specification} -body {
+        variable root
+        ::siret::search::limits [file join $root signoff gc2t_85c.limits.toml]
+    } -result {area 256 retention 10 write 2 read 5 disturb 150}
+
+    test search-4.2 {a missing limits file stops the search} -body {
+        lindex [outcome {::siret::search::limits [case nokit.limits.toml]}] 0
+    } -result {SIRET SPICE MISSING}
+
+    test search-4.3 {a limits file without the disturb row stops the search} -body {
+        outcome {::siret::search::limits [case search_limits_no_disturb.toml]}
+    } -match glob -result {{SIRET SEARCH LIMITS} {*search_limits_no_disturb.toml: no row disturb}}
+
+    test search-4.4 {a limit that is no number names its line} -body {
+        outcome {::siret::search::limits [case search_limits_garbled.toml]}
+    } -match glob -result {{SIRET SEARCH LIMITS} {*search_limits_garbled.toml:10: max 2ns is not a number}}
+
+    # ngspice output
+    test search-5.1 {a step missing from the log stops the search} -body {
+        outcome {::siret::search::ParseSteps "d_s0k0s0 = 5.0e-02\n" run.log {d_s0k0s0 d_s0k0s1}}
+    } -result {{SIRET SPICE MISSING} {run.log: no value of d_s0k0s1}}
+
+    test search-5.2 {a garbled write time stops the search with its line} -body {
+        outcome {::siret::search::ParseWrites "x_t0k0c0d0 = 4.1e-10\nx_t0k0c0d1 = nan\n" run.log {x_t0k0c0d0 x_t0k0c0d1}}
+    } -result {{SIRET SPICE NUMBER} {run.log:2: x_t0k0c0d1 = nan is not a number}}
+
+    test search-5.3 {a write that never gets there stays -1} -body {
+        # the time runs from WWL's 50% point at 0.225 ns
+        set table [::siret::search::ParseWrites "x_t0k0c0d0 = -1.000000e+00\nx_t0k0c0d1 = 5.225e-10\n" run.log {x_t0k0c0d0 x_t0k0c0d1}]
+        list [dict get $table {0 0 0 0}] [format %.4g [dict get $table {0 0 0 1}]]
+    } -result {-1.000000e+00 2.975e-10}
+
+    test search-5.4 {a leakage table with a short row stops the search} -body {
+        outcome {::siret::search::ParseLeakage [case search_leakage_short_row.txt] {l0s0 l0s1} 1.2}
+    } -match glob -result {{SIRET SPICE TABLE} {*search_leakage_short_row.txt:2: expected 4 numbers*}}
+
+    test search-5.5 {a leakage table at the wrong levels stops the search} -body {
+        outcome {::siret::search::ParseLeakage [case search_leakage_levels.txt] {l0s0} 1.2}
+    } -match glob -result {{SIRET SEARCH LEVEL} {*search_leakage_levels.txt:2: SN level -2.000000e-02 where the sweep puts -0.05 V}}
+
+    test search-5.6 {a missing leakage table stops the search} -body {
+        lindex [outcome {::siret::search::ParseLeakage [case nokit_leakage.txt] {l0s0} 1.2}] 0
+    } -result {SIRET SPICE MISSING}
+
+    test search-5.7 {a deck that ngspice rejects stops the search and names its log} -body {
+        variable work
+        set folder [file join $work garbled]
+        outcome {::siret::spice::run_all [list $folder "* garbled\nXbad 1 2 nosuchsubckt\n.end"] 1}
+    } -match glob -result {{SIRET SPICE RUN} {*garbled/run.log*}}
+
+    test search-5.8 {a reused run is not run again, a changed deck is} -body {
+        variable work
+        set folder [file join $work reuse]
+        set deck "* reuse\nV1 a 0 1\nR1 a 0 1k\n.control\nop\nprint v(a)\n.endc\n.end"
+        ::siret::spice::run_all [list $folder $deck] 1 1
+        set first [file mtime [file join $folder run.log]]
+        after 1100
+        ::siret::spice::run_all [list $folder $deck] 1 1
+        set kept [expr {[file mtime [file join $folder run.log]] == $first}]
+        ::siret::spice::run_all [list $folder [string map {{V1 a 0 1} {V1 a 0 2}} $deck]] 1 1
+        list $kept [expr {[file mtime [file join $folder run.log]] != $first}]
+    } -result {1 1}
+
+    # Area from the layout generator
+    test search-6.1 {a grid point that the generator refuses stops the search with its message} -body {
+        variable work
+        variable root
+        set grid [dict create mw_w_um {0.30} mw_l_um {0.40} mr_w_um {0.30} mr_l_um {0.05} vwwl_on_v {-1.2}]
+        outcome {::siret::search::areas $grid [file join $root sizes gc2t_85c.tcl] [file join $work refused]}
+    } -match glob -result {{SIRET SEARCH AREA} {*the layout generator refused the grid*mr_l_um*}}
+
+    test search-6.2 {the area of the committed sizes is the drawn 234.06 um2} -body {
+        variable work
+        variable root
+        set grid [dict create mw_w_um {0.30} mw_l_um {0.40} mr_w_um {0.30} mr_l_um {0.30} vwwl_on_v {-1.2}]
+        ::siret::search::areas $grid [file join $root sizes gc2t_85c.tcl] [file join $work area]
+    } -result {{0.30 0.40 0.30 0.30} 234.0648}
+
+    test search-6.3 {an unknown option of the size command stops it before any run} -body {
+        variable root
+        variable tclsh
+        list [catch {exec $tclsh [file join $root siret siret.tcl] size [file join $root targets gc2t_85c.target] \
+            -grid small} message] $message
+    } -result {1 {size: expected -sizes FILE or -design NAME, got "-grid"}}
+
+    # A target that asks for 100 us, on the layout and specification of gc2t_85c
+    test search-7.1 {a 100 us target chooses a longer MW than the 10 us one, or names its binding row} -body {
+        variable root
+        variable tclsh
+        variable work
+        set sizes [file join $work retention_100.tcl]
+        exec $tclsh [file join $root siret siret.tcl] size [case target_retention_100.target] \
+            -design gc2t_85c -sizes $sizes 2>@1
+        set chosen [::siret::xschem::sizes $sizes]
+        set committed [::siret::xschem::sizes [file join $root sizes gc2t_85c.tcl]]
+        set table [::siret::spice::slurp [file join $root build target_retention_100 predicted.md] table]
+        expr {[dict get $chosen mw_l_um] > [dict get $committed mw_l_um]
+            || [regexp {The binding row is (retention|write|read|disturb)} $table]}
+    } -result 1
+
+    cleanupTests
+}
+namespace delete ::searchTest

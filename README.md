@@ -1,6 +1,6 @@
 # SIRET
 
-SIRET sizes gain-cell eDRAM bit cells on IHP SG13G2 from a small target file and proves each sized cell on a laid-out, extracted block. The first cell is a 2T gain cell for 85 C: a thick-oxide PMOS write device (sg13_hv_pmos) that holds the storage node with little leakage, and a core PMOS read device (sg13_lv_pmos) whose gate is the storage node. From the sizes in `sizes/NAME.tcl` the project writes an xschem schematic and symbol of the bit cell, an 8x8 array schematic, a KLayout layout of the cell from the kit's PCells and a mirrored 8x8 array of it, and signs them off. Sign-off runs the write, read, disturb, retention and leakage benches in `benches/` on the extracted cell over the five corners, -40 C and 85 C, and 40 mismatch samples, and a pattern test of 8 row writes and 8 row reads on the extracted 8x8 array. Planted faults in `tests/faults/` are applied to a copy of the project in every sign-off run.
+SIRET sizes gain-cell eDRAM bit cells on IHP SG13G2 from a small target file and proves each sized cell on a laid-out, extracted block. The first cell is a 2T gain cell for 85 C: a thick-oxide PMOS write device (sg13_hv_pmos) that holds the storage node with little leakage, and a core PMOS read device (sg13_lv_pmos) whose gate is the storage node. The sizing search chooses the sizes in `sizes/NAME.tcl` from the target, and from them the project writes an xschem schematic and symbol of the bit cell, an 8x8 array schematic, a KLayout layout of the cell from the kit's PCells and a mirrored 8x8 array of it, and signs them off. Sign-off runs the write, read, disturb, retention and leakage benches in `benches/` on the extracted cell over the five corners, -40 C and 85 C, and 40 mismatch samples, and a pattern test of 8 row writes and 8 row reads on the extracted 8x8 array. Planted faults in `tests/faults/` are applied to a copy of the project in every sign-off run.
 
 ## Set-up
 
@@ -9,15 +9,17 @@ The machine needs Tcl 8.6 with tcltest, Python 3 with venv, GNU make, the IHP SG
     make          # views, layouts and sign-off of the default target gc2t_85c
     make test     # unit tests, then every target built from source and signed off
 
-`make NAME=gc2t_85c predict` runs the equation core (`tclsh siret/siret.tcl predict targets/gc2t_85c.target`), which predicts the couplings, disturb step, leakage and retention of the sized cell at each corner into `build/gc2t_85c/predicted.md`; sign-off holds that prediction against the retention bench. `make NAME=gc2t_85c layout` builds only the layouts into `build/gds/`, with a pitch that the generator derives from the sizes and the kit's rules; `klayout -zz -r layout/area.py -rd sizes=sizes/gc2t_85c.tcl -rd grid=FILE` gives that pitch and the 8x8 array's area for a list of MW and MR sizes without drawing them, and `make extremes` draws the four corners of the sizing grid for their DRC and LVS runs. While working on a bench, `signoff sim signoff/gc2t_85c.toml read --corner tt` runs one bench on the extracted cell and prints what it measures. After a change of sizes or of the schematic writer, `make update-views` copies the views just built over the committed ones in `cells/`, and sign-off holds the two equal.
+`tclsh siret/siret.tcl size targets/gc2t_85c.target` is the sizing search. It walks a fixed grid of MW and MR sizes and VWWL_ON levels against the target and the specification's limits in `signoff/gc2t_85c.limits.toml`, and writes `sizes/gc2t_85c.tcl` and the predicted table `build/gc2t_85c/predicted.md`. `make NAME=gc2t_85c size` writes the sizes to `build/sizes/` instead, where sign-off holds them equal to the committed file, and `make update-sizes` copies them over it. The search runs its ngspice decks side by side, as many as `SIRET_JOBS` (by default the number of cores), and keeps the runs of its grid in `build/search/` so that a second search of the same design reruns only the decks that changed.
+
+`make NAME=gc2t_85c predict` runs the equation core on the committed sizes (`tclsh siret/siret.tcl predict targets/gc2t_85c.target`). It predicts the couplings, disturb step, leakage and retention at each corner into `build/gc2t_85c/core.md` and `predicted.txt`, and sign-off holds that prediction against the retention bench. `make NAME=gc2t_85c layout` builds only the layouts into `build/gds/`, with a pitch that the generator derives from the sizes and the kit's rules. `klayout -zz -r layout/area.py -rd sizes=sizes/gc2t_85c.tcl -rd grid=FILE` gives that pitch and the 8x8 array's area for a list of MW and MR sizes without drawing them, and `make extremes` draws the four corners of the sizing grid for their DRC and LVS runs. While working on a bench, `signoff sim signoff/gc2t_85c.toml read --corner tt` runs one bench on the extracted cell and prints what it measures. After a change of sizes or of the schematic writer, `make update-views` copies the views just built over the committed ones in `cells/`, and sign-off holds the two equal.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | `targets/` | target files, one key and value a line |
-| `sizes/` | device sizes and levels of each target, read by every view |
-| `siret/` | the Tcl package: target reader, schematic writer and netlist check, the equation core (coupling, leakage, retention, prediction), the Fowler-Nordheim recomputation of Figure 7 and the count of the pattern test |
+| `sizes/` | device sizes and levels of each target, written by the sizing search and read by every view |
+| `siret/` | the Tcl package: target reader, schematic writer and netlist check, the equation core (coupling, leakage, retention, prediction), the sizing search, the Fowler-Nordheim recomputation of Figure 7 and the count of the pattern test |
 | `layout/` | KLayout generators of the bit cell and the array, and the area of a grid of sizes |
 | `cells/` | generated schematics, symbols and netlists, committed |
 | `benches/` | ngspice decks that signoff runs on the extracted cell and array |

@@ -7,13 +7,13 @@ The cell stores a bit as charge on its storage node SN, the gate of the core PMO
 | MW | sg13_hv_pmos | SN WWL WBL VDD | 0.30/0.40 |
 | MR | sg13_lv_pmos | RBL SN RWL VDD | 0.30/0.30 |
 
-The sizes and levels are in `sizes/gc2t_85c.tcl`. They were chosen from the write study of the plan, rerun with 2.3 fF on SN and the 1 ns WWL return (the runs are listed in `doc/studies/README.md`): VWWL_ON = -1.3 V wrote a 0 to 90% in 0.50 ns at ss and -40 C, and stepped a stored 0 by 80 mV and a stored 1 by 59 mV at ff and 85 C. At -1.2 V the write took 0.73 ns, and at -1.5 V the stored-0 step grew to 90 mV. MW is at the kit's minimum length, which design-review finding 1 expects the sizing search to choose as well.
+The sizes and levels in `sizes/gc2t_85c.tcl` are written by the sizing search (see Sizing search). The plan's write study had chosen MW 0.30/0.40 um, MR 0.30/0.30 um and VWWL_ON = -1.3 V. The search keeps both devices and raises VWWL_ON to -1.2 V, which gives the largest least margin among the 288 points of the smallest array. MW is at the kit's minimum length, as design-review finding 1 expected.
 
 ## Ports and levels
 
 | Port | Layer | Hold | Write | Read |
 |---|---|---|---|---|
-| WWL | gate poly along the row, Metal1 jumper at each cell | VDD | VWWL_ON (-1.3 V) | VDD |
+| WWL | gate poly along the row, Metal1 jumper at each cell | VDD | VWWL_ON (-1.2 V) | VDD |
 | WBL | Metal4 column | any, worst case the opposite of the stored bit | data, 0 or VDD | held still |
 | RWL | Metal1 strap along the row | 0 V | 0 V | VDD |
 | RBL | Metal5 column | 0 V | 0 V | pre-discharged to 0 V, then floating |
@@ -77,7 +77,7 @@ The stress bench below repeats the case at 1.2 V and 1.32 V for the locked corne
 
 ## Benches
 
-The benches in `benches/` are plain ngspice decks, written directly until the bench writer produces them. Each instantiates `gc2t_85c_bit` by name, which signoff replaces with the extracted cell, takes the supply from `{vdd}` and VWWL_ON (-1.3 V) from `sizes/gc2t_85c.tcl`, and prints its figures as `name = value`. WWL and RWL assert with linear ramps of 0.25 ns (0.2 ns from 10% to 90%), and WWL returns in 1.25 ns (1 ns from 10% to 90%). A column is 16 extracted cells sharing WBL and RBL, so the bitlines carry the wiring, junctions and couplings of 16 cells. RBL is pre-discharged by a kit NMOS (0.5/0.13 um) that is released 0.2 ns before RWL asserts, and the write bench drives WBL through an inverter of kit devices (1/0.13 um NMOS, 2/0.13 um PMOS). The wordline and data sources are ideal. The pattern bench on the extracted array has its own section below. The other 15 cells of the write column are not written and keep the SN level of the operating point (0.50 V at ss and 85 C), because their data changes only their small leakage into WBL.
+The benches in `benches/` are plain ngspice decks, written directly until the bench writer produces them. Each instantiates `gc2t_85c_bit` by name, which signoff replaces with the extracted cell, takes the supply from `{vdd}` and VWWL_ON (-1.2 V) from `sizes/gc2t_85c.tcl`, and prints its figures as `name = value`. WWL and RWL assert with linear ramps of 0.25 ns (0.2 ns from 10% to 90%), and WWL returns in 1.25 ns (1 ns from 10% to 90%). A column is 16 extracted cells sharing WBL and RBL, so the bitlines carry the wiring, junctions and couplings of 16 cells. RBL is pre-discharged by a kit NMOS (0.5/0.13 um) that is released 0.2 ns before RWL asserts, and the write bench drives WBL through an inverter of kit devices (1/0.13 um NMOS, 2/0.13 um PMOS). The wordline and data sources are ideal. The pattern bench on the extracted array has its own section below. The other 15 cells of the write column are not written and keep the SN level of the operating point (0.50 V at ss and 85 C), because their data changes only their small leakage into WBL.
 
 | Bench | Deck | What it runs | Prints |
 |---|---|---|---|
@@ -119,24 +119,116 @@ The last layout is the one built. A variant with the Metal5 line on the tap edge
 
 ## Specification results
 
-From the sign-off run of `make` on 2026-12-21 (`signoff run signoff/gc2t_85c.toml`) on the layout with the RBL shields, every bench on the extracted bit cell and the pattern bench on the extracted array.
+From the sign-off run of `make` on 2026-12-22 (`signoff run signoff/gc2t_85c.toml`) with the sizes of the search, every bench on the extracted bit cell and the pattern bench on the extracted array.
 
 | Row | Limit | Worst | Where | Other corners |
 |---|---|---|---|---|
-| retention | at least 10 us | 73.3 us | ff, 85 C | 407 us tt, 2039 us ss, 173 us sf, 923 us fs |
-| retention_mc | at least 10 us | 184 us | tt, sample 38 of 40 | 737 us the longest |
-| write | at most 2 ns | 0.492 ns | ss, 85 C | 0.450 ns at -40 C |
-| write_mc | at most 2 ns | 0.515 ns | ss, 85 C, sample 10 | |
-| read | at most 5 ns | 0.439 ns | ss, 85 C | 0.298 ns to 0.408 ns elsewhere |
-| read_mc | at most 5 ns | 0.396 ns | tt, 85 C, sample 11 | |
-| disturb | at most 150 mV | 61.0 mV | ff, 85 C, stored 0 | 43.7 mV to 58.5 mV elsewhere |
-| disturb_mc | at most 150 mV | 57.5 mV | tt, 85 C, sample 17 | |
-| pattern | no error | 0 errors | every corner | least margin 66.6 mV (ss) to 67.4 mV (ff) |
-| mr_stress | at most 1.5 V | 1.475 V | ss, 85 C, 1.32 V | 1.472 V the least |
+| retention | at least 10 us | 74.0 us | ff, 85 C | 409 us tt, 2065 us ss, 175 us sf, 932 us fs |
+| retention_mc | at least 10 us | 186 us | tt, sample 38 of 40 | 744 us the longest |
+| write | at most 2 ns | 0.633 ns | ss, -40 C | 0.624 ns at 85 C |
+| write_mc | at most 2 ns | 0.688 ns | ss, -40 C, sample 12 | |
+| read | at most 5 ns | 0.431 ns | ss, 85 C | 0.293 ns the shortest |
+| read_mc | at most 5 ns | 0.390 ns | tt, 85 C, sample 11 | |
+| disturb | at most 150 mV | 55.5 mV | ff, 85 C, stored 0 | 41.9 mV the least of the corners' worst |
+| disturb_mc | at most 150 mV | 51.2 mV | tt, 85 C, sample 17 | |
+| pattern | no error | 0 errors | every corner | least margin 66.7 mV (ss) to 67.5 mV (ff) |
+| mr_stress | at most 1.5 V | 1.474 V | ss, 85 C, 1.32 V | 1.472 V the least |
 | leakage (stretch, no limit) | | 22.3 pA | ff, stored 1 | 3.76 pA tt, 0.69 pA ss |
-| retention_100 (stretch) | at least 100 us | 73.3 us | ff, 85 C | missed |
+| retention_100 (stretch) | at least 100 us | 74.0 us | ff, 85 C | missed |
 
-Every binding row is met at every corner. The RBL shields nearly doubled the read bitline's wiring, so the read is 53% slower than before them (0.287 ns at ss and 85 C) and still far inside its row. They also cut retention at ff from 79.8 us to 73.3 us, because the read of a decayed 0 now charges more capacitance in its 5 ns. With -1.3 V of underdrive the write is slower at 85 C than at -40 C and keeps four times its row, and the stored-0 step keeps 89 mV from its row. Retention is the closest of the rows at ff, seven times its limit, and misses the 100 us stretch row there.
+Every binding row is met at every corner. With -1.2 V of underdrive the write is slowest at -40 C and keeps three times its row, and the stored-0 step keeps 94 mV from its row. At -1.3 V, in the sign-off run of `make` on 2026-12-21, the write took 0.492 ns at ss and 85 C and the step 61.0 mV, so the search traded 0.14 ns of write for 5.5 mV of step. Retention is the closest of the rows at ff, seven times its limit, and misses the 100 us stretch row there. The RBL shields nearly doubled the read bitline's wiring, so the read is about 50% slower than before them (0.287 ns at ss and 85 C) and still far inside its row.
+
+## Sizing search
+
+`tclsh siret/siret.tcl size targets/gc2t_85c.target` walks a fixed grid of 1296 points and writes `sizes/gc2t_85c.tcl` and the predicted table `build/gc2t_85c/predicted.md`. CI runs it as `make size`, and sign-off's rebuilt check holds the committed sizes file equal to the one it writes.
+
+| Setting | Grid |
+|---|---|
+| MW width | 0.30, 0.40, 0.50 um |
+| MW length | 0.40 (the kit's minimum, Gat.a4), 0.52, 0.64, 0.76, 0.88, 1.00 um |
+| MR width | 0.30, 0.40, 0.50 um |
+| MR length | 0.13, 0.20, 0.30 um |
+| VWWL_ON | -0.8 V to -1.5 V in 0.1 V steps |
+
+The comb is the present layout's, and every point takes its SN and RBL wiring from Magic's extraction of the present cell (`doc/reports/gc2t_85c_sn.md`). The array area of each point comes from `layout/area.py` in one call for the 162 size pairs, so it is the area the generator draws. A point the generator refuses stops the search with its message. The limits are read from `signoff/gc2t_85c.limits.toml`, except that retention takes the target's `retention_us`.
+
+### Batched decks
+
+Every figure comes from ngspice decks that hold all sizes of the grid side by side, one deck for each kind and condition, so that the cost grows with the number of sizes and not of points. The decks run on one thread each, as many at a time as `SIRET_JOBS` allows.
+
+| Deck | Conditions | Holds | Gives |
+|---|---|---|---|
+| operating points | 5 corners at -40 C and 85 C; ss at 1.08 V and 1.32 V | 18 MW and 9 MR sizes with SN and WBL at 0 V and at VDD | device capacitance by terminal, MR's threshold |
+| leakage | 5 corners at 85 C | 18 MW with WBL at VDD and at 0 V, 9 MR | SN current from -0.1 V to 1.5 V in 50 mV steps |
+| steps | 5 corners at -40 C and 85 C | 18 MW by 8 levels by 2 stored levels, each on a linear load (the wiring but WWL's and the middle MR's capacitance) and the drawn WWL wiring | the SN step over the 1 ns return, as a large-signal C_WWL |
+| writes | ss at -40 C and 85 C, at 1.08, 1.2 and 1.32 V | 18 MW by 8 levels by 2 loads (1.5 fF and 3.5 fF) by a write of 0 and of 1, WBL from a source | the write time from WWL's 50% point to 90% of the way |
+| read tables | 5 corners at 85 C | 9 MR by SN from 0 V to 1.5 V in 0.1 V steps, on a 16-cell RBL | RBL 5 ns after RWL's 50% point |
+| read times | 5 corners at -40 C and 85 C | 9 MR by SN at 0 V to 0.4 V, the other cells holding 1 or 0 | the time for RBL to rise 100 mV |
+
+In the read decks the 15 other cells of a column are one 15-finger device with the junctions of 15 single ones, and the SN read floats on MR, its wiring and MW's capacitance at MW's smallest size. Each point is then put together with the equation core's own steps. The large-signal C_WWL of the step deck is carried over to the point's capacitance, which gives its step and held levels. The write is interpolated between the two loads at the point's SN capacitance other than MW's, the read at the held 0, and retention comes from the leakage fit, the hold-time integral and the 100 mV read criterion of `siret/retention.tcl`. Retention is worked out only for points that meet the write, read and disturb rows.
+
+### Choice
+
+A point is dropped if it misses a row at any of its conditions or its array exceeds the area row. For each row the reach is the figure over its bar (retention at 1.5 times its limit) or the bar over the figure (write and read at the limit over 1.3, disturb at 0.8 times the limit), so a reach of 1 is exactly the margin. The least reach of a point is its smallest and names the binding row. The points are ordered by array area, then by the larger least reach (to three digits), then by their place in the grid. From the smallest array up, each point whose least reach is at least 1 is taken through mismatch and a transient confirmation, at most three of one area and twelve in all. The first that meets every limit and reaches every margin with them is written. Where none does, the search keeps the largest least reach of those it completed, one that meets every limit first. If the kept point misses a limit with its samples or transients, the search writes its table, says so and stops without writing a sizes file.
+
+The mismatch figures take 40 samples with seed 1 from the kit's mismatch models, each deck drawing its own.
+
+| Row | Samples at | How |
+|---|---|---|
+| retention | tt, 85 C | an operating point for each sample's MR threshold, then the leakage sweep with WBL at VDD and, after an alter, at 0 V, so a sample's 0 and 1 are the same devices. MR's threshold shift moves the level axis of the nominal read table. Capacitance and held levels are nominal. |
+| read | tt, 85 C | the nominal read time at the held 0 moved by the same threshold shift |
+| disturb | tt, -40 C and 85 C | each sample written to 0 and, after an alter of WBL, to 1 through its own MW, and the step over each return |
+| write | ss, -40 C and 85 C | each sample written to 1 and then to 0 as the write bench writes them, on the point's SN load |
+
+The confirmation runs `benches/gc2t_85c_bit_write.sp` with its own measurements on a cell made of the point's devices and the report's wiring as lumped capacitors, at both write conditions and at the two conditions of the largest predicted step.
+
+### The chosen point
+
+The search run of `make size` on 2026-12-22 (the table in `build/gc2t_85c/predicted.md`), against the sign-off run of `make` on the same day. 308 of the 1296 points meet every row, 288 of them share the smallest array, and the first candidate was chosen.
+
+| Row | Predicted, nominal | Sign-off | Predicted, worst sample | Sign-off, worst sample | Transient confirmation |
+|---|---|---|---|---|---|
+| retention | 74.8 us, ff, 85 C | 74.0 us | 224 us, tt | 186 us, sample 38 | |
+| write | 0.630 ns, ss, -40 C | 0.633 ns | 0.701 ns | 0.688 ns, sample 12 | 0.633 ns |
+| read | 0.393 ns, ss, 85 C | 0.431 ns | 0.354 ns, tt, 85 C | 0.390 ns, sample 11 | |
+| disturb | 55.5 mV, ff, 85 C | 55.5 mV | 50.5 mV, tt, 85 C | 51.2 mV, sample 17 | 55.4 mV |
+| area | 234.06 um2 | 234.06 um2 | | | |
+
+The binding figure is a nominal one. Disturb binds with a reach of 2.16 (55.5 mV against the bar of 120 mV), then write (2.20 with its worst sample). The nominal figures are within 1% of sign-off's, except the read, which is predicted 9% short. The search's samples are not sign-off's, since sign-off draws the whole extracted cell once for each seed, so its worst sample is a second estimate of the same spread. For retention that estimate is 21% longer than sign-off's worst of its 40, and both are over twelve times the limit. MW is at the kit's minimum length, so the retention with MW at its minimum is the one above.
+
+The best point at each MW length shows what a longer MW buys. Every point below has the 234.06 um2 array. At 0.88 um and 1.00 um no point meets every row within the area row.
+
+| MW length (um) | Best point | Shortest retention | Least reach | Binding row |
+|---|---|---|---|---|
+| 0.40 | MW 0.30, MR 0.30/0.30, -1.2 V | 74.8 us | 2.16 | disturb |
+| 0.52 | MW 0.30, MR 0.30/0.20, -1.2 V | 192 us | 1.70 | write |
+| 0.64 | MW 0.30, MR 0.30/0.30, -1.2 V | 334 us | 1.28 | disturb |
+| 0.76 | MW 0.30, MR 0.30/0.20, -1.2 V | 515 us | 0.94 | disturb |
+
+### A target of 100 us
+
+`tests/cases/target_retention_100.target` asks for 100 us at 85 C with the same supply and column, and `tests/search.test` sizes it on the layout and limits of gc2t_85c. In the run of `tests/search.test` on 2026-12-22 it chose a longer MW than the 10 us target, at the same array area:
+
+| | 10 us target | 100 us target |
+|---|---|---|
+| MW | 0.30/0.40 um | 0.40/0.52 um |
+| MR | 0.30/0.30 um | 0.30/0.13 um |
+| VWWL_ON | -1.2 V | -1.2 V |
+| Array | 234.06 um2 | 234.06 um2 |
+| Points that meet every row | 308 | 224 |
+| Shortest retention, nominal | 74.8 us, ff | 223 us, ff |
+| Retention, worst sample | 224 us | 470 us |
+| Write, nominal and worst sample | 0.630 ns, 0.701 ns | 0.749 ns, 0.824 ns |
+| Read, nominal | 0.393 ns | 0.219 ns |
+| Disturb, nominal and worst sample | 55.5 mV, 50.5 mV | 78.6 mV, 80.9 mV |
+| Binding row and least reach | disturb, 2.16 | disturb, 1.48 (retention 1.49) |
+| Retention with MW at 0.40 um | the same | 94.9 us, short of the row |
+
+At MW's minimum length the 100 us target misses its row at ff, so the search moves to a longer MW at the same array area, and its least reach falls from 2.16 to 1.48. The table comes from the wiring of the 10 us cell (see below), and the stretch row retention_100 still measures the 10 us design.
+
+### Limits of the search
+
+The wiring of every point is that of the present cell, so a point with another pitch or other device shapes is predicted with wiring it would not have. The committed sizes are a fixed point, since sign-off's rebuilt check holds both the sizes file and the wiring report equal to the ones CI builds from them. The 100 us case is not: its table uses the wiring of the 10 us cell and its own cell is not drawn. The write decks drive WBL from a source where the bench has an inverter, and the read decks lump the unselected cells, which is why the read is predicted 9% short. Read is sampled at 85 C only. The search costs about 3 core-minutes (`doc/budget.md`).
 
 ## Equation core
 
@@ -149,35 +241,35 @@ Every binding row is met at every corner. The RBL shields nearly doubled the rea
 | a DC sweep of SN from -0.1 V to VDD + 0.3 V in 50 mV steps, WBL at the opposite level | the leakage into or out of SN, fitted as a monotonic piecewise-linear table of log(I) |
 | a transient read of a 16-cell column for each SN level, the read SN floating on its capacitance | the RBL voltage 5 ns after the 50% point of RWL against V_SN |
 
-The wiring comes from Magic's extraction of the drawn cell (`doc/reports/gc2t_85c_sn.md`), so the devices are taken post-layout (`pre_layout=0`) as signoff extracts them. The level held after a write is the written level plus the WWL step plus WBL's move to the opposite level times P_WBL. Retention is the hold time at which the RBL difference between the decaying 0 and the decaying 1 falls to 100 mV, each level integrated as t = integral of C_SN / I_leak(V) dV. `build/gc2t_85c/predicted.md` holds the table.
+The wiring comes from Magic's extraction of the drawn cell (`doc/reports/gc2t_85c_sn.md`), so the devices are taken post-layout (`pre_layout=0`) as signoff extracts them. The level held after a write is the written level plus the WWL step plus WBL's move to the opposite level times P_WBL. Retention is the hold time at which the RBL difference between the decaying 0 and the decaying 1 falls to 100 mV, each level integrated as t = integral of C_SN / I_leak(V) dV. `build/gc2t_85c/core.md` holds the table.
 
-From the predict run and the sign-off run of `make` on 2026-12-21, on the layout with the RBL shields:
+From the predict run and the sign-off run of `make` on 2026-12-22, with VWWL_ON at -1.2 V:
 
 | Corner, 85 C | C_SN, stored 0 and 1 (fF) | P_WWL, stored 0 | Step predicted, stored 0 (mV) | Step of the disturb bench, stored 0 (mV) | Retention predicted (us) | Retention of the bench (us) | pred_ratio |
 |---|---|---|---|---|---|---|---|
-| tt | 2.300, 2.343 | 0.0222 | 55.5 | 55.7 | 410.8 | 407.3 | 1.0087 |
-| ss | 2.295, 2.351 | 0.0198 | 49.5 | 49.6 | 2061 | 2039 | 1.0110 |
-| ff | 2.304, 2.336 | 0.0243 | 60.8 | 61.0 | 74.04 | 73.32 | 1.0098 |
-| sf | 2.302, 2.340 | 0.0233 | 58.3 | 58.5 | 174.8 | 173.2 | 1.0095 |
-| fs | 2.298, 2.347 | 0.0210 | 52.6 | 52.7 | 929.1 | 923.2 | 1.0065 |
+| tt | 2.296, 2.344 | 0.0205 | 49.2 | 49.2 | 414.9 | 409.2 | 1.0140 |
+| ss | 2.291, 2.352 | 0.0178 | 42.7 | 42.8 | 2085 | 2065 | 1.0097 |
+| ff | 2.301, 2.337 | 0.0231 | 55.3 | 55.5 | 74.61 | 74.01 | 1.0081 |
+| sf | 2.298, 2.341 | 0.0218 | 52.3 | 52.4 | 176.4 | 174.7 | 1.0097 |
+| fs | 2.293, 2.348 | 0.0191 | 45.9 | 46.0 | 939.2 | 931.9 | 1.0079 |
 
 The prediction row (0.6667 to 1.5) holds at every corner. The agreement was not there at first, and the model was changed after it was compared with the extracted simulation. The first read table held the read SN by a source and the held level left out the WBL step, and in runs of that earlier code on the same day it predicted 1.33 to 1.40 times the simulated retention. Letting the read SN float, so that RWL's rise couples into it, brought the ratio to 1.09 to 1.10, and adding WBL's step (P_WBL times VDD, about 54 mV) to the held level brought it to 1.01. Both are terms of the superposition model that the first version left out, and no fitted constant was added. The leakage sweep also needed ngspice's current tolerance lowered to 1e-16 A: with the default 1 pA the stored-1 current at ss came out at 425 fA against 695 fA from an operating point.
 
 The predicted steps use the post-layout devices too. With the kit's pre-layout devices, which add their own estimate of the gate fringe, the disturb bench on the extracted cell stepped a stored 0 by up to 108.5 mV at ff and 85 C instead of 61.5 mV, on the layout before the RBL shields (`doc/studies/fringe.sh`, results in `doc/studies/fringe.md`). The row holds either way. Magic's extraction of the drawn cell gives 0.0147 fF of WWL wiring on SN and nothing for the fringe between MW's gate and its SN diffusion, so the true step lies between the two columns of that study.
 
-MW is at the kit's minimum length for the thick-oxide PMOS (Gat.a4, 0.40 um), so the retention with MW at its minimum is the one above, 74.0 us predicted at ff. The planted fault write_l_min, which cuts MW to that length, changes nothing and stands in `signoff/pending` with these figures (design review, finding 1).
+MW is at the kit's minimum length for the thick-oxide PMOS (Gat.a4, 0.40 um), so the retention with MW at its minimum is the one above, 74.6 us predicted at ff. The planted fault write_l_min, which cuts MW to that length, changes nothing and stands in `signoff/pending` with these figures (design review, finding 1).
 
 `make test` also prints Figure 7 of the same paper recomputed by `siret/fowler.tcl` from equations 8a and 9a with the parameters the paper lists. Read plainly (J = alpha E^2 exp(-beta / E) with E in V/cm, C_FI taken equal to C_INJ), the equations give -1.4e-6 V, -1.9e-5 V and -4.1e-5 V after 1 us for 15 V, 16.5 V and 17 V on the control gate, against the published -0.054 V, -0.361 V and -0.834 V. No reading of the listed parameters that was tried reproduces the figure, so the comparison is printed and gates nothing.
 
 ## Planted faults
 
-Each fault is a patch in `tests/faults/` that signoff applies to a copy of the project before it rebuilds and reruns the check the fault must fail. All four entries of `signoff/gc2t_85c.toml` run in every sign-off run. The layout faults rebuild the layouts with `make layout`, and write_l_min also reruns `make predict`, so that the retention bench's post script reads a predicted table of the patched sizes. The figures are from the sign-off run of `make` on 2026-12-21.
+Each fault is a patch in `tests/faults/` that signoff applies to a copy of the project before it rebuilds and reruns the check the fault must fail. All four entries of `signoff/gc2t_85c.toml` run in every sign-off run. The layout faults rebuild the layouts with `make layout`, and write_l_min also reruns `make predict`, so that the retention bench's post script reads a prediction of the patched sizes. The figures are from the sign-off run of `make` on 2026-12-22.
 
 | Fault | Patch | Must fail | Result |
 |---|---|---|---|
 | sn_open_lvs | `sn_open.patch`: the SN poly contact above MR is left out, so MR's gate floats | lvs | caught |
-| sn_open_pattern | the same patch | spec:pattern | caught: 40 errors at every corner, every stored 1 read as 0, least margin -617 mV at tt |
-| wwl_overlap | `wwl_overlap.patch`: a Metal1 plate on WWL, contacted on the WWL poly beside MW, runs 0.23 um down beside the SN Metal1 | spec:disturb | missed: 119.9 mV at ff and 85 C against the 150 mV row |
+| sn_open_pattern | the same patch | spec:pattern | caught |
+| wwl_overlap | `wwl_overlap.patch`: a Metal1 plate on WWL, contacted on the WWL poly beside MW, runs 0.23 um down beside the SN Metal1 | spec:disturb | missed: 113.0 mV at ff and 85 C against the 150 mV row |
 | write_l_min | `write_l_min.patch`: MW's length set to the kit minimum (Gat.a4, 0.4 um) | spec:retention | missed: MW is already at 0.40 um, so the patch changes nothing |
 
-The floating gate of sn_open_pattern left the operating point solvable at every corner, so the pattern bench needed no shunt to ground, and the fault is caught by wrong bits. Magic extracts 0.0726 fF from WWL to SN with the wwl_overlap plate and 0.0147 fF without it, so the plate adds 0.058 fF, the large-signal C_WWL of a stored 0 at ff and 85 C (0.056 fF in the predicted table). The whole coupling is therefore doubled, and the step of a stored 0 goes from 61.0 mV to 119.9 mV there (105.1 mV to 119.9 mV over the ten corner and temperature runs). The design review expected a step near 80 mV to reach the row. This cell steps 61 mV, so twice its coupling stays 30 mV inside the row, and the fault stands in `signoff/pending` with these figures. The design is not changed to make it bite.
+In the sign-off run of 2026-12-21 sn_open_pattern read 40 bits wrong at every corner, every stored 1 read as 0, with a least margin of -617 mV at tt. Its floating gate left the operating point solvable at every corner, so the pattern bench needed no shunt to ground. Magic extracts 0.0726 fF from WWL to SN with the wwl_overlap plate and 0.0147 fF without it, so the plate adds 0.058 fF, about the large-signal C_WWL of a stored 0 at ff and 85 C (0.053 fF in `build/gc2t_85c/core.md`). The whole coupling is therefore doubled, and the step of a stored 0 goes from 55.5 mV to 113.0 mV there (95.9 mV to 113.0 mV over the ten corner and temperature runs). The design review expected a step near 80 mV to reach the row. This cell steps 55.5 mV, so twice its coupling stays 37 mV inside the row, and the fault stands in `signoff/pending` with these figures. The design is not changed to make it bite.
