@@ -351,7 +351,9 @@ finding makes a row or a figure wrong, and a minor one affects a view or a claim
        be ordered differently on another machine and write another sizes file.
      - minor
      - None. Ordering equal areas by grid order alone would throw away the margin, and a
-       different choice in CI fails the rebuilt check of the sizes file.
+       different choice in CI fails the rebuilt check of the sizes file. In the search run of
+       ``make size`` on 2026-12-22 the chosen point's least reach is 2.160 and the next of its
+       area has 2.114 (MR 0.30/0.20 um), 2% apart.
      - rebuilt check of ``sizes/gc2t_85c.tcl``.
    * - 36
      - The read row was not sampled, though its 40 samples are binding.

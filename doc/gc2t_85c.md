@@ -184,7 +184,7 @@ The confirmation runs `benches/gc2t_85c_bit_write.sp` with its own measurements 
 
 ### The chosen point
 
-The search run of `make size` on 2026-12-22 (the table in `build/gc2t_85c/predicted.md`), against the sign-off run of `make` on the same day. 308 of the 1296 points meet every row, 288 of them share the smallest array, and the first candidate was chosen.
+The search run of `make size` on 2026-12-22 (the table in `build/gc2t_85c/predicted.md`), against the sign-off run of `make` on the same day. 308 of the 1296 points meet every row, the smallest array is shared by 288 points of the grid, and the first candidate was chosen.
 
 | Row | Predicted, nominal | Sign-off | Predicted, worst sample | Sign-off, worst sample | Transient confirmation |
 |---|---|---|---|---|---|
@@ -195,6 +195,17 @@ The search run of `make size` on 2026-12-22 (the table in `build/gc2t_85c/predic
 | area | 234.06 um2 | 234.06 um2 | | | |
 
 The binding figure is a nominal one. Disturb binds with a reach of 2.16 (55.5 mV against the bar of 120 mV), then write (2.20 with its worst sample). The nominal figures are within 1% of sign-off's, except the read, which is predicted 9% short. The search's samples are not sign-off's, since sign-off draws the whole extracted cell once for each seed, so its worst sample is a second estimate of the same spread. For retention that estimate is 21% longer than sign-off's worst of its 40, and both are over twelve times the limit. MW is at the kit's minimum length, so the retention with MW at its minimum is the one above.
+
+The search also predicts the write at the supplies of the crossing study, which no row of sign-off holds. `signoff sim signoff/gc2t_85c.toml write --corner ss --at vdd=1.08,1.32` ran the write bench on the extracted cell at those supplies on 2026-12-22:
+
+| Condition | Predicted by the search | Write bench, extracted cell |
+|---|---|---|
+| ss, -40 C, 1.08 V | 0.576 ns | 0.578 ns |
+| ss, -40 C, 1.32 V | 0.693 ns | 0.699 ns |
+| ss, 85 C, 1.08 V | 0.585 ns | 0.586 ns |
+| ss, 85 C, 1.32 V | 0.661 ns | 0.667 ns |
+
+The write is slower at the higher supply, where a written 0 starts from a higher 1 with the same VWWL_ON. The worst of that bench's 40 samples was 0.768 ns, at ss, -40 C and 1.32 V.
 
 The best point at each MW length shows what a longer MW buys. Every point below has the 234.06 um2 array. At 0.88 um and 1.00 um no point meets every row within the area row.
 
@@ -228,7 +239,7 @@ At MW's minimum length the 100 us target misses its row at ff, so the search mov
 
 ### Limits of the search
 
-The wiring of every point is that of the present cell, so a point with another pitch or other device shapes is predicted with wiring it would not have. The committed sizes are a fixed point, since sign-off's rebuilt check holds both the sizes file and the wiring report equal to the ones CI builds from them. The 100 us case is not: its table uses the wiring of the 10 us cell and its own cell is not drawn. The write decks drive WBL from a source where the bench has an inverter, and the read decks lump the unselected cells, which is why the read is predicted 9% short. Read is sampled at 85 C only. The search costs about 3 core-minutes (`doc/budget.md`).
+The wiring of every point is that of the present cell, so a point with another pitch or other device shapes is predicted with wiring it would not have. The committed sizes are a fixed point, since sign-off's rebuilt check holds both the sizes file and the wiring report equal to the ones CI builds from them. The 100 us case is not: its table uses the wiring of the 10 us cell and its own cell is not drawn. The write decks drive WBL from a source where the bench has an inverter, and the read decks lump the unselected cells, which is why the read is predicted 9% short. Read is sampled at 85 C only. A search that runs every deck costs 3.3 core-minutes (`doc/budget.md`).
 
 ## Equation core
 

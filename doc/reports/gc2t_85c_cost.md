@@ -1,18 +1,20 @@
-<!-- written by doc/studies/bench_cost.sh on 2026-12-21 on a machine with 8 cores; do not edit -->
+<!-- written by doc/studies/bench_cost.sh on 2026-12-22 on a machine with 8 cores; do not edit -->
 
 | Bench | Runs | Core-seconds | Core-seconds a run |
 |---|---|---|---|
-| write | 82 | 168 | 2.0 |
-| disturb | 90 | 197 | 2.2 |
-| read | 90 | 269 | 3.0 |
+| write | 82 | 145 | 1.8 |
+| disturb | 90 | 146 | 1.6 |
+| read | 90 | 252 | 2.8 |
 | stress | 10 | 31 | 3.1 |
-| retention | 45 | 616 | 13.7 |
-| leakage | 5 | 5 | 1.0 |
-| pattern | 5 | 254 | 50.8 |
+| retention | 45 | 532 | 11.8 |
+| leakage | 5 | 4 | 0.8 |
+| pattern | 5 | 157 | 31.4 |
 
 | Step | Core-seconds | Seconds |
 |---|---|---|
-| equation core | 60 | 61 |
-| tcl unit tests | 170 | 170 |
-| python unit tests | 74 | 74 |
-| signoff run | 1861 | 376 |
+| equation core | 36 | 36 |
+| tcl unit tests, the 100 us search among them | 345 | 225 |
+| sizing search, reusing the grid runs of the tests | 45 | 38 |
+| sizing search, every run | 197 | 76 |
+| python unit tests | 67 | 67 |
+| signoff run | 1531 | 304 |
