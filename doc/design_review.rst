@@ -293,9 +293,10 @@ finding makes a row or a figure wrong, and a minor one affects a view or a claim
      - None for the grid, since drawing and extracting 162 cells would cost more than the whole
        budget. The committed sizes are a fixed point: sign-off's rebuilt check holds the sizes
        file and the wiring report equal to the ones CI builds from them, so a flip fails CI. The
-       100 us case is not a fixed point, and ``doc/gc2t_85c.md`` says its table uses the wiring
-       of the 10 us cell.
-     - rebuilt items of ``signoff/gc2t_85c.toml``; an open point of the 100 us case.
+       100 us case is not held so in CI, and its table uses the wiring of the 10 us cell.
+     - rebuilt items of ``signoff/gc2t_85c.toml``; for the 100 us case the study
+       ``doc/studies/retention_100.sh`` of 2026-12-22, which drew and extracted its point (1.82 fF
+       of SN wiring against 1.86 fF) and searched again on that wiring: the same point.
    * - 29
      - The search's mismatch samples are not sign-off's, and a sample's stored 0 and 1, and its
        write of 0 and of 1, were different draws, so the worst sample could be milder than

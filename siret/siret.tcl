@@ -125,6 +125,9 @@ proc ::siret::cli::size {file args} {
         [lindex [::siret::search::points $::siret::search::grid] 0] [dict get $target supply]
 
     set workers [expr {[info exists env(SIRET_JOBS)] ? $env(SIRET_JOBS) : [exec nproc]}]
+    if {![regexp {^[1-9][0-9]*$} $workers]} {
+        return -code error -errorcode {SIRET SEARCH USAGE} "size: SIRET_JOBS \"$workers\" is not a count of runs"
+    }
     set result [::siret::search::run $target $limits [file join $root doc reports ${design}_sn.md] $template \
         [file join $root benches ${design}_bit_write.sp] ${design}_bit $search \
         [file join $root build search $design] $workers]

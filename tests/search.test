@@ -259,6 +259,13 @@ namespace eval ::searchTest {
             -grid small} message] $message
     } -result {1 {size: expected -sizes FILE or -design NAME, got "-grid"}}
 
+    test search-6.4 {a garbled SIRET_JOBS stops the size command before any run} -body {
+        variable root
+        variable tclsh
+        list [catch {exec env SIRET_JOBS=four $tclsh [file join $root siret siret.tcl] size \
+            [file join $root targets gc2t_85c.target]} message] $message
+    } -result {1 {size: SIRET_JOBS "four" is not a count of runs}}
+
     # A target that asks for 100 us, on the layout and specification of gc2t_85c
     test search-7.1 {a 100 us target chooses a longer MW than the 10 us one, or names its binding row} -body {
         variable root

@@ -239,7 +239,7 @@ At MW's minimum length the 100 us target misses its row at ff, so the search mov
 
 ### Limits of the search
 
-The wiring of every point is that of the present cell, so a point with another pitch or other device shapes is predicted with wiring it would not have. The committed sizes are a fixed point, since sign-off's rebuilt check holds both the sizes file and the wiring report equal to the ones CI builds from them. The 100 us case is not: its table uses the wiring of the 10 us cell and its own cell is not drawn. The write decks drive WBL from a source where the bench has an inverter, and the read decks lump the unselected cells, which is why the read is predicted 9% short. Read is sampled at 85 C only. A search that runs every deck costs 3.3 core-minutes (`doc/budget.md`).
+The wiring of every point is that of the present cell, so a point with another pitch or other device shapes is predicted with wiring it would not have. The committed sizes are a fixed point, since sign-off's rebuilt check holds both the sizes file and the wiring report equal to the ones CI builds from them. The 100 us case is not held so in CI, and its table above uses the wiring of the 10 us cell. `doc/studies/retention_100.sh` drew and extracted its point in a copy of the project on 2026-12-22 (`doc/studies/retention_100.md`). Its SN wiring is 1.82 fF against 1.86 fF, and the search on that wiring chose the same point, with disturb still binding at a least reach of 1.46. The write decks drive WBL from a source where the bench has an inverter, and the read decks lump the unselected cells and hold MW's capacitance at its smallest size. The read comes out 9% short of the bench's, and the cause has not been separated. Read is sampled at 85 C only. A search that runs every deck costs 3.3 core-minutes (`doc/budget.md`).
 
 ## Equation core
 

@@ -15,7 +15,7 @@ The write study deck of the plan (`write_study.sp` with its `write_study.sh`, am
 | ff, 85 C | -1.3 V | 1.5 fF | 0.26 ns | 107 mV | 70 mV |
 | ss, -40 C | -1.3 V | 1.5 fF | 0.38 ns | 80 mV | 68 mV |
 
-The sizes file takes -1.3 V: the write keeps four times its 2 ns row at ss and -40 C, and the largest step keeps 70 mV from the 150 mV disturb row at ff and 85 C.
+The first sizes file took -1.3 V from this study: the write kept four times its 2 ns row at ss and -40 C, and the largest step kept 70 mV from the 150 mV disturb row at ff and 85 C. The sizing search now writes the sizes file and chooses -1.2 V (see the sizing search in `doc/gc2t_85c.md`).
 
 ## MR gate stress
 
@@ -23,8 +23,12 @@ The sizes file takes -1.3 V: the write keeps four times its 2 ns row at ss and -
 
 ## Cost of the benches
 
-`bench_cost.sh` runs each bench through `signoff sim`, then the unit tests and the whole sign-off run, under `/usr/bin/time`, and writes `doc/reports/gc2t_85c_cost.md`. `doc/budget.md` holds the figures against the CI budget.
+`bench_cost.sh` runs each bench through `signoff sim`, then the equation core, the unit tests, the sizing search and the whole sign-off run, under `/usr/bin/time`, and writes `doc/reports/gc2t_85c_cost.md`. `doc/budget.md` holds the figures against the CI budget.
 
 ## Gate fringe in the disturb step
 
 `fringe.sh` reruns the disturb bench of the last sign-off run on the extracted cell with the kit's pre-layout device parasitics put back, and writes `fringe.md`. See design-review finding 15.
+
+## The 100 us case on its own cell
+
+`retention_100.sh` draws and extracts, in a copy of the project, the point that `tests/search.test` chose for the 100 us target on the wiring of the 10 us cell, searches the 100 us target again on the wiring of that drawn cell, and writes `retention_100.md`. See the sizing search in `doc/gc2t_85c.md`.
