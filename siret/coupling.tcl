@@ -5,7 +5,7 @@ package require siret::spice
 package provide siret::coupling 0.1
 
 namespace eval ::siret::coupling {
-    namespace export report_table wiring ratios devices swing_step combine table
+    namespace export report_table wiring ratios devices swing_step combine table held
 
     # SN's neighbours: the cell's ports, and ground for the substrate
     variable terminals {WWL WBL RWL RBL VDD ground}
@@ -224,4 +224,16 @@ proc ::siret::coupling::table {sizes report corner temperature supply level fold
         [file join $folder step]]
     set swing [expr {[dict get $sizes vwwl_hold_v] - [dict get $sizes vwwl_on_v]}]
     return [combine $wires $devices $step $swing $level]
+}
+
+# Level held after a write by each stored level of the coupling TABLES:
+# the level after the WWL step, plus WBL's move to the opposite level
+# times P_WBL
+proc ::siret::coupling::held {tables supply} {
+    set held [dict create]
+    dict for {stored table} $tables {
+        set wbl [expr {$stored == 0 ? $supply : -$supply}]
+        dict set held $stored [expr {[dict get $table held] + $wbl * [dict get $table ratios WBL]}]
+    }
+    return $held
 }

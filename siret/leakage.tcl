@@ -5,7 +5,7 @@ package require siret::spice
 package provide siret::leakage 0.1
 
 namespace eval ::siret::leakage {
-    namespace export sweep read_sweep fit current
+    namespace export sweep read_sweep read_columns fit current
 
     variable step 0.05
     variable below 0.1
@@ -57,27 +57,39 @@ proc ::siret::leakage::sweep {sizes corner temperature supply folder} {
 }
 
 # Rows of a sweep that wrdata wrote, each level beside each vector, checked
-# against the levels the sweep runs through
+# against the levels the sweep runs through: {0 {V I ...} 1 {V I ...}}
 proc ::siret::leakage::read_sweep {file supply} {
+    read_columns $file {0 1} $supply
+}
+
+# The same for a sweep of the vectors NAMES in that order: {name {V I ...} ...}
+proc ::siret::leakage::read_columns {file names supply} {
     variable step
     variable below
     variable above
-    set sweeps {0 {} 1 {}}
+    set sweeps [dict create]
+    foreach name $names {
+        dict set sweeps $name {}
+    }
     set expected [expr {int(round(($supply + $above + $below) / $step)) + 1}]
-    set rows [::siret::spice::table $file 4]
+    set rows [::siret::spice::table $file [expr {2 * [llength $names]}]]
     if {[llength $rows] != $expected} {
         Fail COUNT $file "[llength $rows] points, expected $expected from [expr {-$below}] V to [expr {$supply + $above}] V"
     }
     set number 0
     foreach row $rows {
-        lassign $row level current0 again current1
         set level0 [expr {-$below + $number * $step}]
         incr number
-        if {abs($level - $level0) > 1e-6 || abs($again - $level0) > 1e-6} {
-            Fail LEVEL $file:$number "SN levels $level and $again where the sweep puts [format %.2f $level0] V"
+        set levels [lmap {level current} $row {set level}]
+        foreach level $levels {
+            if {abs($level - $level0) > 1e-6} {
+                set noun [expr {[llength $levels] == 1 ? "level" : "levels"}]
+                Fail LEVEL $file:$number "SN $noun [join $levels { and }] where the sweep puts [format %.2f $level0] V"
+            }
         }
-        dict lappend sweeps 0 $level $current0
-        dict lappend sweeps 1 $level $current1
+        foreach name $names {level current} $row {
+            dict lappend sweeps $name [lindex $levels 0] $current
+        }
     }
     return $sweeps
 }

@@ -58,11 +58,7 @@ proc ::siret::predict::corner {sizes report corner temperature supply cells fold
 
     # Held levels: the written level, the step over the WWL return and the
     # step of WBL moving to the opposite level, each its swing times its ratio
-    set held [dict create]
-    dict for {stored table} $tables {
-        set wbl [expr {$stored == 0 ? $supply : -$supply}]
-        dict set held $stored [expr {[dict get $table held] + $wbl * [dict get $table ratios WBL]}]
-    }
+    set held [::siret::coupling::held $tables $supply]
 
     set capacitance [list 0 [dict get $tables 0 total] $supply [dict get $tables 1 total]]
     set reads [::siret::retention::read_table $sizes $wires $rblWiring $cells $corner $temperature \

@@ -6,6 +6,7 @@ package require siret::target
 package require siret::coupling
 package require siret::leakage
 package require siret::retention
+package require siret::predict
 package provide siret::search 0.1
 
 namespace eval ::siret::search {
@@ -334,61 +335,35 @@ proc ::siret::search::Prints {names} {
 # ::siret::coupling::devices
 proc ::siret::search::DevicesDeck {grid models corner temperature supply hold} {
     lassign $models mwModel mrModel
-    set lines {}
-    set names {}
-    set mws [MwSizes $grid]
-    set mrs [MrSizes $grid]
-    foreach stored {0 1} level [list 0 $supply] {
-        lappend lines "Vsn$stored sn$stored 0 $level" "Vwbl$stored wbl$stored 0 $level"
-        set index 0
-        foreach size $mws {
-            set name w${index}s$stored
-            lappend lines [Device X$name sn$stored wwl wbl$stored vdd $mwModel {*}$size]
-            set device "@n.x$name.n$mwModel"
-            lappend lines ".control" \
-                "let ${name}_wwl = abs($device\[cdg\]) + $device\[cgdol\]" \
-                "let ${name}_wbl = abs($device\[cds\])" \
-                "let ${name}_vdd = abs($device\[cdb\]) + $device\[cjd\]" ".endc"
-            lappend names ${name}_wwl ${name}_wbl ${name}_vdd
-            incr index
-        }
-        set index 0
-        foreach size $mrs {
-            set name r${index}s$stored
-            lappend lines [Device X$name rbl sn$stored rwl vdd $mrModel {*}$size]
-            set device "@n.x$name.n$mrModel"
-            lappend lines ".control" \
-                "let ${name}_vdd = abs($device\[cgb\])" \
-                "let ${name}_rwl = abs($device\[cgs\]) + $device\[cgsol\]" \
-                "let ${name}_rbl = abs($device\[cgd\]) + $device\[cgdol\]" \
-                "let ${name}_vth = $device\[vth\]" ".endc"
-            lappend names ${name}_vdd ${name}_rwl ${name}_rbl ${name}_vth
-            incr index
-        }
-    }
-
-    # the let lines go after the operating point
     set netlist {}
     set control {}
-    set inside 0
-    foreach line $lines {
-        switch -- $line {
-            .control {set inside 1}
-            .endc {set inside 0}
-            default {
-                if {$inside} {lappend control $line} else {lappend netlist $line}
-            }
+    set names {}
+    foreach stored {0 1} level [list 0 $supply] {
+        lappend netlist "Vsn$stored sn$stored 0 $level" "Vwbl$stored wbl$stored 0 $level"
+        foreach size [MwSizes $grid] index [lsearch -all [MwSizes $grid] *] {
+            set name w${index}s$stored
+            set device "@n.x$name.n$mwModel"
+            lappend netlist [Device X$name sn$stored wwl wbl$stored vdd $mwModel {*}$size]
+            lappend control "let ${name}_wwl = abs($device\[cdg\]) + $device\[cgdol\]" \
+                "let ${name}_wbl = abs($device\[cds\])" \
+                "let ${name}_vdd = abs($device\[cdb\]) + $device\[cjd\]"
+            lappend names ${name}_wwl ${name}_wbl ${name}_vdd
+        }
+        foreach size [MrSizes $grid] index [lsearch -all [MrSizes $grid] *] {
+            set name r${index}s$stored
+            set device "@n.x$name.n$mrModel"
+            lappend netlist [Device X$name rbl sn$stored rwl vdd $mrModel {*}$size]
+            lappend control "let ${name}_vdd = abs($device\[cgb\])" \
+                "let ${name}_rwl = abs($device\[cgs\]) + $device\[cgsol\]" \
+                "let ${name}_rbl = abs($device\[cgd\]) + $device\[cgdol\]" \
+                "let ${name}_vth = $device\[vth\]"
+            lappend names ${name}_vdd ${name}_rwl ${name}_rbl ${name}_vth
         }
     }
     list [Deck "SN device capacitance of the grid's sizes at both stored levels" \
-        [::siret::spice::header $corner $temperature $supply] [list \
-            "Vwwl wwl 0 $hold" \
-            "Vrwl rwl 0 0" \
-            "Vrbl rbl 0 0" \
-            {*}$netlist] [list \
-            "op" \
-            {*}$control \
-            {*}[Prints $names]]] $names
+        [::siret::spice::header $corner $temperature $supply] \
+        [list "Vwwl wwl 0 $hold" "Vrwl rwl 0 0" "Vrbl rbl 0 0" {*}$netlist] \
+        [list "op" {*}$control {*}[Prints $names]]] $names
 }
 
 # {mw {index stored} {WWL WBL VDD} mr {index stored} {VDD RWL RBL vth}}
@@ -442,30 +417,6 @@ proc ::siret::search::LeakageDeck {grid models corner temperature supply hold} {
             "dc Vsweep [expr {-$::siret::leakage::below}] [expr {$supply + $::siret::leakage::above + $step / 2}] $step" \
             {*}$lets \
             "wrdata leakage.txt [join [lmap name $vectors {string cat i_$name}]]"]] $vectors
-}
-
-# {name {level current ...} ...} from the wrdata file, each level checked
-proc ::siret::search::ParseLeakage {file vectors supply} {
-    set below $::siret::leakage::below
-    set step $::siret::leakage::step
-    set expected [expr {int(round(($supply + $::siret::leakage::above + $below) / $step)) + 1}]
-    set rows [::siret::spice::table $file [expr {2 * [llength $vectors]}]]
-    if {[llength $rows] != $expected} {
-        Fail COUNT $file "[llength $rows] points, expected $expected"
-    }
-    set sweeps [dict create]
-    set number 0
-    foreach row $rows {
-        set level [expr {-$below + $number * $step}]
-        incr number
-        foreach name $vectors {x current} $row {
-            if {abs($x - $level) > 1e-6} {
-                Fail LEVEL $file:$number "SN level $x where the sweep puts [format %.2f $level] V"
-            }
-            dict lappend sweeps $name $level $current
-        }
-    }
-    return $sweeps
 }
 
 # SN step over the WWL return for every MW size and VWWL_ON at both
@@ -850,6 +801,17 @@ proc ::siret::search::StepOthers {grid devices wires} {
     return $others
 }
 
+# SN's capacitance in a write other than MW's own and the drawn WWL
+# coupling: the other wiring and MR's capacitance, the mean of both levels
+proc ::siret::search::WriteLoad {devices wires mrIndex} {
+    set load [expr {[tcl::mathop::+ {*}[dict values $wires]] - [dict get $wires WWL]}]
+    foreach level {0 1} {
+        set mr [dict get $devices mr [list $mrIndex $level]]
+        set load [expr {$load + ([dict get $mr VDD] + [dict get $mr RWL] + [dict get $mr RBL]) / 2}]
+    }
+    return $load
+}
+
 # MW's capacitance on SN at its smallest size, the mean of both levels
 proc ::siret::search::MwCap {devices} {
     set total 0.0
@@ -889,7 +851,7 @@ proc ::siret::search::tables {grid target models wires rblWiring folder workers 
         lassign [LeakageDeck $grid $models {*}$condition $supply] deck vectors
         set where [Folder $folder leakage $condition]
         lappend runs $where $deck
-        lappend parsers [list leakage $condition [list ParseLeakage [file join $where leakage.txt] $vectors [lindex $condition 2]]]
+        lappend parsers [list leakage $condition [list ::siret::leakage::read_columns [file join $where leakage.txt] $vectors [lindex $condition 2]]]
     }
     foreach condition [dict get $conditions steps] {
         set devices [dict get $tables devices $condition]
@@ -965,35 +927,12 @@ proc ::siret::search::Coupling {wires mwDevice mrDevice others step swing level}
     ::siret::coupling::combine $wires $devices $pointStep $swing $level
 }
 
-# Held levels and SN capacitance of a point at a condition, from its
-# coupling tables
-proc ::siret::search::Held {tables supply} {
-    set held [dict create]
-    dict for {stored table} $tables {
-        set wbl [expr {$stored == 0 ? $supply : -$supply}]
-        dict set held $stored [expr {[dict get $table held] + $wbl * [dict get $table ratios WBL]}]
-    }
-    return $held
-}
-
 # Linear interpolation in {x y ...} with rising x, or "" outside it
 proc ::siret::search::Between {points x} {
-    set previous {}
-    foreach {px py} $points {
-        if {$previous ne {}} {
-            lassign $previous qx qy
-            if {$x <= $px} {
-                return [expr {$qy + ($py - $qy) * ($x - $qx) / ($px - $qx)}]
-            }
-        } elseif {$x < $px} {
-            return ""
-        }
-        set previous [list $px $py]
+    if {$x < [lindex $points 0] || $x > [lindex $points end-1]} {
+        return ""
     }
-    if {$x == [lindex $points end-1]} {
-        return [lindex $points end]
-    }
-    return ""
+    ::siret::retention::Interpolate $points $x
 }
 
 # Figures of one point: disturb and held levels at every step condition,
@@ -1032,14 +971,8 @@ proc ::siret::search::figures {grid tables target wires point {limits ""}} {
     # write, with SN's capacitance other than MW's between the two of the deck
     lassign $writeCaps low high
     dict for {condition writes} [dict get $tables writes] {
-        set devices [dict get $tables devices $condition]
-        set wiring [expr {[tcl::mathop::+ {*}[dict values $wires]] - [dict get $wires WWL]}]
-        set mr 0.0
-        foreach level {0 1} {
-            set mrDevice [dict get $devices mr [list $mrIndex $level]]
-            set mr [expr {$mr + ([dict get $mrDevice VDD] + [dict get $mrDevice RWL] + [dict get $mrDevice RBL]) / 2}]
-        }
-        set weight [expr {($wiring + $mr - $low) / ($high - $low)}]
+        set load [WriteLoad [dict get $tables devices $condition] $wires $mrIndex]
+        set weight [expr {($load - $low) / ($high - $low)}]
         set slowest 0.0
         foreach written {0 1} {
             set fast [dict get $writes [list $mwIndex $k 0 $written]]
@@ -1056,7 +989,7 @@ proc ::siret::search::figures {grid tables target wires point {limits ""}} {
 
     # read of the held 0
     dict for {condition times} [dict get $tables times] {
-        set held [Held [dict get $couplings $condition] $supply]
+        set held [::siret::coupling::held [dict get $couplings $condition] $supply]
         dict lappend result read $condition [ReadTime $times $mrIndex [dict get $held 0]]
     }
 
@@ -1119,7 +1052,7 @@ proc ::siret::search::Retention {zero one gate coupling reads supply where} {
         dict set fits $stored [::siret::leakage::fit $stored $points $where]
     }
     set capacitance [list 0 [dict get $coupling 0 total] $supply [dict get $coupling 1 total]]
-    ::siret::retention::predict $fits $capacitance [Held $coupling $supply] $reads
+    ::siret::retention::predict $fits $capacitance [::siret::coupling::held $coupling $supply] $reads
 }
 
 # Worst of each row over its conditions: {row {condition figure}}
@@ -1188,13 +1121,7 @@ proc ::siret::search::samples {grid tables target models wires point folder work
     }
     foreach temperature $temperatures {
         set condition [list ss $temperature $supply]
-        set devices [dict get $tables devices $condition]
-        set wiring [expr {[tcl::mathop::+ {*}[dict values $wires]] - $wired}]
-        set cap $wiring
-        foreach level {0 1} {
-            set mrDevice [dict get $devices mr [list $mrIndex $level]]
-            set cap [expr {$cap + ([dict get $mrDevice VDD] + [dict get $mrDevice RWL] + [dict get $mrDevice RBL]) / 2}]
-        }
+        set cap [WriteLoad [dict get $tables devices $condition] $wires $mrIndex]
         lassign [SampleWritesDeck $models $mw [dict get $point vwwl_on_v] ss $temperature $supply $supply \
             $cap $wired $seed $samples] deck names
         set where [file join $folder writes_$temperature]
@@ -1210,8 +1137,8 @@ proc ::siret::search::samples {grid tables target models wires point folder work
         switch -- $kind {
             leakage {
                 set vths [::siret::spice::values $log $file [lmap name [lsearch -all -inline $names n*] {string cat vth_$name}]]
-                set zero [ParseLeakage [file join $where leakage0.txt] $names $supply]
-                set one [ParseLeakage [file join $where leakage1.txt] $names $supply]
+                set zero [::siret::leakage::read_columns [file join $where leakage0.txt] $names $supply]
+                set one [::siret::leakage::read_columns [file join $where leakage1.txt] $names $supply]
                 set nominal [dict get $tables devices [list tt $hot $supply] mr [list $mrIndex 0] vth]
                 set coupling [dict create]
                 set devices [dict get $tables devices [list tt $hot $supply]]
@@ -1239,7 +1166,7 @@ proc ::siret::search::samples {grid tables target models wires point folder work
                 # read of the held 0 with the same threshold shift
                 if {[dict exists $tables times [list tt $hot $supply]]} {
                     set times [dict get $tables times [list tt $hot $supply]]
-                    set held0 [dict get [Held $coupling $supply] 0]
+                    set held0 [dict get [::siret::coupling::held $coupling $supply] 0]
                     set figures {}
                     for {set sample 0} {$sample < $samples} {incr sample} {
                         set shift [expr {[dict get $vths vth_n$sample] - $nominal}]
@@ -1403,6 +1330,10 @@ proc ::siret::search::run {target limits report sizes bench cellName folder deck
     if {$grid eq ""} {
         set grid $::siret::search::grid
     }
+    set shortest [lindex [dict get $grid mw_l_um] 0]
+    if {$shortest != [::siret::predict::kit_min_length]} {
+        Fail GRID $shortest "the grid's shortest MW length is not the kit's minimum"
+    }
     set models [list [dict get $fixed mw_model] [dict get $fixed mr_model]]
     set wires [::siret::coupling::wiring $report]
     set rblWiring [::siret::retention::rbl_wiring $report]
@@ -1416,10 +1347,8 @@ proc ::siret::search::run {target limits report sizes bench cellName folder deck
         set candidate
     }]]
     set pool [expr {$passing ne {} ? $passing : $candidates}]
-    set complete [list apply {{arguments candidate number} {
-        ::siret::search::Complete $candidate {*}[lreplace $arguments end-1 end-1 \
-            [file join [lindex $arguments end-1] tries $number]]
-    }} [list $grid $tables $target $models $wires $limits $report $bench $cellName $folder $workers]]
+    set complete [list [namespace current]::Try $grid $tables $target $models $wires $limits $report \
+        $bench $cellName $folder $workers]
     lassign [walk $pool $complete $tries $areaTries] chosen tried untried reached
 
     # best point at each MW length, nominal figures
@@ -1433,7 +1362,6 @@ proc ::siret::search::run {target limits report sizes bench cellName folder deck
     }
 
     # chosen point with MW at the kit's minimum length
-    set shortest [lindex [dict get $grid mw_l_um] 0]
     set minimum {}
     foreach candidate $candidates {
         set point [dict get $candidate point]
@@ -1509,6 +1437,12 @@ proc ::siret::search::ByOverall {a b} {
         return [expr {$reachA > $reachB ? -1 : 1}]
     }
     expr {[dict get $a index] - [dict get $b index]}
+}
+
+# Complete as the walk calls it, each try in its own folder
+proc ::siret::search::Try {grid tables target models wires limits report bench cellName folder workers candidate number} {
+    Complete $candidate $grid $tables $target $models $wires $limits $report $bench $cellName \
+        [file join $folder tries $number] $workers
 }
 
 # Worst samples, the transient confirmation and the overall least reach

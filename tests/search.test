@@ -207,15 +207,15 @@ namespace eval ::searchTest {
     } -result {-1.000000e+00 2.975e-10}
 
     test search-5.4 {a leakage table with a short row stops the search} -body {
-        outcome {::siret::search::ParseLeakage [case search_leakage_short_row.txt] {l0s0 l0s1} 1.2}
+        outcome {::siret::leakage::read_columns [case search_leakage_short_row.txt] {l0s0 l0s1} 1.2}
     } -match glob -result {{SIRET SPICE TABLE} {*search_leakage_short_row.txt:2: expected 4 numbers*}}
 
     test search-5.5 {a leakage table at the wrong levels stops the search} -body {
-        outcome {::siret::search::ParseLeakage [case search_leakage_levels.txt] {l0s0} 1.2}
-    } -match glob -result {{SIRET SEARCH LEVEL} {*search_leakage_levels.txt:2: SN level -2.000000e-02 where the sweep puts -0.05 V}}
+        outcome {::siret::leakage::read_columns [case search_leakage_levels.txt] {l0s0} 1.2}
+    } -match glob -result {{SIRET LEAKAGE LEVEL} {*search_leakage_levels.txt:2: SN level -2.000000e-02 where the sweep puts -0.05 V}}
 
     test search-5.6 {a missing leakage table stops the search} -body {
-        lindex [outcome {::siret::search::ParseLeakage [case nokit_leakage.txt] {l0s0} 1.2}] 0
+        lindex [outcome {::siret::leakage::read_columns [case nokit_leakage.txt] {l0s0} 1.2}] 0
     } -result {SIRET SPICE MISSING}
 
     test search-5.7 {a deck that ngspice rejects stops the search and names its log} -body {
@@ -265,6 +265,16 @@ namespace eval ::searchTest {
         list [catch {exec env SIRET_JOBS=four $tclsh [file join $root siret siret.tcl] size \
             [file join $root targets gc2t_85c.target]} message] $message
     } -result {1 {size: SIRET_JOBS "four" is not a count of runs}}
+
+    test search-6.5 {a grid whose shortest MW is not the kit's minimum stops the search before any run} -body {
+        variable root
+        variable work
+        set grid [dict create mw_w_um {0.30} mw_l_um {0.52} mr_w_um {0.30} mr_l_um {0.30} vwwl_on_v {-1.2}]
+        outcome {::siret::search::run {supply 1.2 temperature 85 retention_us 10 bitline_cells 16 cell 2T} \
+            {area 256 retention 10 write 2 read 5 disturb 150} [file join $root doc reports gc2t_85c_sn.md] \
+            [file join $root sizes gc2t_85c.tcl] [file join $root benches gc2t_85c_bit_write.sp] gc2t_85c_bit \
+            [file join $work short] [file join $work short decks] 1 $grid}
+    } -result {{SIRET SEARCH GRID} {0.52: the grid's shortest MW length is not the kit's minimum}}
 
     # A target that asks for 100 us, on the layout and specification of gc2t_85c
     test search-7.1 {a 100 us target chooses a longer MW than the 10 us one, or names its binding row} -body {

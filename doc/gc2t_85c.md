@@ -73,7 +73,7 @@ Magic's extraction gives the SN wiring capacitance in `doc/reports/gc2t_85c_sn.m
 
 A long read of a 0 on a column whose other cells hold 1 lets RBL rise to the supply, and RBL then pulls every unselected SN up through its coupling (case 1 of the second review). On the layout before the RBL shields, `doc/studies/mr_stress.sp` ran that column of 16 extracted cells after a write of every row with the 1 ns return, and `doc/studies/mr_stress.sh` ran it over the five corners, -40 C, 85 C and 125 C, and 1.2 V and 1.32 V. The results are in `doc/studies/mr_stress.md`. The highest SN of a held 1 was 1.472 V at 1.32 V (ss, 125 C; 1.471 V at 85 C) and 1.342 V at 1.2 V. MR's source sits on RWL at 0 V in those cells, so this is its gate-source voltage, 28 mV inside the 1.5 V limit of the core oxide. The same runs give the SN levels 4 ns after the WWL return: at most 0.063 V for a stored 0 and 1.248 V for a stored 1 at 1.2 V. Those steps are well inside the 150 mV disturb row. The read times in the same report are for this column state, with the other cells holding 1, and not for the read row's opposing pattern.
 
-The stress bench below repeats the case at 1.2 V and 1.32 V for the locked corners on the present layout, whose RBL couples 0.103 fF into SN instead of 0.094 fF, and gives 1.475 V at 1.32 V. Its WBL returns to VDD before the read, as the study's WBL stayed. A WBL left at 0 V after the write of the 0 would hold the 1s about 57 mV lower through their 0.10 fF WBL coupling and hide the worst case.
+The stress bench below repeats the case at 1.2 V and 1.32 V for the locked corners on the present layout, whose RBL couples 0.103 fF into SN instead of 0.094 fF. In the sign-off run of `make` on 2026-12-22 it gave 1.474 V at 1.32 V (1.475 V on 2026-12-21 with VWWL_ON at -1.3 V). Its WBL returns to VDD before the read, as the study's WBL stayed. A WBL left at 0 V after the write of the 0 would hold the 1s about 57 mV lower through their 0.10 fF WBL coupling and hide the worst case.
 
 ## Benches
 
