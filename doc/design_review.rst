@@ -6,8 +6,9 @@ first change (the SN capacitor and layout), row 14 the case of a second reading 
 specification, row 15 a fault found while the equation core was compared with the extracted
 cell, row 16 the failure that the pattern test found on the extracted array, rows 17 to 20
 the review of its fix, row 21 a fault of the build found while the faults were timed, and
-rows 22 to 24 the review of the pattern bench and its count, and rows 25 to 36 the review of
-the sizing search. Every finding is kept here with the case that fails, how severe it is, what was done about
+rows 22 to 24 the review of the pattern bench and its count, rows 25 to 36 the review of
+the sizing search, and rows 37 to 43 a second review of the search, the equation core and the
+test files after the search was built. Every finding is kept here with the case that fails, how severe it is, what was done about
 it, and the test or run that covers it. Where the covering part is not built yet, the row names the
 part that will bring it and the item in ``signoff/pending`` that stays open until then.
 
@@ -327,8 +328,13 @@ finding makes a row or a figure wrong, and a minor one affects a view or a claim
        margins.
      - major
      - The search's core-seconds are in ``doc/budget.md``, and ``tests/search.test`` holds each
-       margin on both sides, every worst pick in both orders and each kind of bad output.
-     - search-1.1 to search-1.7, search-2.1 to search-2.6, search-5.1 to search-5.7.
+       margin on both sides and each kind of bad output. As first built, only the least reach,
+       the worst corner of a row, the worst sample over conditions and the order of candidates
+       were tested in both orders. The picks inside the figures, the samples and the
+       confirmation were written inline and tested in neither (row 39). Each is now a proc of
+       its own, tested with unequal values in both orders.
+     - search-1.1 to search-1.7, search-2.1 to search-2.6, search-5.1 to search-5.7,
+       search-8.1 to search-8.7.
    * - 33
      - The write study gave 2.4 ns at -40 C with -1.0 V, far from the 0.63 ns predicted at
        -1.2 V, and the confirmation might not measure what sign-off measures.
@@ -362,3 +368,83 @@ finding makes a row or a figure wrong, and a minor one affects a view or a claim
      - Read is sampled at the target temperature with the MR threshold shift of the retention
        deck. At -40 C it is not sampled, and the predicted table says so.
      - the worst-sample read in ``build/gc2t_85c/predicted.md``.
+   * - 37
+     - search-7.1 could not fail. It passed when the 100 us target chose a longer MW *or* when
+       its predicted table named a binding row, and every table names one. With the line that
+       puts the target's 100 us in place of the 10 us limit removed, the search chose the
+       10 us point and the test still passed.
+     - major
+     - The test holds the claim alone: MW longer than the committed one, and a nominal worst
+       retention of at least 150 us (1.5 times 100 us) read from the search's predicted table.
+       With the line removed in a copy of the tree, the search chose MW 0.30/0.40 um with a
+       nominal worst retention of 74.8 us, and the new test failed on both counts.
+     - search-7.1.
+   * - 38
+     - invariant-1.1 and invariant-1.2 held by construction. The ratios are divided by their own
+       total, C_WWL is set so that the swing times P_WWL equals the simulated step, and one
+       clause compared an expression with itself. 2000 random inputs passed both.
+     - minor
+     - The storage-node table of ``core.md`` now prints the WWL swing, and
+       ``::siret::predict::check_table`` reads the table back as printed. In every row the six
+       P_ ratios must sum to 1 within the rounding of their print (0.0003 at four decimals), and
+       the printed step must equal the printed swing times the printed P_WWL within the rounding
+       of the three prints (0.18 mV for this cell). A missing file or table, a row of the wrong
+       width or a garbled cell fails with its file and line. The core's step at tt and 85 C is
+       also held within 10% of a second transient, on a stand-in of the kit devices that writes
+       the level through MW with each wiring capacitance on its own terminal.
+     - invariant-1.1 and invariant-1.2 on the table written from the predictions at five corners
+       and 27, 55 and 85 C, table-1.1 to table-1.14 on the cases ``tests/cases/core_table_*.md``,
+       and invariant-1.4 to invariant-1.6 for the stand-in and its 10% bound, in
+       ``tests/core.test``.
+   * - 39
+     - No worst pick of the search was tested in both orders: the confirmation's larger
+       transient, the slower of the two read columns, the larger disturb and the slower write
+       of a point, and the worst of the 40 samples. A ``>`` turned into ``<`` in any of them
+       failed no test.
+     - major
+     - Each pick is a proc of its own (``KeepLarger``, ``LargestConditions``, ``ReadTime``,
+       ``Disturb``, ``Slower``, ``WorstOf``) and is tested with unequal values in both orders.
+       Row 32 now says what was and is tested.
+     - search-8.1 to search-8.7.
+   * - 40
+     - The read samples were skipped silently at any target temperature but -40 C and 85 C.
+       The samples looked the read-time table up only where it existed, so a 27 C target ran
+       no read sample, its read row took no sample, and the predicted table still said that
+       read is sampled.
+     - major
+     - The read-time decks run at the target's temperature as well as at -40 C and 85 C, and
+       the samples check every table they take before any run, stopping with its condition
+       where one is missing.
+     - search-11.1 (a 27 C target on a one-point grid samples the read at 27 C) and
+       search-11.2.
+   * - 41
+     - pytest's skipped, expected-failure and unexpected-pass counts were not failures.
+       ``tests/run.sh`` counted tcltest's skips as failures but read only pytest's exit code,
+       which is 0 for all three.
+     - major
+     - ``tests/pytest.sh`` runs pytest and counts skips, expected failures, unexpected passes,
+       errors and deselected tests as failures, and ``tests/run.sh`` adds its last line to the
+       totals.
+     - target-7.1 to target-7.5.
+   * - 42
+     - The predicted table typed the margins (1.5x, 1.3x, 0.8x), the walk's caps (3 of one area,
+       12 in all) and the 64 bits as text, and the write tables subtracted a typed 0.225 ns
+       for WWL's 50% point (the sample decks 0.225 ns and 6.125 ns, the read decks 0.325 ns for
+       RWL's). A change of a deck's source or of the walk would leave a wrong table or
+       shifted times.
+     - minor
+     - The table writes the margins from the rows the search holds, the caps from the walk's
+       values and the bits from the layout generator, which prints them with the areas. Each
+       50% point is worked out from the piecewise-linear source that the deck itself uses.
+     - search-9.1 to search-9.3 (ngspice on each deck's own source against the time the
+       parser subtracts), search-10.1, search-10.2, search-6.6, search-6.7.
+   * - 43
+     - Figure 7 of the trimming paper was printed about 4e4 times short of the published steps,
+       with no analysis of where the difference comes from.
+     - minor
+     - ``tclsh siret/siret.tcl figure7`` now also prints the direct rate of equation 1 at 12 V on
+       the floating gate (2.72 V/s on 1 pF, against the 5.4e4 V/s that -0.054 V in 1 us needs) and
+       a minimax fit of a = M / kappa and b = beta N P in equation 9a to the three published
+       steps. The best fit still misses by 18.9%, so two constants do not reproduce the figure
+       within 10%. The comparison still gates nothing.
+     - fowler-4.2, fowler-6.1 to 6.3 and fowler-7.1 to 7.9 in ``tests/fowler.test``.

@@ -3,8 +3,8 @@
 #
 # Run as: klayout -zz -r layout/area.py -rd sizes=sizes/NAME.tcl -rd grid=FILE
 # Each line of FILE is one point, "mw_w_um mw_l_um mr_w_um mr_l_um"; the other sizes come from
-# the sizes file. Each printed line repeats the point and adds pitch_x_um, pitch_y_um and the
-# array's area in um2.
+# the sizes file. The first printed line is "bits N", the bits of the array; each line after it
+# repeats a point and adds pitch_x_um, pitch_y_um and the array's area in um2.
 
 import os
 import re
@@ -57,7 +57,9 @@ def main():
     grid_path = globals().get("grid")
     if not sizes_path or not grid_path:
         raise bitcell.LayoutError("usage: klayout -zz -r layout/area.py -rd sizes=sizes/NAME.tcl -rd grid=FILE")
-    print("\n".join(areas(sizes_path, grid_path)))
+    lines = areas(sizes_path, grid_path)
+    print(f"bits {bitcell.ARRAY_ROWS * bitcell.ARRAY_COLUMNS}")
+    print("\n".join(lines))
 
 
 if __name__ == "__main__":

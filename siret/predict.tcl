@@ -9,7 +9,7 @@ package require siret::retention
 package provide siret::predict 0.1
 
 namespace eval ::siret::predict {
-    namespace export corner worst write_table read_predictions kit_min_length
+    namespace export corner worst write_table check_table read_predictions kit_min_length
 
     variable corners {tt ss ff sf fs}
     variable terminals {WWL WBL RWL RBL VDD ground}
@@ -106,16 +106,16 @@ proc ::siret::predict::write_table {name sizes results minimum folder} {
         "MW [dict get $sizes mw_model] [dict get $sizes mw_w_um]/[dict get $sizes mw_l_um] um, MR [dict get $sizes mr_model] [dict get $sizes mr_w_um]/[dict get $sizes mr_l_um] um, VWWL_ON [dict get $sizes vwwl_on_v] V, SN capacitor [dict get $sizes sn_cap]. Device capacitance from ngspice operating points of the kit's PSP models, wiring from Magic's extraction of the drawn cell." ""]
 
     lappend lines "## Storage node" "" \
-        "| Corner | Temperature (C) | Stored | C_SN (fF) | [join [lmap terminal $terminals {string cat P_ $terminal}] { | }] | C_WWL small signal (fF) | C_WWL large signal (fF) | WWL step (mV) | Held (V) |" \
-        "|[string repeat ---| [expr {8 + [llength $terminals]}]]"
+        "| Corner | Temperature (C) | Stored | C_SN (fF) | [join [lmap terminal $terminals {string cat P_ $terminal}] { | }] | C_WWL small signal (fF) | C_WWL large signal (fF) | WWL swing (V) | WWL step (mV) | Held (V) |" \
+        "|[string repeat ---| [expr {9 + [llength $terminals]}]]"
     foreach result $results {
         dict for {stored table} [dict get $result tables] {
             set shares [lmap terminal $terminals {format %.4f [dict get $table ratios $terminal]}]
-            lappend lines [format "| %s | %s | %s | %.3f | %s | %.4f | %.4f | %.1f | %.3f |" \
+            lappend lines [format "| %s | %s | %s | %.3f | %s | %.4f | %.4f | %.3f | %.1f | %.3f |" \
                 [dict get $result corner] [dict get $result temperature] $stored \
                 [expr {[dict get $table total] * 1e15}] [join $shares { | }] \
                 [expr {[dict get $table wwl_small] * 1e15}] \
-                [expr {[dict get $table capacitance WWL] * 1e15}] \
+                [expr {[dict get $table capacitance WWL] * 1e15}] [dict get $table swing] \
                 [expr {[dict get $table disturb] * 1e3}] [dict get $result held $stored]]
         }
     }
@@ -152,6 +152,117 @@ proc ::siret::predict::write_table {name sizes results minimum folder} {
     set channel [open [file join $folder predicted.txt] w]
     puts $channel [join $data \n]
     close $channel
+}
+
+# Cells of a "| a | b |" row into CELLS; 0 for a line that is no row
+proc ::siret::predict::Row {line cellsName} {
+    upvar 1 $cellsName cells
+    if {![regexp {^\|(.*)\|$} [string trim $line] -> inner]} {
+        return 0
+    }
+    set cells [lmap cell [split $inner |] {string trim $cell}]
+    return 1
+}
+
+# Half a unit of the last decimal of a printed figure
+proc ::siret::predict::Half {figure} {
+    set point [string first . $figure]
+    set decimals [expr {$point < 0 ? 0 : [string length $figure] - $point - 1}]
+    expr {0.5 * 10.0 ** -$decimals}
+}
+
+# Misses of the storage-node table of a core.md, read back as printed: the
+# P_ ratios of a row must sum to 1, and its WWL step must be the swing
+# times P_WWL, each within the rounding of the figures printed
+proc ::siret::predict::check_table {file} {
+    variable terminals
+    if {[catch {open $file r} channel]} {
+        Fail MISSING $file "cannot read the core table"
+    }
+    set lines [split [read $channel] \n]
+    close $channel
+
+    # Heading, header and rule
+    set index [lsearch -exact $lines "## Storage node"]
+    if {$index < 0} {
+        Fail TABLE $file "no \"## Storage node\" table"
+    }
+    incr index
+    while {$index < [llength $lines] && [string trim [lindex $lines $index]] eq ""} {
+        incr index
+    }
+    set line [lindex $lines $index]
+    set number [expr {$index + 1}]
+    if {![Row $line header] || [lindex $header 0] ne "Corner"} {
+        Fail TABLE $file:$number "expected the header of the storage-node table, found \"$line\""
+    }
+    set ratioNames [lmap terminal $terminals {string cat P_ $terminal}]
+    set columns [dict create]
+    foreach name [list {*}$ratioNames "WWL swing (V)" "WWL step (mV)"] {
+        set column [lsearch -exact $header $name]
+        if {$column < 0} {
+            Fail COLUMN $file:$number "the storage-node table has no \"$name\" column"
+        }
+        dict set columns $name $column
+    }
+    incr index
+    set line [lindex $lines $index]
+    set ruleNumber [expr {$index + 1}]
+    if {$line ne "|[string repeat ---| [llength $header]]"} {
+        Fail TABLE $file:$ruleNumber "expected the rule under the header of [llength $header] columns, found \"$line\""
+    }
+
+    # Rows, up to the first blank line
+    set misses {}
+    set rows 0
+    foreach line [lrange $lines [incr index] end] {
+        set number [expr {$index + 1}]
+        incr index
+        if {[string trim $line] eq ""} {
+            break
+        }
+        if {![Row $line row]} {
+            Fail CELLS $file:$number "expected a row of the storage-node table, found \"$line\""
+        }
+        if {[llength $row] != [llength $header]} {
+            Fail CELLS $file:$number "expected [llength $header] cells, found [llength $row]"
+        }
+        foreach cell [lrange $row 1 end] name [lrange $header 1 end] {
+            if {![regexp {^[+-]?(0|[1-9][0-9]*)(\.[0-9]+)?$} $cell]} {
+                Fail NUMBER $file:$number "\"$cell\" under \"$name\" is not a number"
+            }
+        }
+        incr rows
+
+        # Ratios, each within half a unit of its last decimal
+        set sum 0.0
+        set bound 0.0
+        foreach name $ratioNames {
+            set ratio [lindex $row [dict get $columns $name]]
+            set sum [expr {$sum + $ratio}]
+            set bound [expr {$bound + [Half $ratio]}]
+        }
+        if {abs($sum - 1) > $bound} {
+            lappend misses "$file:$number: the P_ ratios sum to [format %.6g $sum], more than [format %.6g $bound] from 1"
+        }
+
+        # Step S mV, swing W V and ratio P are each printed within half a
+        # unit of their last decimal (s, w and p). With S = W x P exactly,
+        # the printed figures hold |S - W x P| <= s + |W| p + |P| w + w p.
+        set step [lindex $row [dict get $columns "WWL step (mV)"]]
+        set swing [lindex $row [dict get $columns "WWL swing (V)"]]
+        set ratio [lindex $row [dict get $columns P_WWL]]
+        set product [expr {$swing * $ratio * 1e3}]
+        set bound [expr {[Half $step] + 1e3 * (abs($swing) * [Half $ratio]
+            + abs($ratio) * [Half $swing] + [Half $swing] * [Half $ratio])}]
+        if {abs($step - $product) > $bound} {
+            lappend misses "$file:$number: the WWL step is $step mV, not $swing V x $ratio = [format %.4f $product] mV within [format %.6g $bound] mV"
+        }
+    }
+    if {$rows == 0} {
+        Fail EMPTY $file:$ruleNumber "the storage-node table has no rows under its header"
+    }
+    return $misses
 }
 
 

@@ -51,8 +51,7 @@ namespace eval ::siret::search {
     # write decks: SN capacitance other than MW's own, bracketing the grid
     variable writeCaps {1.5e-15 3.5e-15}
     variable writeEnd 4.5e-9
-    # read decks: RWL's 50% point, the levels of the read table and of the read time
-    variable rwlHalf 0.325e-9
+    # read decks: the levels of the read table and of the read time
     variable readStep 0.1
     variable readLevels {0.0 0.1 0.2 0.3 0.4}
     # candidates taken through mismatch and the transient confirmation
@@ -253,9 +252,9 @@ proc ::siret::search::order {candidates} {
     lsort -command [namespace current]::Compare $candidates
 }
 
-# Array area of every MW and MR size of the grid from the layout
-# generator, as {mwW mwL mrW mrL} to um2. SIZES is a sizes file that
-# gives the other settings.
+# Bits of the drawn array and its area at every MW and MR size of the
+# grid from the layout generator, as {bits N areas {{mwW mwL mrW mrL} um2
+# ...}}. SIZES is a sizes file that gives the other settings.
 proc ::siret::search::areas {grid sizes folder} {
     global env
     variable root
@@ -281,9 +280,19 @@ proc ::siret::search::areas {grid sizes folder} {
     } output]} {
         Fail AREA $gridFile "the layout generator refused the grid: [string trim $output]"
     }
+    ParseAreas $output $gridFile $lines
+}
+
+# Bits and areas from the output of layout/area.py for the grid file
+# GRIDFILE of the points LINES
+proc ::siret::search::ParseAreas {output gridFile lines} {
+    set outputLines [split [string trim $output] \n]
+    if {![regexp {^bits ([1-9][0-9]*)$} [lindex $outputLines 0] -> bits]} {
+        Fail AREA "area.py output line 1" "expected the bits of the array, got \"[lindex $outputLines 0]\""
+    }
     set table [dict create]
-    set number 0
-    foreach line [split [string trim $output] \n] {
+    set number 1
+    foreach line [lrange $outputLines 1 end] {
         incr number
         set fields [regexp -all -inline {\S+} $line]
         if {[llength $fields] != 7 || ![string is double -strict [lindex $fields 6]]} {
@@ -296,7 +305,7 @@ proc ::siret::search::areas {grid sizes folder} {
             Fail AREA $gridFile "the layout generator gave no area for $line"
         }
     }
-    return $table
+    dict create bits $bits areas $table
 }
 
 # Text of a deck: its title, models and conditions, the supply, the
@@ -328,6 +337,51 @@ proc ::siret::search::Prints {names} {
         lappend lines "print [join [lrange $names $index [expr {$index + 7}]]]"
     }
     return $lines
+}
+
+# Piecewise-linear source of {time level ...}, times in s
+proc ::siret::search::Pwl {points} {
+    set parts {}
+    foreach {time level} $points {
+        lappend parts [expr {$time == 0 ? 0 : [format %.6gn [expr {$time * 1e9}]]}] $level
+    }
+    return "pwl([join $parts])"
+}
+
+# 50% points in s of the edges of {time level ...} that fall (SENSE fall)
+# or rise (rise); the level {vdd} stands for SUPPLY
+proc ::siret::search::Edges {points sense supply} {
+    set edges {}
+    set points [string map [list "{vdd}" $supply] $points]
+    foreach {time level} [lrange $points 0 end-2] {next high} [lrange $points 2 end] {
+        if {$sense eq "fall" ? $high < $level : $high > $level} {
+            lappend edges [expr {($time + $next) / 2}]
+        }
+    }
+    return $edges
+}
+
+# WWL of the write decks, asserted from the hold level HOLD to LOW
+proc ::siret::search::WriteWwl {hold low} {
+    list 0 $hold 0.1e-9 $hold 0.35e-9 $low
+}
+
+# WWL of the sample write decks: a write, a return and a second write
+proc ::siret::search::SampleWwl {hold low} {
+    list 0 $hold 0.1e-9 $hold 0.35e-9 $low 3e-9 $low 4.25e-9 $hold 6e-9 $hold 6.25e-9 $low
+}
+
+# RWL of the read decks
+proc ::siret::search::ReadRwl {} {
+    list 0 0 0.2e-9 0 0.45e-9 "{vdd}"
+}
+
+proc ::siret::search::WwlHalf {} {
+    lindex [Edges [WriteWwl 1.2 -1.2] fall 1.2] 0
+}
+
+proc ::siret::search::RwlHalf {} {
+    lindex [Edges [ReadRwl] rise 1.2] 0
 }
 
 # Device capacitance on SN of every MW and MR size at the two stored
@@ -480,7 +534,7 @@ proc ::siret::search::WritesDeck {grid models corner temperature supply hold cap
     set control {}
     set names {}
     foreach low $levels k [lsearch -all $levels *] {
-        lappend lines "Vwwl$k wwl$k 0 pwl(0 $hold 0.1n $hold 0.35n $low)"
+        lappend lines "Vwwl$k wwl$k 0 [Pwl [WriteWwl $hold $low]]"
     }
     lappend lines "Vwbl0 wbl0 0 0" "Vwbl1 wbl1 0 {vdd}"
     set index 0
@@ -523,7 +577,7 @@ proc ::siret::search::ParseWrites {log file names} {
     dict for {name value} $found {
         regexp {^x_t([0-9]+)k([0-9]+)c([0-9]+)d([01])$} $name -> index k c written
         if {$value >= 0} {
-            set value [expr {$value - 0.225e-9}]
+            set value [expr {$value - [WwlHalf]}]
         }
         dict set table [list $index $k $c $written] $value
     }
@@ -553,10 +607,9 @@ proc ::siret::search::Rest {wires mwCap} {
 # A read deck: RWL rises with a 0.2 ns edge and the run ends 5.2 ns after
 # its 50% point
 proc ::siret::search::ReadDeck {title corner temperature supply lines control names} {
-    variable rwlHalf
     list [Deck $title [::siret::spice::header $corner $temperature $supply] \
-        [list "Vrwl rwl 0 pwl(0 0 0.2n 0 0.45n {vdd})" {*}$lines] \
-        [list "tran 20p [expr {$rwlHalf + 5.2e-9}] 0 50p" {*}$control {*}[Prints $names]]] $names
+        [list "Vrwl rwl 0 [Pwl [ReadRwl]]" {*}$lines] \
+        [list "tran 20p [expr {[RwlHalf] + 5.2e-9}] 0 50p" {*}$control {*}[Prints $names]]] $names
 }
 
 # RBL 5 ns after RWL's 50% point against the SN of the cell read, for
@@ -564,7 +617,6 @@ proc ::siret::search::ReadDeck {title corner temperature supply lines control na
 # in ::siret::retention::read_table. The SN read floats on MR, its wiring
 # WIRES and MW's capacitance MWCAP to VDD.
 proc ::siret::search::ReadTableDeck {grid models corner temperature supply wires rblWiring mwCap cells} {
-    variable rwlHalf
     variable readStep
     lassign $models mwModel mrModel
     set rest [Rest $wires $mwCap]
@@ -581,7 +633,7 @@ proc ::siret::search::ReadTableDeck {grid models corner temperature supply wires
             set level [format %.3f [expr {$v * $readStep}]]
             set name q${index}v$v
             lappend lines {*}[Column $name o$v $level $mrModel $size $cells $wires $rblWiring $rest]
-            lappend control "meas tran r_$name find v($name) at=[expr {$rwlHalf + 5e-9}]"
+            lappend control "meas tran r_$name find v($name) at=[expr {[RwlHalf] + 5e-9}]"
             lappend names r_$name
         }
         incr index
@@ -605,7 +657,6 @@ proc ::siret::search::ParseReadTable {log file names} {
 # SN level of LEVELS, the other cells holding 1 (others 1) or the same 0
 # (others 0), from RWL's 50% point until RBL has risen 100 mV, or -1
 proc ::siret::search::ReadTimeDeck {grid models corner temperature supply wires rblWiring mwCap cells} {
-    variable rwlHalf
     variable readLevels
     lassign $models mwModel mrModel
     set rest [Rest $wires $mwCap]
@@ -634,13 +685,12 @@ proc ::siret::search::ReadTimeDeck {grid models corner temperature supply wires 
 
 # {index v others} to the read time in s, or -1
 proc ::siret::search::ParseReadTime {log file names} {
-    variable rwlHalf
     set found [::siret::spice::values $log $file $names]
     set table [dict create]
     dict for {name value} $found {
         regexp {^y_p([0-9]+)v([0-9]+)o([01])$} $name -> index v others
         if {$value >= 0} {
-            set value [expr {$value - $rwlHalf}]
+            set value [expr {$value - [RwlHalf]}]
         }
         dict set table [list $index $v $others] $value
     }
@@ -690,23 +740,26 @@ proc ::siret::search::SampleWritesDeck {models mw low corner temperature supply 
     lassign $models mwModel
     set high [expr {0.9 * $supply}]
     set near [expr {0.1 * $supply}]
+    set wwl [SampleWwl $hold $low]
+    lassign [Edges $wwl fall $supply] first second
+    lassign [lmap index {4 6 10 12} {lindex $wwl $index}] asserted released again reasserted
     set lines {}
     set control {}
     set names {}
     for {set k 0} {$k < $count} {incr k} {
         lappend lines [Device XT$k t$k wwl wbl vdd $mwModel {*}$mw] "Co$k t$k vdd $cap" \
             "Cw$k t$k wwl $wired" ".ic v(t$k)=0"
-        lappend control "meas tran p1_$k max v(t$k) from=0.35n to=3n" \
+        lappend control "meas tran p1_$k max v(t$k) from=$asserted to=$released" \
             "if p1_$k gt $high" "  meas tran x1_$k when v(t$k)=$high rise=1" \
-            "  let y1_$k = x1_$k - 0.225e-9" "else" "  let y1_$k = -1" "end" \
-            "meas tran p0_$k min v(t$k) from=6.35n to=10.5n" \
-            "if p0_$k lt $near" "  meas tran x0_$k when v(t$k)=$near fall=1 from=6n" \
-            "  let y0_$k = x0_$k - 6.125e-9" "else" "  let y0_$k = -1" "end"
+            "  let y1_$k = x1_$k - $first" "else" "  let y1_$k = -1" "end" \
+            "meas tran p0_$k min v(t$k) from=$reasserted to=10.5n" \
+            "if p0_$k lt $near" "  meas tran x0_$k when v(t$k)=$near fall=1 from=$again" \
+            "  let y0_$k = x0_$k - $second" "else" "  let y0_$k = -1" "end"
         lappend names y1_$k y0_$k
     }
     list [Deck "write of 1 and then of 0, 40 mismatch samples" \
         [::siret::spice::header $corner $temperature $supply $seed] [list \
-            "Vwwl wwl 0 pwl(0 $hold 0.1n $hold 0.35n $low 3n $low 4.25n $hold 6n $hold 6.25n $low)" \
+            "Vwwl wwl 0 [Pwl $wwl]" \
             "Vwbl wbl 0 pwl(0 {vdd} 5n {vdd} 5.1n 0)" \
             {*}$lines] [list \
             "tran 20p 10.5n 0 50p" \
@@ -766,7 +819,7 @@ proc ::siret::search::Conditions {target} {
             dict lappend conditions devices [list $corner $temperature $supply]
             dict lappend conditions steps [list $corner $temperature $supply]
         }
-        foreach temperature $temperatures {
+        foreach temperature $rowTemperatures {
             dict lappend conditions times [list $corner $temperature $supply]
         }
         dict lappend conditions leakage [list $corner $hot $supply]
@@ -955,17 +1008,14 @@ proc ::siret::search::figures {grid tables target wires point {limits ""}} {
         set devices [dict get $tables devices $condition]
         set others [StepOthers $grid $devices $wires]
         set stored [dict create]
-        set largest 0.0
         foreach level {0 1} value [list 0 $supply] {
             set mwDevice [dict get $devices mw [list $mwIndex $level]]
             set mrDevice [dict get $devices mr [list $mrIndex $level]]
-            set table [Coupling $wires $mwDevice $mrDevice [dict get $others $level] \
+            dict set stored $level [Coupling $wires $mwDevice $mrDevice [dict get $others $level] \
                 [dict get $steps [list $mwIndex $k $level]] $swing $value]
-            dict set stored $level $table
-            set largest [expr {max($largest, [dict get $table disturb])}]
         }
         dict set couplings $condition $stored
-        dict lappend result disturb $condition [expr {$largest * 1e3}]
+        dict lappend result disturb $condition [expr {[Disturb $stored] * 1e3}]
     }
 
     # write, with SN's capacitance other than MW's between the two of the deck
@@ -973,18 +1023,14 @@ proc ::siret::search::figures {grid tables target wires point {limits ""}} {
     dict for {condition writes} [dict get $tables writes] {
         set load [WriteLoad [dict get $tables devices $condition] $wires $mrIndex]
         set weight [expr {($load - $low) / ($high - $low)}]
-        set slowest 0.0
+        set times {}
         foreach written {0 1} {
             set fast [dict get $writes [list $mwIndex $k 0 $written]]
             set slow [dict get $writes [list $mwIndex $k 1 $written]]
-            if {$fast < 0 || $slow < 0} {
-                set slowest Inf
-                break
-            }
-            set slowest [expr {max($slowest, $fast + ($slow - $fast) * $weight)}]
+            lappend times [expr {$fast < 0 || $slow < 0 ? -1 : $fast + ($slow - $fast) * $weight}]
         }
         set row [expr {[lindex $condition 2] == $supply ? "write" : "crossing"}]
-        dict lappend result $row $condition [expr {$slowest * 1e9}]
+        dict lappend result $row $condition [expr {[Slower {*}$times] * 1e9}]
     }
 
     # read of the held 0
@@ -1010,6 +1056,48 @@ proc ::siret::search::figures {grid tables target wires point {limits ""}} {
         dict lappend result retention $condition [expr {$seconds < 0 ? Inf : $seconds * 1e6}]
     }
     return $result
+}
+
+# The larger disturb in V of the coupling tables of the two stored levels
+proc ::siret::search::Disturb {tables} {
+    set largest 0.0
+    dict for {level table} $tables {
+        set largest [expr {max($largest, [dict get $table disturb])}]
+    }
+    return $largest
+}
+
+# The slower of a write of 0 and of 1 in s, or Inf where either never
+# gets there (-1)
+proc ::siret::search::Slower {zero one} {
+    if {$zero < 0 || $one < 0} {
+        return Inf
+    }
+    expr {max($zero, $one)}
+}
+
+# Worst of {sample figure ...} by the sense of ROW: {sample figure}
+proc ::siret::search::WorstOf {row figures} {
+    variable rows
+    if {[dict get $rows $row sense] eq "min"} {
+        return [Smallest $figures]
+    }
+    Largest $figures
+}
+
+# RESULT with the transient of ROW at CONDITION kept where it is the
+# larger of the row's runs so far
+proc ::siret::search::KeepLarger {result row condition value} {
+    if {![dict exists $result $row] || $value > [lindex [dict get $result $row] 1]} {
+        dict set result $row [list $condition $value]
+    }
+    return $result
+}
+
+# The COUNT conditions of the largest figures of {condition figure ...}
+proc ::siret::search::LargestConditions {figures count} {
+    set sorted [lsort -real -decreasing -stride 2 -index 1 $figures]
+    lmap {condition figure} [lrange $sorted 0 [expr {2 * $count - 1}]] {set condition}
 }
 
 # Read time in ns of a held 0 at LEVEL, the slower of the others holding
@@ -1099,6 +1187,22 @@ proc ::siret::search::samples {grid tables target models wires point folder work
     set hot [dict get $target temperature]
     lassign [Indices $grid $point] mwIndex mrIndex k
     set swing [expr {$supply - [dict get $point vwwl_on_v]}]
+
+    # every table the samples take, before any run
+    set typical [list tt $hot $supply]
+    set needed [list devices $typical leakage $typical reads $typical times $typical]
+    foreach temperature [lsort -real -unique [concat $temperatures $hot]] {
+        lappend needed devices [list tt $temperature $supply] steps [list tt $temperature $supply]
+    }
+    foreach temperature $temperatures {
+        lappend needed devices [list ss $temperature $supply]
+    }
+    foreach {kind condition} $needed {
+        if {![dict exists $tables $kind $condition]} {
+            Fail TABLE [Condition $condition] "no $kind table of the grid for the samples of [Describe $point]"
+        }
+    }
+
     set mw [list [dict get $point mw_w_um] [dict get $point mw_l_um]]
     set mr [list [dict get $point mr_w_um] [dict get $point mr_l_um]]
     set wired [dict get $wires WWL]
@@ -1161,19 +1265,17 @@ proc ::siret::search::samples {grid tables target models wires point folder work
                         [dict get $zero n$sample] $coupling $shifted $supply "$where sample [expr {$sample + 1}]"]
                     lappend figures [expr {$sample + 1}] [expr {$seconds < 0 ? Inf : $seconds * 1e6}]
                 }
-                dict lappend result retention [list tt $hot $supply] [Smallest $figures]
+                dict lappend result retention [list tt $hot $supply] [WorstOf retention $figures]
 
                 # read of the held 0 with the same threshold shift
-                if {[dict exists $tables times [list tt $hot $supply]]} {
-                    set times [dict get $tables times [list tt $hot $supply]]
-                    set held0 [dict get [::siret::coupling::held $coupling $supply] 0]
-                    set figures {}
-                    for {set sample 0} {$sample < $samples} {incr sample} {
-                        set shift [expr {[dict get $vths vth_n$sample] - $nominal}]
-                        lappend figures [expr {$sample + 1}] [ReadTime $times $mrIndex [expr {$held0 + $shift}]]
-                    }
-                    dict lappend result read [list tt $hot $supply] [Largest $figures]
+                set times [dict get $tables times [list tt $hot $supply]]
+                set held0 [dict get [::siret::coupling::held $coupling $supply] 0]
+                set figures {}
+                for {set sample 0} {$sample < $samples} {incr sample} {
+                    set shift [expr {[dict get $vths vth_n$sample] - $nominal}]
+                    lappend figures [expr {$sample + 1}] [ReadTime $times $mrIndex [expr {$held0 + $shift}]]
                 }
+                dict lappend result read [list tt $hot $supply] [WorstOf read $figures]
             }
             steps {
                 set steps [::siret::spice::values $log $file $names]
@@ -1182,32 +1284,24 @@ proc ::siret::search::samples {grid tables target models wires point folder work
                 set mean [expr {([dict get $others 0] + [dict get $others 1]) / 2}]
                 set figures {}
                 for {set sample 0} {$sample < $samples} {incr sample} {
-                    set largest 0.0
+                    set stored [dict create]
                     foreach level {0 1} value [list 0 $supply] {
-                        set table [Coupling $wires [dict get $devices mw [list $mwIndex $level]] \
+                        dict set stored $level [Coupling $wires [dict get $devices mw [list $mwIndex $level]] \
                             [dict get $devices mr [list $mrIndex $level]] $mean \
                             [dict get $steps d${level}_$sample] $swing $value]
-                        set largest [expr {max($largest, [dict get $table disturb])}]
                     }
-                    lappend figures [expr {$sample + 1}] [expr {$largest * 1e3}]
+                    lappend figures [expr {$sample + 1}] [expr {[Disturb $stored] * 1e3}]
                 }
-                dict lappend result disturb $condition [Largest $figures]
+                dict lappend result disturb $condition [WorstOf disturb $figures]
             }
             writes {
                 set writes [::siret::spice::values $log $file $names]
                 set figures {}
                 for {set sample 0} {$sample < $samples} {incr sample} {
-                    set slowest 0.0
-                    foreach written {0 1} {
-                        set time [dict get $writes y${written}_$sample]
-                        set slowest [expr {$time < 0 ? Inf : max($slowest, $time)}]
-                        if {$slowest == Inf} {
-                            break
-                        }
-                    }
+                    set slowest [Slower [dict get $writes y0_$sample] [dict get $writes y1_$sample]]
                     lappend figures [expr {$sample + 1}] [expr {$slowest * 1e9}]
                 }
-                dict lappend result write $condition [Largest $figures]
+                dict lappend result write $condition [WorstOf write $figures]
             }
         }
     }
@@ -1280,8 +1374,7 @@ proc ::siret::search::confirm {bench cell point figures folder workers} {
     foreach {condition figure} [dict get $figures write] {
         lappend kinds write $condition t_write_ns
     }
-    set steps [lsort -real -decreasing -stride 2 -index 1 [dict get $figures disturb]]
-    foreach {condition figure} [lrange $steps 0 3] {
+    foreach condition [LargestConditions [dict get $figures disturb] 2] {
         lappend kinds disturb $condition dv_wwl_mv
     }
     foreach {row condition figure} $kinds {
@@ -1291,9 +1384,7 @@ proc ::siret::search::confirm {bench cell point figures folder workers} {
     foreach log [::siret::spice::run_all $runs $workers] {row condition figure} $kinds {
         set file [file join $folder ${row}_[join $condition _] run.log]
         set value [dict get [::siret::spice::values $log $file $figure] $figure]
-        if {![dict exists $result $row] || $value > [lindex [dict get $result $row] 1]} {
-            dict set result $row [list $condition $value]
-        }
+        set result [KeepLarger $result $row $condition $value]
     }
     return $result
 }
@@ -1338,7 +1429,8 @@ proc ::siret::search::run {target limits report sizes bench cellName folder deck
     set wires [::siret::coupling::wiring $report]
     set rblWiring [::siret::retention::rbl_wiring $report]
 
-    set areas [areas $grid $sizes [file join $folder area]]
+    set drawn [areas $grid $sizes [file join $folder area]]
+    set areas [dict get $drawn areas]
     set tables [tables $grid $target $models $wires $rblWiring $decks $workers 1]
     set candidates [evaluate $grid $tables $target $wires $limits $areas]
 
@@ -1370,7 +1462,8 @@ proc ::siret::search::run {target limits report sizes bench cellName folder deck
         }
     }
     dict create chosen $chosen tried $tried untried $untried reached $reached \
-        candidates [llength $candidates] passing [llength $passing] lengths $lengths minimum $minimum grid $grid
+        candidates [llength $candidates] passing [llength $passing] lengths $lengths minimum $minimum grid $grid \
+        bits [dict get $drawn bits] tries $tries area_tries $areaTries
 }
 
 # The walk over CANDIDATES in their order: each candidate whose nominal
@@ -1531,9 +1624,13 @@ proc ::siret::search::Describe {point} {
 }
 
 # build/NAME/predicted.md of a search
-proc ::siret::search::write_table {file targetName name result limits bits} {
+proc ::siret::search::write_table {file targetName name result limits} {
     variable rows
     variable samples
+    set bits [dict get $result bits]
+    set margins [join [lmap row [dict keys $rows] {
+        format "%s %sx" $row [dict get $rows $row margin]
+    }] ", "]
     set chosen [dict get $result chosen]
     set grid [dict get $result grid]
     set point [dict get $chosen point]
@@ -1543,19 +1640,20 @@ proc ::siret::search::write_table {file targetName name result limits bits} {
 
     set lines [list "<!-- written by tclsh siret/siret.tcl size $targetName; do not edit -->" "" \
         "# Predicted table of $name" "" \
-        [format "The search walked %d points (%s MW widths, %s MW lengths, %s MR widths, %s MR lengths and %s levels of VWWL_ON), of which %d meet every row at every condition. %s is chosen, with an 8x8 array of %.2f um2 (%.3f um2 a bit)." \
-            [dict get $result candidates] {*}$counts [dict get $result passing] [Describe $point] $area [expr {$area / $bits}]] \
+        [format "The search walked %d points (%s MW widths, %s MW lengths, %s MR widths, %s MR lengths and %s levels of VWWL_ON), of which %d meet every row at every condition. %s is chosen, with a %d-bit array of %.2f um2 (%.3f um2 a bit)." \
+            [dict get $result candidates] {*}$counts [dict get $result passing] [Describe $point] $bits $area \
+            [expr {$area / $bits}]] \
         ""]
     set tried [dict get $result tried]
     set walk [expr {$tried == 1 ? "1 candidate was" : "$tried candidates were"}]
     if {$reached} {
-        lappend lines "It is the smallest array whose margins reach the targets (retention 1.5x, write and read 1.3x, disturb 0.8x of its limit), with the largest least margin among the points of that area. $walk taken through mismatch and the transient confirmation."
+        lappend lines "It is the smallest array whose margins reach the targets ($margins of its limit), with the largest least margin among the points of that area. $walk taken through mismatch and the transient confirmation."
     } else {
-        lappend lines "No point that was tried reaches every margin (retention 1.5x, write and read 1.3x, disturb 0.8x of its limit) with its samples and transients, so the point with the largest least margin is kept. $walk taken through mismatch and the transient confirmation."
+        lappend lines "No point that was tried reaches every margin ($margins of its limit) with its samples and transients, so the point with the largest least margin is kept. $walk taken through mismatch and the transient confirmation."
     }
     set untried [dict get $result untried]
     if {$untried > 0} {
-        lappend lines "" "The walk takes at most 3 points of one area and 12 in all, so $untried points that reach their margins nominally were not tried."
+        lappend lines "" "The walk takes at most [dict get $result area_tries] points of one area and [dict get $result tries] in all, so $untried points that reach their margins nominally were not tried."
     }
     if {![dict get $chosen meets_all]} {
         lappend lines "" "The kept point misses a row with its samples or transients, so the search writes no sizes file."

@@ -94,6 +94,12 @@ proc ::siret::cli::predict {file} {
     set worst [::siret::predict::worst $shortened]
     set shortest [expr {$worst eq {} ? -1 : [dict get $worst retention]}]
     ::siret::predict::write_table $name $sizes $results [list $minimum $shortest] $folder
+
+    # the table as printed
+    set misses [::siret::predict::check_table [file join $folder core.md]]
+    if {$misses ne {}} {
+        return -code error -errorcode {SIRET PREDICT TABLE} [join $misses \n]
+    }
     puts [file join $folder core.md]
 }
 
@@ -133,7 +139,7 @@ proc ::siret::cli::size {file args} {
         [file join $root build search $design] $workers]
     set targetName [expr {[string first $root/ [file normalize $file]] == 0
         ? [string range [file normalize $file] [string length $root/] end] : [file tail $file]}]
-    ::siret::search::write_table [file join $folder predicted.md] $targetName $name $result $limits 64
+    ::siret::search::write_table [file join $folder predicted.md] $targetName $name $result $limits
     if {![dict get $result chosen meets_all]} {
         return -code error -errorcode {SIRET SEARCH NONE} \
             "$file: no point meets every row with its samples and transients; see [file join $folder predicted.md]"
@@ -200,6 +206,44 @@ proc ::siret::cli::figure7 {} {
     puts [format "comparison, not a gate, with Figure 7 of \"%s\": the computed steps differ, at %.2g to %.2g times the published ones" \
         "The Floating Gate MOS Device as an Analog Element for Analog Trimming" \
         [lindex $ratios 0] [lindex $ratios end]]
+
+    # Direct rate of equation 1
+    set analysis [::siret::fowler::analysis]
+    set time [dict get $analysis time]
+    set micro [expr {$time * 1e6}]
+    set listed [dict get $analysis listed]
+    dict with analysis rate {}
+    lassign [dict get $analysis points] tunnel step
+    lassign [lindex $rows 0] control computed
+    puts [format "direct rate from section II, equations 1 and 2b, at V_FG(0) = %g V: E %.4g V/cm, J %.4g A/cm2, I %.4g A on %g um2, dV/dt %.4g V/s on %g pF, so %.4g V in %g us" \
+        $tunnel $field $density $current [dict get $listed a_tun_um2] $slope \
+        [expr {[dict get $listed c_fg] * 1e12}] $direct $micro]
+    puts [format "a step of %g V in %g us needs %.4g V/s, %.4g times the direct rate" \
+        $step $micro $needed $shortfall]
+    puts [format "section V, equation 9a puts kappa on M only, while integrating equation 1 with E = kappa V / X_tun also multiplies its time term by kappa, so the direct step is %.3f times the 9a step at %g V" \
+        [expr {$direct / $computed}] $control]
+
+    # Fit of equation 9a
+    set fit [dict get $analysis fit]
+    puts [format "minimax fit of section V, equation 9a, dV = -V0 + a / ln(exp(a / V0) + b t) with a = M / kappa and b = beta N P: a %.4g V, b %.4g /s (ln b %.4f), worst |ln(fitted / published)| %.4f" \
+        [dict get $fit a] [dict get $fit rate] [dict get $fit logRate] [dict get $fit spread]]
+    puts [format "%-10s %-14s %-12s %s" control_V fitted_V published_V deviation]
+    foreach row $rows fitted [dict get $fit steps] deviation [dict get $fit deviations] {
+        lassign $row control computed published
+        puts [format "%-10s %-14.4g %-12s %+.1f%%" $control $fitted $published [expr {100 * $deviation}]]
+    }
+    set implied [dict get $analysis implied]
+    puts [format "with kappa, beta and alpha as listed, a stands for X_tun %.4g angstrom (listed %g), and b then for A_tun %.4g um2 on %g pF (listed %g um2), or for C_FG %.4g fF on %g um2" \
+        [dict get $implied x_tun_angstrom] [dict get $listed x_tun_angstrom] \
+        [dict get $implied a_tun_um2] [expr {[dict get $listed c_fg] * 1e12}] [dict get $listed a_tun_um2] \
+        [expr {[dict get $implied c_fg] * 1e15}] [dict get $listed a_tun_um2]]
+    set worst [format %.1f%% [expr {100 * [dict get $fit worst]}]]
+    set tolerance [format %g%% [expr {100 * [dict get $analysis tolerance]}]]
+    if {[dict get $analysis reproduced]} {
+        puts "two constants reproduce the three published steps within $tolerance (worst $worst), so the form of equation 9a holds and the listed parameters are the difference. The comparison gates nothing."
+    } else {
+        puts "two constants do not reproduce the three published steps within $tolerance (worst $worst), so no choice of M / kappa and beta N P in equation 9a gives Figure 7. The comparison gates nothing."
+    }
 }
 
 proc ::siret::cli::usage {} {

@@ -439,37 +439,29 @@ namespace eval ::coreTest {
         ::siret::predict::kit_min_length
     } -result 0.4
 
-    # Invariants on every table, at every corner and temperature
+    # Invariants on every table, at every corner and temperature, as printed
 
-    test invariant-1.1 {the ratios sum to 1} -body {
-        set misses {}
+    # core.md of the predictions
+    proc printed {} {
+        variable sizes
+        variable work
+        set results {}
         dict for {corner byTemperature} [predictions] {
-            dict for {temperature result} $byTemperature {
-                dict for {stored table} [dict get $result tables] {
-                    set sum [tcl::mathop::+ {*}[dict values [dict get $table ratios]]]
-                    if {abs($sum - 1) > 1e-9} {
-                        lappend misses "$corner $temperature $stored $sum"
-                    }
-                }
-            }
+            lappend results {*}[dict values $byTemperature]
         }
-        set misses
+        set folder [file join $work printed]
+        ::siret::predict::write_table gc2t_85c $sizes $results [list [dict get $sizes mw_l_um] -1] $folder
+        file join $folder core.md
+    }
+
+    test invariant-1.1 {the printed ratios sum to 1} -body {
+        set file [printed]
+        string map [list $file FILE] [lsearch -all -inline [::siret::predict::check_table $file] "*ratios sum*"]
     } -result {}
 
-    test invariant-1.2 {the disturb is the WWL swing times P_WWL, and the simulated step} -body {
-        set misses {}
-        dict for {corner byTemperature} [predictions] {
-            dict for {temperature result} $byTemperature {
-                dict for {stored table} [dict get $result tables] {
-                    set product [expr {[dict get $table swing] * [dict get $table ratios WWL]}]
-                    if {$product != [dict get $table disturb]
-                            || abs($product - [dict get $table step]) > 1e-9 * [dict get $table step]} {
-                        lappend misses "$corner $temperature $stored"
-                    }
-                }
-            }
-        }
-        set misses
+    test invariant-1.2 {the printed WWL step is the printed swing times P_WWL} -body {
+        set file [printed]
+        string map [list $file FILE] [lsearch -all -inline [::siret::predict::check_table $file] "*WWL step*"]
     } -result {}
 
     test invariant-1.3 {retention falls as temperature rises, at every corner} -body {
@@ -483,6 +475,145 @@ namespace eval ::coreTest {
         }
         set misses
     } -result {}
+
+    # A second simulation of the WWL step at tt and 85 C: the kit devices on
+    # their own terminals with the SN wiring of each, a write through MW from
+    # the opposite level, then the WWL return with the core's edge
+    variable standIn {}
+    proc stand_in {} {
+        variable standIn
+        variable sizes
+        variable report
+        variable work
+        if {$standIn ne {}} {
+            return $standIn
+        }
+        set supply 1.2
+        set on [dict get $sizes vwwl_on_v]
+        set hold [dict get $sizes vwwl_hold_v]
+        set wires [::siret::coupling::wiring $report]
+        foreach stored {0 1} level [list 0 $supply] {
+            set lines [list "* WWL step of a written $stored" [::siret::spice::header tt 85 $supply] \
+                "Vdd vdd 0 {vdd}" \
+                "Vwwl wwl 0 pwl(0 $hold 1n $hold 1.25n $on 7n $on 8.25n $hold)" \
+                "Vwbl wbl 0 $level" "Vrwl rwl 0 0" "Vrbl rbl 0 0"]
+            dict with sizes {
+                lappend lines "XMW sn wwl wbl vdd $mw_model w=${mw_w_um}u l=${mw_l_um}u pre_layout=0" \
+                    "XMR rbl sn rwl vdd $mr_model w=${mr_w_um}u l=${mr_l_um}u pre_layout=0"
+            }
+            foreach {terminal node} {WWL wwl WBL wbl RWL rwl RBL rbl VDD vdd ground 0} {
+                lappend lines "C$terminal sn $node [format %.6g [expr {max([dict get $wires $terminal], 1e-21)}]]"
+            }
+            lappend lines ".ic v(sn)=[expr {$supply - $level}]" ".control" "tran 5p 12n 0 20p" \
+                "meas tran sn_before find v(sn) at=6.9n" "meas tran sn_after find v(sn) at=11.25n" \
+                "let step = sn_after - sn_before" "print sn_before step" ".endc" ".end"
+            set folder [file join $work stand_in$stored]
+            set log [::siret::spice::run $folder [join $lines \n]]
+            set found [::siret::spice::values $log [file join $folder run.log] {sn_before step}]
+
+            # A level MW did not write would make the step meaningless
+            if {abs([dict get $found sn_before] - $level) > 0.01} {
+                error "the stand-in held [dict get $found sn_before] V before the return, not the written $level V"
+            }
+            dict set standIn $stored [dict get $found step]
+        }
+        return $standIn
+    }
+
+    # Levels whose core step is off the stand-in's by more than 10%
+    proc step_misses {core simulated} {
+        set misses {}
+        dict for {stored step} $simulated {
+            if {![near [dict get $core $stored] $step 0.1]} {
+                lappend misses [format "stored %s: the core steps %.2f mV, the stand-in %.2f mV" \
+                    $stored [expr {[dict get $core $stored] * 1e3}] [expr {$step * 1e3}]]
+            }
+        }
+        return $misses
+    }
+
+    test invariant-1.4 {the core's WWL step against the stand-in at tt and 85 C} -body {
+        set core [dict map {stored table} [dict get [predictions] tt 85 tables] {dict get $table step}]
+        step_misses $core [stand_in]
+    } -result {}
+
+    test invariant-1.5 {a core step twice the stand-in's is a miss at each level} -body {
+        set doubled [dict map {stored step} [stand_in] {expr {2 * $step}}]
+        llength [step_misses $doubled [stand_in]]
+    } -result 2
+
+    test invariant-1.6 {a step just past 10% of the stand-in's is a miss, one just inside is not} -body {
+        step_misses {0 0.05502 1 0.04502} {0 0.05 1 0.05}
+    } -result {{stored 0: the core steps 55.02 mV, the stand-in 50.00 mV}}
+
+    # The printed table read back
+
+    proc checked {name} {
+        set path [case $name]
+        string map [list $path FILE] [outcome {::siret::predict::check_table $path}]
+    }
+
+    test table-1.1 {ratios summing to just over their rounding are a miss} -body {
+        checked core_table_ratios_over.md
+    } -result {ok {{FILE:10: the P_ ratios sum to 1.0004, more than 0.0003 from 1}}}
+
+    test table-1.2 {ratios summing to the edge of their rounding hold} -body {
+        checked core_table_ratios_under.md
+    } -result {ok {}}
+
+    test table-1.3 {a step just over the rounding of swing times P_WWL is a miss} -body {
+        checked core_table_step_over.md
+    } -result {ok {{FILE:10: the WWL step is 47.1 mV, not 2.400 V x 0.0197 = 47.2800 mV within 0.179875 mV}}}
+
+    test table-1.4 {a step just under the rounding of swing times P_WWL holds} -body {
+        checked core_table_step_under.md
+    } -result {ok {}}
+
+    test table-1.5 {a garbled cell fails with its line} -body {
+        checked core_table_garbled.md
+    } -result {{SIRET PREDICT NUMBER} {FILE:10: "0.O550" under "P_RBL" is not a number}}
+
+    test table-1.6 {a row short of a cell fails with its line} -body {
+        checked core_table_short_row.md
+    } -result {{SIRET PREDICT CELLS} {FILE:10: expected 15 cells, found 14}}
+
+    test table-1.7 {a line inside the table that is no row fails} -body {
+        checked core_table_stray_line.md
+    } -result {{SIRET PREDICT CELLS} {FILE:10: expected a row of the storage-node table, found "Rows below are at 85 C."}}
+
+    test table-1.8 {a table without rows fails} -body {
+        checked core_table_empty.md
+    } -result {{SIRET PREDICT EMPTY} {FILE:8: the storage-node table has no rows under its header}}
+
+    test table-1.9 {a table printed without the swing fails} -body {
+        checked core_table_no_swing.md
+    } -result {{SIRET PREDICT COLUMN} {FILE:7: the storage-node table has no "WWL swing (V)" column}}
+
+    test table-1.10 {a heading without the header of the table fails} -body {
+        checked core_table_no_header.md
+    } -result {{SIRET PREDICT TABLE} {FILE:7: expected the header of the storage-node table, found "The table was not printed."}}
+
+    test table-1.11 {a header without its rule fails} -body {
+        checked core_table_no_rule.md
+    } -result {{SIRET PREDICT TABLE} {FILE:8: expected the rule under the header of 15 columns, found "| tt | 85 | 0 | 2.500 | 0.0200 | 0.0550 | 0.0700 | 0.0550 | 0.7500 | 0.0500 | 0.0300 | 0.0500 | 2.400 | 48.0 | 0.180 |"}}
+
+    test table-1.12 {a file without the storage-node table fails} -body {
+        checked core_table_no_table.md
+    } -result {{SIRET PREDICT TABLE} {FILE: no "## Storage node" table}}
+
+    test table-1.13 {a missing file fails} -body {
+        outcome {::siret::predict::check_table /nonexistent/core.md}
+    } -result {{SIRET PREDICT MISSING} {/nonexistent/core.md: cannot read the core table}}
+
+    test table-1.14 {write_table prints the swing before the step} -body {
+        written 0.40 {0.40 8e-5}
+        set channel [open [file join $work table core.md] r]
+        set lines [split [read $channel] \n]
+        close $channel
+        lmap pattern {"| Corner | Temperature (C) | Stored |*" "| ff | 85 | 0 |*"} {
+            lrange [split [lsearch -inline $lines $pattern] |] end-3 end-1
+        }
+    } -result {{{ WWL swing (V) } { WWL step (mV) } { Held (V) }} {{ 2.500 } { 50.0 } { 0.100 }}}
 
     cleanupTests
 }

@@ -40,6 +40,23 @@ namespace eval ::fowlerTest {
         expr {-$start + $m / log(exp($m / $start) + 2.57e8 * $n * $time)}
     }
 
+    # Error code and message of any siret::fowler command
+    proc fails {command args} {
+        if {[catch {::siret::fowler::$command {*}$args} message options]} {
+            return [list [dict get $options -errorcode] $message]
+        }
+        list ok $message
+    }
+
+    # Points {V_FG(0) step ...} that charge gives after time at each start
+    proc charged {time starts args} {
+        set points {}
+        foreach start $starts {
+            lappend points $start [::siret::fowler::charge $time [list v_fg0 $start {*}$args]]
+        }
+        return $points
+    }
+
     # Fixture rows as {control step ...}
     # The first line must be a comment, and every other line two decimals.
     proc published {file} {
@@ -224,21 +241,156 @@ namespace eval ::fowlerTest {
         expr {$result eq $expected ? "same" : "$result differs from $expected"}
     } -result same
 
-    test fowler-4.2 {figure7 subcommand prints three rows beside the fixture} -body {
+    test fowler-4.2 {figure7 subcommand prints the rows, the direct rate and the fit} -body {
         lassign [siret figure7] status out err
         set lines [split [string trimright $out \n] \n]
         set printed {}
         foreach line [lrange $lines 1 3] {
             lappend printed [lindex $line 0] [lindex $line 2]
         }
+        set expected {
+            {direct rate from section II, equations 1 and 2b, at V_FG(0) = 12 V: E 9.6e+06 V/cm, J 0.0002723 A/cm2, I 2.723e-12 A on 1 um2, dV/dt 2.723 V/s on 1 pF, so -2.723e-06 V in 1 us}
+            {a step of -0.054 V in 1 us needs 5.4e+04 V/s, 1.983e+04 times the direct rate}
+            {section V, equation 9a puts kappa on M only, while integrating equation 1 with E = kappa V / X_tun also multiplies its time term by kappa, so the direct step is 2.000 times the 9a step at 15 V}
+            {minimax fit of section V, equation 9a, dV = -V0 + a / ln(exp(a / V0) + b t) with a = M / kappa and b = beta N P: a 327.2 V, b 7.591e+16 /s (ln b 38.8684), worst |ln(fitted / published)| 0.1735}
+            {control_V  fitted_V       published_V  deviation}
+            {15         -0.0454        -0.054       -15.9%}
+            {16.5       -0.4294        -0.361       +18.9%}
+            {17         -0.7011        -0.834       -15.9%}
+            {with kappa, beta and alpha as listed, a stands for X_tun 254.6 angstrom (listed 250), and b then for A_tun 6.017e+04 um2 on 1 pF (listed 1 um2), or for C_FG 0.01662 fF on 1 um2}
+            {two constants do not reproduce the three published steps within 10% (worst 18.9%), so no choice of M / kappa and beta N P in equation 9a gives Figure 7. The comparison gates nothing.}
+        }
+        set differing {}
+        foreach line [lrange $lines 5 end] want $expected {
+            if {$line ne $want} {
+                lappend differing $line
+            }
+        }
         list $status $err [llength $lines] [lindex $lines 0 0] \
             [expr {$printed eq [published $fixture]}] \
-            [string match "comparison, not a gate, with Figure 7 of \"The Floating Gate MOS Device as an Analog Element for Analog Trimming\"*" [lindex $lines 4]]
-    } -result {0 {} 5 control_V 1 1}
+            [string match "comparison, not a gate, with Figure 7 of \"The Floating Gate MOS Device as an Analog Element for Analog Trimming\"*" [lindex $lines 4]] \
+            $differing
+    } -result {0 {} 15 control_V 1 1 {}}
 
     test fowler-4.3 {figure7 takes no arguments} -body {
         lindex [siret figure7 extra] 0
     } -result 2
+
+    # Direct rate of equation 1
+    test fowler-6.1 {direct rate at 12 V against the listed parameters} -body {
+        # E = 2 * 12 V / 2.5e-6 cm = 9.6e6 V/cm, beta / E = 26.7708
+        # J = 1.25e-6 A/V^2 * (9.6e6 V/cm)^2 * exp(-26.7708)
+        #   = 1.152e8 * 2.3636e-12 = 2.723e-4 A/cm^2
+        # I = J * 1e-8 cm^2 = 2.723e-12 A, dV/dt = I / 1 pF = 2.723 V/s
+        # so -2.723e-6 V in 1 us, against 0.054 V / 1 us = 5.4e4 V/s,
+        # which is 5.4e4 / 2.723 = 1.983e4 times faster
+        set rate [::siret::fowler::rate 12 -0.054 1e-6]
+        set hand [expr {1.25e-6 * 9.6e6 ** 2 * exp(-2.57e8 / 9.6e6)}]
+        list [near [dict get $rate density] $hand 1e-12] \
+            [lmap key {field density current slope direct needed shortfall} {
+                format %.4g [dict get $rate $key]
+            }]
+    } -result {1 {9.6e+06 0.0002723 2.723e-12 2.723 -2.723e-06 5.4e+04 1.983e+04}}
+
+    test fowler-6.2 {direct step is kappa times the small step of equation 9a} -body {
+        set direct [dict get [::siret::fowler::rate 12 -0.054 1e-6] direct]
+        format %.4f [expr {$direct / [charge 1e-6 v_fg0 12]}]
+    } -result 2.0000
+
+    test fowler-6.3 {direct rate refuses a rising step and garbled input} -body {
+        list [fails rate 12 0 1e-6] [fails rate 12 0.054 1e-6] [fails rate 0 -0.054 1e-6] \
+            [fails rate 12V -0.054 1e-6] [fails rate 12 -0.054 1us] [fails rate 12 {} 1e-6]
+    } -result {{{SIRET FOWLER RANGE} {step 0 is not below 0 V, so it is no charging step}} {{SIRET FOWLER RANGE} {step 0.054 is not below 0 V, so it is no charging step}} {{SIRET FOWLER RANGE} {tunnel 0 is not above 0 V}} {{SIRET FOWLER NUMBER} {tunnel 12V is not a decimal number}} {{SIRET FOWLER NUMBER} {time 1us is not a decimal number}} {{SIRET FOWLER NUMBER} {step  is not a decimal number}}}
+
+    # Fit of equation 9a
+    test fowler-7.1 {fit recovers the listed constants from charge steps} -body {
+        # a = M / kappa = 2.57e8 V/cm * 2.5e-6 cm / 2 = 321.25 V
+        # b = beta N P = 2.57e8 V/cm * 5000 cm/(V s) * 1 = 1.285e12 /s
+        set fit [::siret::fowler::fit [charged 1e-6 {12 13.2 13.6}] 1e-6]
+        list [near [dict get $fit a] 321.25 1e-3] [near [dict get $fit rate] 1.285e12 1e-3] \
+            [expr {[dict get $fit worst] < 1e-6}]
+    } -result {1 1 1}
+
+    test fowler-7.2 {fit recovers other constants from two points} -body {
+        # a = 642.5 V / 1.95 = 329.487 V, b = 1.285e12 /s * 7e4 = 8.995e16 /s
+        set points [charged 1e-6 {12 13.6} kappa 1.95 a_tun_um2 7e4]
+        set fit [::siret::fowler::fit $points 1e-6]
+        list [near [dict get $fit a] 329.487 1e-3] [near [dict get $fit rate] 8.995e16 1e-3] \
+            [expr {[dict get $fit worst] < 1e-6}]
+    } -result {1 1 1}
+
+    test fowler-7.3 {fit of the published steps misses by more than 10%} -body {
+        set fit [::siret::fowler::fit {12 -0.054 13.2 -0.361 13.6 -0.834} 1e-6]
+        list [format %.4g [dict get $fit a]] [format %.3f [dict get $fit logRate]] \
+            [lmap deviation [dict get $fit deviations] {format %+.3f $deviation}] \
+            [format %.4f [dict get $fit worst]] \
+            [::siret::fowler::reproduced [dict get $fit worst]]
+    } -result {327.2 38.868 {-0.159 +0.189 -0.159} 0.1895 0}
+
+    test fowler-7.4 {no neighbour of the published fit has a smaller largest deviation} -body {
+        set points {12 -0.054 13.2 -0.361 13.6 -0.834}
+        set fit [::siret::fowler::fit $points 1e-6]
+        set a [dict get $fit a]
+        set logRate [dict get $fit logRate]
+        set optimum [::siret::fowler::spread $a $logRate $points 1e-6]
+        set result [list [near $optimum [dict get $fit spread] 1e-12]]
+        foreach scaleA {0.99 1 1.01} {
+            foreach scaleB {0.99 1 1.01} {
+                if {$scaleA == 1 && $scaleB == 1} {
+                    continue
+                }
+                set spread [::siret::fowler::spread [expr {$a * $scaleA}] \
+                    [expr {$logRate + log($scaleB)}] $points 1e-6]
+                lappend result [expr {$spread >= $optimum}]
+            }
+        }
+        return $result
+    } -result {1 1 1 1 1 1 1 1 1}
+
+    test fowler-7.5 {spread takes the larger deviation in either order} -body {
+        set points [charged 1e-6 {12 13.6}]
+        lassign $points low lowStep high highStep
+        set a 321.25
+        set logRate [expr {log(1.285e12)}]
+        list [format %.6f [::siret::fowler::spread $a $logRate \
+                [list $low [expr {1.5 * $lowStep}] $high [expr {1.2 * $highStep}]] 1e-6]] \
+            [format %.6f [::siret::fowler::spread $a $logRate \
+                [list $high [expr {1.2 * $highStep}] $low [expr {1.5 * $lowStep}]] 1e-6]] \
+            [format %.6f [::siret::fowler::spread $a $logRate \
+                [list $low [expr {1.2 * $lowStep}] $high [expr {1.5 * $highStep}]] 1e-6]] \
+            [format %.6f [expr {log(1.5)}]]
+    } -result {0.405465 0.405465 0.405465 0.405465}
+
+    test fowler-7.6 {fit does not depend on the order of the points} -body {
+        set forward [::siret::fowler::fit {12 -0.054 13.2 -0.361 13.6 -0.834} 1e-6]
+        set backward [::siret::fowler::fit {13.6 -0.834 13.2 -0.361 12 -0.054} 1e-6]
+        list [near [dict get $forward a] [dict get $backward a] 1e-9] \
+            [near [dict get $forward worst] [dict get $backward worst] 1e-9]
+    } -result {1 1}
+
+    test fowler-7.7 {fit refuses too few, rising and garbled points} -body {
+        list [fails fit {12 -0.054} 1e-6] [fails fit {} 1e-6] \
+            [fails fit {12 -0.054 13.2} 1e-6] [lindex [fails fit "12 -0.054 \{13.2 -0.361" 1e-6] 0] \
+            [fails fit {12 -0.054 13.2 0.361} 1e-6] [fails fit {12 0 13.2 -0.361} 1e-6] \
+            [fails fit {12 -12 13.2 -0.361} 1e-6] [fails fit {0 -0.054 13.2 -0.361} 1e-6] \
+            [fails fit {12 -0.054 13.2 -O.361} 1e-6] [fails fit {12 -0.054 13.2 -0.361} 1us] \
+            [fails spread 321.25 nan {12 -0.054 13.2 -0.361} 1e-6]
+    } -result {{{SIRET FOWLER MISSING} {1 points, at least 2 are needed to fit two constants}} {{SIRET FOWLER MISSING} {0 points, at least 2 are needed to fit two constants}} {{SIRET FOWLER SYNTAX} {points 12 -0.054 13.2 are not pairs of a floating-gate voltage and a step}} {SIRET FOWLER SYNTAX} {{SIRET FOWLER RANGE} {step 0.361 at v_fg0 13.2 V is not below 0 V, so it is no charging step}} {{SIRET FOWLER RANGE} {step 0 at v_fg0 12 V is not below 0 V, so it is no charging step}} {{SIRET FOWLER RANGE} {step -12 at v_fg0 12 V reaches the whole tunnel voltage, which equation 9a never does}} {{SIRET FOWLER RANGE} {v_fg0 0 is not above 0 V}} {{SIRET FOWLER NUMBER} {step -O.361 is not a decimal number}} {{SIRET FOWLER NUMBER} {time 1us is not a decimal number}} {{SIRET FOWLER NUMBER} {logRate nan is not a decimal number}}}
+
+    test fowler-7.8 {listed constants stand for the listed oxide, area and capacitance} -body {
+        # X_tun = 2 * 321.25 V / 2.57e8 V/cm = 2.5e-6 cm = 250 angstrom
+        # A_tun = 1.285e12 * 1e-12 F * 2.5e-6 cm / (1.25e-6 * 2.57e8) = 1e-8 cm^2
+        set implied [::siret::fowler::implied 321.25 [expr {log(1.285e12)}]]
+        list [format %.6g [dict get $implied x_tun_angstrom]] \
+            [format %.6g [dict get $implied a_tun_um2]] [format %.6g [dict get $implied c_fg]] \
+            [fails implied 0 27.88] [fails implied 321.25 27.88e]
+    } -result {250 1 1e-12 {{SIRET FOWLER RANGE} {a 0 is not above 0 V}} {{SIRET FOWLER NUMBER} {logRate 27.88e is not a decimal number}}}
+
+    test fowler-7.9 {10% tolerance on the worst deviation} -body {
+        list [::siret::fowler::reproduced 0.0999] [::siret::fowler::reproduced 0.1] \
+            [::siret::fowler::reproduced 0.1001] [::siret::fowler::reproduced 0] \
+            [fails reproduced -0.01] [fails reproduced 10%]
+    } -result {1 1 0 1 {{SIRET FOWLER RANGE} {worst -0.01 is below 0, so it is no deviation}} {{SIRET FOWLER NUMBER} {worst 10% is not a decimal number}}}
 
     # Fixture reader
     test fowler-5.1 {missing fixture} -body {

@@ -31,7 +31,7 @@ echo "== Figure 7 of the trimming paper, recomputed"
 tclsh siret/siret.tcl figure7 || { echo "figure7: the recomputation failed"; failed=$((failed + 1)); }
 
 echo "== python unit tests"
-"$venv/bin/python" -m pytest -q -p no:cacheprovider tests > build/test/pytest.txt 2>&1
+VENV=$venv sh tests/pytest.sh tests > build/test/pytest.txt 2>&1
 status=$?
 cat build/test/pytest.txt
 count pytest build/test/pytest.txt

@@ -250,7 +250,15 @@ namespace eval ::searchTest {
         variable root
         set grid [dict create mw_w_um {0.30} mw_l_um {0.40} mr_w_um {0.30} mr_l_um {0.30} vwwl_on_v {-1.2}]
         ::siret::search::areas $grid [file join $root sizes gc2t_85c.tcl] [file join $work area]
-    } -result {{0.30 0.40 0.30 0.30} 234.0648}
+    } -result {bits 64 areas {{0.30 0.40 0.30 0.30} 234.0648}}
+
+    test search-6.6 {generator output without the bits of the array stops the search} -body {
+        outcome {::siret::search::ParseAreas "0.30 0.40 0.30 0.30 1.24 2.64 234.0648" grid.txt {{0.30 0.40 0.30 0.30}}}
+    } -result {{SIRET SEARCH AREA} {area.py output line 1: expected the bits of the array, got "0.30 0.40 0.30 0.30 1.24 2.64 234.0648"}}
+
+    test search-6.7 {a garbled area line stops the search with its line} -body {
+        outcome {::siret::search::ParseAreas "bits 64\n0.30 0.40 0.30 0.30 1.24 2.64 big" grid.txt {{0.30 0.40 0.30 0.30}}}
+    } -result {{SIRET SEARCH AREA} {area.py output line 2: expected 4 sizes, 2 pitches and an area, got "0.30 0.40 0.30 0.30 1.24 2.64 big"}}
 
     test search-6.3 {an unknown option of the size command stops it before any run} -body {
         variable root
@@ -277,7 +285,16 @@ namespace eval ::searchTest {
     } -result {{SIRET SEARCH GRID} {0.52: the grid's shortest MW length is not the kit's minimum}}
 
     # A target that asks for 100 us, on the layout and specification of gc2t_85c
-    test search-7.1 {a 100 us target chooses a longer MW than the 10 us one, or names its binding row} -body {
+    # Nominal worst figure of ROW in a predicted.md, in its unit
+    proc nominal {file row} {
+        set text [::siret::spice::slurp $file table]
+        if {![regexp -line "^\\| $row \\| \[^|\]+ \\| \[^|\]+ \\| (\[0-9.e+-\]+) \[a-z\]+ \\|" $text -> figure]} {
+            error "$file: no nominal worst figure of $row"
+        }
+        return $figure
+    }
+
+    test search-7.1 {a 100 us target chooses a longer MW than the 10 us one, with 1.5x of 100 us nominally} -body {
         variable root
         variable tclsh
         variable work
@@ -286,10 +303,202 @@ namespace eval ::searchTest {
             -design gc2t_85c -sizes $sizes 2>@1
         set chosen [::siret::xschem::sizes $sizes]
         set committed [::siret::xschem::sizes [file join $root sizes gc2t_85c.tcl]]
-        set table [::siret::spice::slurp [file join $root build target_retention_100 predicted.md] table]
-        expr {[dict get $chosen mw_l_um] > [dict get $committed mw_l_um]
-            || [regexp {The binding row is (retention|write|read|disturb)} $table]}
+        set retention [nominal [file join $root build target_retention_100 predicted.md] retention]
+        list [expr {[dict get $chosen mw_l_um] > [dict get $committed mw_l_um]}] [expr {$retention >= 150}]
+    } -result {1 1}
+
+    # Worst picks of the figures, the samples and the confirmation, in both orders
+    test search-8.1 {the disturb of a point is the larger of its two stored levels, in either order} -body {
+        list [::siret::search::Disturb {0 {disturb 0.050} 1 {disturb 0.030}}] \
+            [::siret::search::Disturb {0 {disturb 0.030} 1 {disturb 0.050}}]
+    } -result {0.05 0.05}
+
+    test search-8.2 {the write of a point is the slower of 0 and 1, in either order, and never where either never is} -body {
+        list [::siret::search::Slower 4e-10 6e-10] [::siret::search::Slower 6e-10 4e-10] \
+            [::siret::search::Slower -1 4e-10] [::siret::search::Slower 4e-10 -1]
+    } -result {6e-10 6e-10 Inf Inf}
+
+    test search-8.3 {the worst sample is the shortest retention and the largest read, write and disturb, in either order} -body {
+        set results {}
+        foreach row {retention read write disturb} {
+            lappend results [::siret::search::WorstOf $row {1 10.0 2 20.0}] [::siret::search::WorstOf $row {2 20.0 1 10.0}]
+        }
+        set results
+    } -result {{1 10.0} {1 10.0} {2 20.0} {2 20.0} {2 20.0} {2 20.0} {2 20.0} {2 20.0}}
+
+    test search-8.4 {the confirmation keeps the larger transient of a row, in either order} -body {
+        set a [::siret::search::KeepLarger [::siret::search::KeepLarger {} write A 0.60] write B 0.70]
+        set b [::siret::search::KeepLarger [::siret::search::KeepLarger {} write B 0.70] write A 0.60]
+        list $a $b
+    } -result {{write {B 0.70}} {write {B 0.70}}}
+
+    test search-8.5 {the confirmation's disturb runs are at the two largest predicted steps, in either order} -body {
+        list [::siret::search::LargestConditions {A 40.0 B 55.0 C 50.0} 2] \
+            [::siret::search::LargestConditions {C 50.0 B 55.0 A 40.0} 2]
+    } -result {{B C} {B C}}
+
+    # read times of a held 0 between the table's levels, others holding 1 or 0
+    proc readTimes {one zero} {
+        set times [dict create]
+        foreach v {0 1 2 3 4} {
+            dict set times [list 0 $v 1] [lindex $one $v]
+            dict set times [list 0 $v 0] [lindex $zero $v]
+        }
+        return $times
+    }
+
+    test search-8.6 {the read time is the slower of the others holding 1 and 0, in either order} -body {
+        set slow {1.0e-9 1.1e-9 1.2e-9 1.3e-9 1.4e-9}
+        set fast {0.5e-9 0.6e-9 0.7e-9 0.8e-9 0.9e-9}
+        list [format %.4g [::siret::search::ReadTime [readTimes $slow $fast] 0 0.15]] \
+            [format %.4g [::siret::search::ReadTime [readTimes $fast $slow] 0 0.15]]
+    } -result {1.15 1.15}
+
+    test search-8.7 {a held 0 next to a level that never reads reads never, on either side} -body {
+        set fast {0.5e-9 0.6e-9 0.7e-9 0.8e-9 0.9e-9}
+        set never {0.5e-9 0.6e-9 -1 0.8e-9 0.9e-9}
+        list [::siret::search::ReadTime [readTimes $never $fast] 0 0.15] \
+            [::siret::search::ReadTime [readTimes $fast $never] 0 0.15] \
+            [format %.4g [::siret::search::ReadTime [readTimes $never $fast] 0 0.05]]
+    } -result {Inf Inf 0.55}
+
+    # 50% points of the wordline edges against ngspice on the decks' own sources
+    proc crossings {name line levels counts} {
+        variable work
+        set level [expr {([lindex $levels 0] + [lindex $levels 1]) / 2.0}]
+        set folder [file join $work edges $name]
+        set names [lmap count $counts {string cat e$count}]
+        set deck [list "* $name source" ".param vdd=1.2" $line ".control" "tran 1p 7n"]
+        foreach count $counts {
+            lappend deck "meas tran e$count when v([lindex [split $line] 1])=$level cross=$count"
+        }
+        lappend deck "print [join $names]" ".endc" ".end"
+        set log [::siret::spice::run $folder [join $deck \n]]
+        set found [::siret::spice::values $log $folder $names]
+        lmap name $names {dict get $found $name}
+    }
+
+    proc within {measured expected} {
+        expr {abs($measured - $expected) < 1e-12}
+    }
+
+    test search-9.1 {a write time starts at the 50% point of WWL in the write deck} -body {
+        set grid [dict create mw_w_um {0.30} mw_l_um {0.40} mr_w_um {0.30} mr_l_um {0.30} vwwl_on_v {-1.2}]
+        set deck [lindex [::siret::search::WritesDeck $grid {sg13_hv_pmos sg13_lv_pmos} ss -40 1.2 1.2 \
+            {1.5e-15 3.5e-15} 1e-17 4.5e-9] 0]
+        set line [lsearch -inline -regexp [split $deck \n] {^Vwwl0 }]
+        lassign [crossings write $line {1.2 -1.2} 1] measured
+        set table [::siret::search::ParseWrites "x_t0k0c0d1 = 1e-9\n" run.log x_t0k0c0d1]
+        list [within $measured [::siret::search::WwlHalf]] [within [expr {1e-9 - [dict get $table {0 0 0 1}]}] $measured]
+    } -result {1 1}
+
+    test search-9.2 {the sample writes start at the 50% points of both WWL assertions} -body {
+        set deck [lindex [::siret::search::SampleWritesDeck {sg13_hv_pmos sg13_lv_pmos} {0.30 0.40} -1.2 ss -40 \
+            1.2 1.2 2e-15 1e-17 1 1] 0]
+        set lines [split $deck \n]
+        lassign [crossings samples [lsearch -inline -regexp $lines {^Vwwl }] {1.2 -1.2} {1 3}] first second
+        regexp {let y1_0 = x1_0 - (\S+)} $deck -> one
+        regexp {let y0_0 = x0_0 - (\S+)} $deck -> zero
+        list [within $first $one] [within $second $zero]
+    } -result {1 1}
+
+    test search-9.3 {a read time starts at the 50% point of RWL in the read deck} -body {
+        set deck [lindex [::siret::search::ReadDeck read tt 85 1.2 {} {} {}] 0]
+        set line [lsearch -inline -regexp [split $deck \n] {^Vrwl }]
+        lassign [crossings read $line {0 1.2} 1] measured
+        set table [::siret::search::ParseReadTime "y_p0v0o1 = 1e-9\n" run.log y_p0v0o1]
+        list [within $measured [::siret::search::RwlHalf]] [within [expr {1e-9 - [dict get $table {0 0 1}]}] $measured]
+    } -result {1 1}
+
+    # predicted.md in the words of the values the search used
+    proc tableText {result} {
+        variable work
+        set file [file join $work table predicted.md]
+        ::siret::search::write_table $file test.target test $result {area 256 retention 10 write 2 read 5 disturb 150}
+        ::siret::spice::slurp $file table
+    }
+
+    proc fakeResult {} {
+        set worst {retention {{tt 85 1.2} 80.0} write {{ss -40 1.2} 0.6} read {{ss 85 1.2} 0.4} disturb {{ff 85 1.2} 55.0}}
+        set chosen [dict create point {mw_w_um 0.30 mw_l_um 0.40 mr_w_um 0.30 mr_l_um 0.30 vwwl_on_v -1.2} \
+            area 240.0 worst $worst samples {} confirmed {} \
+            all_reaches {retention 5.3 write 2.5 read 9.6 disturb 2.2} overall_binding disturb overall 2.2 \
+            meets_all 1 figures {retention {} write {} read {} disturb {} crossing {}}]
+        dict create chosen $chosen grid {mw_w_um {0.30} mw_l_um {0.40} mr_w_um {0.30} mr_l_um {0.30} vwwl_on_v {-1.2}} \
+            reached 1 tried 2 untried 3 candidates 1 passing 1 minimum {} lengths {} bits 16 tries 5 area_tries 2
+    }
+
+    test search-10.1 {the table gives the walk's caps and the array's bits as the search used them} -body {
+        set text [tableText [fakeResult]]
+        list [string match "*at most 2 points of one area and 5 in all, so 3 points*" $text] \
+            [string match "*a 16-bit array of 240.00 um2 (15.000 um2 a bit)*" $text]
+    } -result {1 1}
+
+    test search-10.2 {the table gives the margins of the rows the search held} -setup {
+        set saved $::siret::search::rows
+        dict set ::siret::search::rows retention margin 2.0
+    } -body {
+        set text [tableText [fakeResult]]
+        string match "*(retention 2.0x, write 1.3x, read 1.3x, disturb 0.8x of its limit)*" $text
+    } -cleanup {
+        set ::siret::search::rows $saved
     } -result 1
+
+    # Samples of a 27 C target on a small grid, read included
+    variable small [dict create mw_w_um {0.30} mw_l_um {0.40} mr_w_um {0.30} mr_l_um {0.30} vwwl_on_v {-1.2}]
+    variable cool {supply 1.2 temperature 27 retention_us 10 bitline_cells 16 cell 2T}
+    variable coolTables {}
+    proc coolTables {} {
+        variable coolTables
+        variable small
+        variable cool
+        variable root
+        variable work
+        if {$coolTables eq {}} {
+            set report [file join $root doc reports gc2t_85c_sn.md]
+            set saved $::siret::search::corners
+            set ::siret::search::corners {tt ss}
+            try {
+                set coolTables [::siret::search::tables $small $cool {sg13_hv_pmos sg13_lv_pmos} \
+                    [::siret::coupling::wiring $report] [::siret::retention::rbl_wiring $report] \
+                    [file join $work cool decks] [exec nproc]]
+            } finally {
+                set ::siret::search::corners $saved
+            }
+        }
+        return $coolTables
+    }
+
+    test search-11.1 {a 27 C target samples the read at 27 C} -setup {
+        set saved $::siret::search::samples
+        set ::siret::search::samples 4
+    } -body {
+        variable small
+        variable cool
+        variable root
+        variable work
+        set report [file join $root doc reports gc2t_85c_sn.md]
+        set result [::siret::search::samples $small [coolTables] $cool {sg13_hv_pmos sg13_lv_pmos} \
+            [::siret::coupling::wiring $report] [lindex [::siret::search::points $small] 0] \
+            [file join $work cool samples] [exec nproc]]
+        set read [dict get $result read]
+        list [lindex $read 0] [expr {[lindex $read 1 1] > 0 && [lindex $read 1 1] < Inf}]
+    } -cleanup {
+        set ::siret::search::samples $saved
+    } -result {{tt 27 1.2} 1}
+
+    test search-11.2 {samples without a read-time table at the target temperature stop before any run} -body {
+        variable small
+        variable cool
+        variable root
+        variable work
+        set report [file join $root doc reports gc2t_85c_sn.md]
+        set tables [coolTables]
+        dict unset tables times {tt 27 1.2}
+        outcome {::siret::search::samples $small $tables $cool {sg13_hv_pmos sg13_lv_pmos} \
+            [::siret::coupling::wiring $report] [lindex [::siret::search::points $small] 0] \
+            [file join $work cool missing] 1}
+    } -result {{SIRET SEARCH TABLE} {tt, 27 C, 1.2 V: no times table of the grid for the samples of MW 0.30/0.40 um, MR 0.30/0.30 um, VWWL_ON -1.2 V}}
 
     cleanupTests
 }

@@ -407,6 +407,85 @@ namespace eval ::targetTest {
         driver {}
     } -result {1 {tcl: 0 passed, 1 failed}}
 
+    # Python test count
+    # Each case runs tests/pytest.sh on a scratch folder holding one test file.
+    variable pythonFiles {
+        pass {
+def test_one():
+    assert 1 + 1 == 2
+        }
+        skip {
+import pytest
+def test_one():
+    assert True
+def test_skipped():
+    pytest.skip("not here")
+        }
+        xfail {
+import pytest
+def test_one():
+    assert True
+@pytest.mark.xfail
+def test_expected():
+    assert False
+        }
+        xpass {
+import pytest
+def test_one():
+    assert True
+@pytest.mark.xfail
+def test_unexpected():
+    assert True
+        }
+        broken {
+import no_such_module_here
+        }
+    }
+
+    proc pytest {name} {
+        variable root
+        variable tests
+        variable pythonFiles
+        close [file tempfile scratch siret.pytest]
+        file delete $scratch
+        file mkdir $scratch
+        try {
+            set channel [open [file join $scratch test_case.py] w]
+            puts $channel [string trim [dict get $pythonFiles $name] \n]
+            close $channel
+            set status 0
+            try {
+                set out [exec env VENV=[file join $root build venv] sh [file join $tests pytest.sh] $scratch 2>@1]
+            } trap CHILDSTATUS {out options} {
+                set status [lindex [dict get $options -errorcode] 2]
+            }
+        } finally {
+            file delete -force $scratch
+        }
+        # exec appends its own line to the output of a failing child
+        list $status [lindex [lsearch -all -inline [split $out \n] "pytest: *"] end]
+    }
+
+    test target-7.1 {python count passes when every test passes} -body {
+        pytest pass
+    } -result {0 {pytest: 1 passed, 0 failed}}
+
+    test target-7.2 {python count fails on a skipped test} -body {
+        pytest skip
+    } -result {1 {pytest: 1 passed, 1 failed}}
+
+    test target-7.3 {python count fails on an expected failure} -body {
+        pytest xfail
+    } -result {1 {pytest: 1 passed, 1 failed}}
+
+    test target-7.4 {python count fails on an unexpected pass} -body {
+        pytest xpass
+    } -result {1 {pytest: 1 passed, 1 failed}}
+
+    test target-7.5 {python count fails on a file that cannot be collected} -body {
+        pytest broken
+    } -result {1 {pytest: 0 passed, 1 failed}}
+
     cleanupTests
 }
 namespace delete ::targetTest

@@ -163,9 +163,9 @@ Every figure comes from ngspice decks that hold all sizes of the grid side by si
 | steps | 5 corners at -40 C and 85 C | 18 MW by 8 levels by 2 stored levels, each on a linear load (the wiring but WWL's and the middle MR's capacitance) and the drawn WWL wiring | the SN step over the 1 ns return, as a large-signal C_WWL |
 | writes | ss at -40 C and 85 C, at 1.08, 1.2 and 1.32 V | 18 MW by 8 levels by 2 loads (1.5 fF and 3.5 fF) by a write of 0 and of 1, WBL from a source | the write time from WWL's 50% point to 90% of the way |
 | read tables | 5 corners at 85 C | 9 MR by SN from 0 V to 1.5 V in 0.1 V steps, on a 16-cell RBL | RBL 5 ns after RWL's 50% point |
-| read times | 5 corners at -40 C and 85 C | 9 MR by SN at 0 V to 0.4 V, the other cells holding 1 or 0 | the time for RBL to rise 100 mV |
+| read times | 5 corners at -40 C, 85 C and the target's temperature | 9 MR by SN at 0 V to 0.4 V, the other cells holding 1 or 0 | the time for RBL to rise 100 mV |
 
-In the read decks the 15 other cells of a column are one 15-finger device with the junctions of 15 single ones, and the SN read floats on MR, its wiring and MW's capacitance at MW's smallest size. Each point is then put together with the equation core's own steps. The large-signal C_WWL of the step deck is carried over to the point's capacitance, which gives its step and held levels. The write is interpolated between the two loads at the point's SN capacitance other than MW's, the read at the held 0, and retention comes from the leakage fit, the hold-time integral and the 100 mV read criterion of `siret/retention.tcl`. Retention is worked out only for points that meet the write, read and disturb rows.
+The write and read times start at the 50% point of the wordline edge, which is worked out from the deck's own source. In the read decks the 15 other cells of a column are one 15-finger device with the junctions of 15 single ones, and the SN read floats on MR, its wiring and MW's capacitance at MW's smallest size. Each point is then put together with the equation core's own steps. The large-signal C_WWL of the step deck is carried over to the point's capacitance, which gives its step and held levels. The write is interpolated between the two loads at the point's SN capacitance other than MW's, the read at the held 0, and retention comes from the leakage fit, the hold-time integral and the 100 mV read criterion of `siret/retention.tcl`. Retention is worked out only for points that meet the write, read and disturb rows.
 
 ### Choice
 
@@ -175,12 +175,12 @@ The mismatch figures take 40 samples with seed 1 from the kit's mismatch models,
 
 | Row | Samples at | How |
 |---|---|---|
-| retention | tt, 85 C | an operating point for each sample's MR threshold, then the leakage sweep with WBL at VDD and, after an alter, at 0 V, so a sample's 0 and 1 are the same devices. MR's threshold shift moves the level axis of the nominal read table. Capacitance and held levels are nominal. |
-| read | tt, 85 C | the nominal read time at the held 0 moved by the same threshold shift |
+| retention | tt, the target's temperature (85 C) | an operating point for each sample's MR threshold, then the leakage sweep with WBL at VDD and, after an alter, at 0 V, so a sample's 0 and 1 are the same devices. MR's threshold shift moves the level axis of the nominal read table. Capacitance and held levels are nominal. |
+| read | tt, the target's temperature (85 C) | the nominal read time at the held 0 moved by the same threshold shift |
 | disturb | tt, -40 C and 85 C | each sample written to 0 and, after an alter of WBL, to 1 through its own MW, and the step over each return |
 | write | ss, -40 C and 85 C | each sample written to 1 and then to 0 as the write bench writes them, on the point's SN load |
 
-The confirmation runs `benches/gc2t_85c_bit_write.sp` with its own measurements on a cell made of the point's devices and the report's wiring as lumped capacitors, at both write conditions and at the two conditions of the largest predicted step.
+The samples check that every table they take exists before any run, and a missing one stops the search with its condition. The confirmation runs `benches/gc2t_85c_bit_write.sp` with its own measurements on a cell made of the point's devices and the report's wiring as lumped capacitors, at both write conditions and at the two conditions of the largest predicted step.
 
 ### The chosen point
 
@@ -252,7 +252,7 @@ The wiring of every point is that of the present cell, so a point with another p
 | a DC sweep of SN from -0.1 V to VDD + 0.3 V in 50 mV steps, WBL at the opposite level | the leakage into or out of SN, fitted as a monotonic piecewise-linear table of log(I) |
 | a transient read of a 16-cell column for each SN level, the read SN floating on its capacitance | the RBL voltage 5 ns after the 50% point of RWL against V_SN |
 
-The wiring comes from Magic's extraction of the drawn cell (`doc/reports/gc2t_85c_sn.md`), so the devices are taken post-layout (`pre_layout=0`) as signoff extracts them. The level held after a write is the written level plus the WWL step plus WBL's move to the opposite level times P_WBL. Retention is the hold time at which the RBL difference between the decaying 0 and the decaying 1 falls to 100 mV, each level integrated as t = integral of C_SN / I_leak(V) dV. `build/gc2t_85c/core.md` holds the table.
+The wiring comes from Magic's extraction of the drawn cell (`doc/reports/gc2t_85c_sn.md`), so the devices are taken post-layout (`pre_layout=0`) as signoff extracts them. The level held after a write is the written level plus the WWL step plus WBL's move to the opposite level times P_WBL. Retention is the hold time at which the RBL difference between the decaying 0 and the decaying 1 falls to 100 mV, each level integrated as t = integral of C_SN / I_leak(V) dV. `build/gc2t_85c/core.md` holds the table. We also check the core's WWL step against a stand-in of the kit devices at tt and 85 C. The stand-in writes the level through MW and places the SN wiring on each terminal, and WWL then returns with the 1 ns edge. A stored 0 steps 49.15 mV there and a stored 1 steps 44.77 mV, against 49.15 mV and 44.77 mV from the core (invariant-1.4 in `tests/core.test`).
 
 From the predict run and the sign-off run of `make` on 2026-12-22, with VWWL_ON at -1.2 V:
 
@@ -270,7 +270,19 @@ The predicted steps use the post-layout devices too. With the kit's pre-layout d
 
 MW is at the kit's minimum length for the thick-oxide PMOS (Gat.a4, 0.40 um), so the retention with MW at its minimum is the one above, 74.6 us predicted at ff. The planted fault write_l_min, which cuts MW to that length, changes nothing and stands in `signoff/pending` with these figures (design review, finding 1).
 
-`make test` also prints Figure 7 of the same paper recomputed by `siret/fowler.tcl` from equations 8a and 9a with the parameters the paper lists. Read plainly (J = alpha E^2 exp(-beta / E) with E in V/cm, C_FI taken equal to C_INJ), the equations give -1.4e-6 V, -1.9e-5 V and -4.1e-5 V after 1 us for 15 V, 16.5 V and 17 V on the control gate, against the published -0.054 V, -0.361 V and -0.834 V. No reading of the listed parameters that was tried reproduces the figure, so the comparison is printed and gates nothing.
+`make test` also prints Figure 7 of the same paper, recomputed by `siret/fowler.tcl` from equations 8a and 9a of its section V with the parameters the paper lists. Read plainly (J = alpha E^2 exp(-beta / E) with E in V/cm, C_FI taken equal to C_INJ), the equations give steps of -1.4e-6 V, -1.9e-5 V and -4.1e-5 V after 1 us for 15 V, 16.5 V and 17 V on the control gate. The published steps are -0.054 V, -0.361 V and -0.834 V, about 4e4 times larger.
+
+Most of the shortfall is already in the tunnel current. With 15 V on the control gate the floating gate starts at 12 V, so equation 2b gives a field of 9.6e6 V/cm and equation 1 a current density of 2.72e-4 A/cm2. On 1 um2 that is 2.72e-12 A, which moves 1 pF at 2.72 V/s, or 2.7 uV in 1 us. A step of -0.054 V in 1 us needs 5.4e4 V/s, about 2.0e4 times more. The remaining factor of 2 comes from equation 9a, which as printed divides M by kappa but leaves the time term alone. Integrating equation 1 with E = kappa V / X_tun would multiply the time term by kappa too, so the direct rate is kappa times the small-step rate of equation 9a. We keep equation 9a as printed.
+
+To see whether the form of equation 9a can give the figure at all, we fit its two lumped constants, a = M / kappa and b = beta N P, to the three published steps with V_FG(0) = 0.8 V_CG and V_INJ = 0. The fit minimises the largest |ln(fitted / published)|, because the question is whether every point falls within 10%.
+
+| Control gate (V) | Published step (V) | Fitted step (V) | Deviation |
+|---|---|---|---|
+| 15 | -0.054 | -0.0454 | -15.9% |
+| 16.5 | -0.361 | -0.4294 | +18.9% |
+| 17 | -0.834 | -0.7011 | -15.9% |
+
+The best fit is a = 327.2 V and b = 7.59e16 /s, and it still misses by 18.9% at 16.5 V. Two constants do not reproduce the three steps within 10%. Because alpha, beta, kappa, X_tun, A_tun and the capacitances enter equation 9a only through a and b, no change to the listed values of these parameters gives the published curve. Only the starting voltage (P_CG V_CG) and V_INJ are outside the fit. For scale, with kappa, beta and alpha held at their listed values, a corresponds to X_tun = 254.6 angstrom, close to the listed 250 angstrom. b then corresponds to A_tun = 6.0e4 um2 on 1 pF instead of 1 um2, or to C_FG = 0.017 fF on 1 um2. These figures are printed by `tclsh siret/siret.tcl figure7`, and the comparison gates nothing.
 
 ## Planted faults
 
