@@ -349,10 +349,9 @@ proc ::siret::search::Pwl {points} {
 }
 
 # 50% points in s of the edges of {time level ...} that fall (SENSE fall)
-# or rise (rise); the level {vdd} stands for SUPPLY
-proc ::siret::search::Edges {points sense supply} {
+# or rise (rise)
+proc ::siret::search::Edges {points sense} {
     set edges {}
-    set points [string map [list "{vdd}" $supply] $points]
     foreach {time level} [lrange $points 0 end-2] {next high} [lrange $points 2 end] {
         if {$sense eq "fall" ? $high < $level : $high > $level} {
             lappend edges [expr {($time + $next) / 2}]
@@ -371,17 +370,18 @@ proc ::siret::search::SampleWwl {hold low} {
     list 0 $hold 0.1e-9 $hold 0.35e-9 $low 3e-9 $low 4.25e-9 $hold 6e-9 $hold 6.25e-9 $low
 }
 
-# RWL of the read decks
-proc ::siret::search::ReadRwl {} {
-    list 0 0 0.2e-9 0 0.45e-9 "{vdd}"
+# RWL of the read decks, rising to HIGH
+proc ::siret::search::ReadRwl {high} {
+    list 0 0 0.2e-9 0 0.45e-9 $high
 }
 
+# 50% points of the write and read decks; the levels only set the sense
 proc ::siret::search::WwlHalf {} {
-    lindex [Edges [WriteWwl 1.2 -1.2] fall 1.2] 0
+    lindex [Edges [WriteWwl 1 0] fall] 0
 }
 
 proc ::siret::search::RwlHalf {} {
-    lindex [Edges [ReadRwl] rise 1.2] 0
+    lindex [Edges [ReadRwl 1] rise] 0
 }
 
 # Device capacitance on SN of every MW and MR size at the two stored
@@ -608,7 +608,7 @@ proc ::siret::search::Rest {wires mwCap} {
 # its 50% point
 proc ::siret::search::ReadDeck {title corner temperature supply lines control names} {
     list [Deck $title [::siret::spice::header $corner $temperature $supply] \
-        [list "Vrwl rwl 0 [Pwl [ReadRwl]]" {*}$lines] \
+        [list "Vrwl rwl 0 [Pwl [ReadRwl "{vdd}"]]" {*}$lines] \
         [list "tran 20p [expr {[RwlHalf] + 5.2e-9}] 0 50p" {*}$control {*}[Prints $names]]] $names
 }
 
@@ -741,7 +741,7 @@ proc ::siret::search::SampleWritesDeck {models mw low corner temperature supply 
     set high [expr {0.9 * $supply}]
     set near [expr {0.1 * $supply}]
     set wwl [SampleWwl $hold $low]
-    lassign [Edges $wwl fall $supply] first second
+    lassign [Edges $wwl fall] first second
     lassign [lmap index {4 6 10 12} {lindex $wwl $index}] asserted released again reasserted
     set lines {}
     set control {}

@@ -22,10 +22,10 @@ number() { echo "$summary" | grep -Eo "(^|[ =])[0-9]+ $1" | grep -Eo '[0-9]+' | 
 passed=$(number passed)
 passed=${passed:-0}
 failed=0
-for kind in failed errors? skipped xfailed xpassed deselected; do
+for kind in failed error skipped xfailed xpassed deselected; do
     count=$(number "$kind")
     [ -n "$count" ] || continue
-    [ "$kind" = failed ] || echo "pytest: $count $(echo "$summary" | grep -Eo "$kind" | head -n 1), counted as failures"
+    [ "$kind" = failed ] || echo "pytest: $count $kind, counted as failures"
     failed=$((failed + count))
 done
 if [ $status -ne 0 ] && [ $failed -eq 0 ]; then
