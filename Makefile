@@ -11,7 +11,7 @@ VENV    := build/venv
 LAYOUT_SOURCES := layout/bitcell.py layout/rules.py layout/sizes.py
 VIEW_SOURCES   := siret/xschem.tcl xschemrc
 CORE_SOURCES   := siret/spice.tcl siret/coupling.tcl siret/leakage.tcl siret/retention.tcl siret/predict.tcl
-SEARCH_SOURCES := siret/search.tcl siret/target.tcl siret/siret.tcl layout/area.py $(CORE_SOURCES) $(LAYOUT_SOURCES)
+SEARCH_SOURCES := $(foreach package,grid rows decks tables figures samples confirm search,siret/$(package).tcl) siret/target.tcl siret/siret.tcl layout/area.py $(CORE_SOURCES) $(LAYOUT_SOURCES)
 
 .PHONY: all views layout caps predict size update-sizes signoff test update-views clean kit extremes
 

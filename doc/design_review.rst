@@ -268,7 +268,7 @@ finding makes a row or a figure wrong, and a minor one affects a view or a claim
        transients all meet their limits. The fallback ranks completed candidates by their least
        reach over all three, takes one that meets every limit first, and where none does the
        search writes its table, says so and stops without a sizes file.
-     - ``tests/search.test`` search-2.7, search-2.9 and search-2.10.
+     - search-2.7, search-2.9 and search-2.10 in ``tests/search.test``.
    * - 26
      - With 288 points at the smallest array, twelve tries could all fall on one area, so a longer
        MW of the next area that reaches its margins would never be tried, and the table would not
@@ -284,7 +284,7 @@ finding makes a row or a figure wrong, and a minor one affects a view or a claim
      - The limits reader takes the area row's max, points above it are dropped, and the table
        prints the area against the row. Area is what the search minimises, so it is not one of
        the reaches.
-     - search-4.1; in the search run of ``make size`` on 2026-12-22 the count of points that meet
+     - rows-3.1 in ``tests/rows.test``; in the search run of ``make size`` on 2026-12-22 the count of points that meet
        every row fell from 469 to 308.
    * - 28
      - Every grid point takes its wiring from the extraction of the committed cell, so a point of
@@ -327,14 +327,15 @@ finding makes a row or a figure wrong, and a minor one affects a view or a claim
      - The plan named no measured cost, no test of a garbled ngspice output and no test of the
        margins.
      - major
-     - The search's core-seconds are in ``doc/budget.md``, and ``tests/search.test`` holds each
-       margin on both sides and each kind of bad output. As first built, only the least reach,
+     - The search's core-seconds are in ``doc/budget.md``, and the test files of its packages
+       hold each margin on both sides and each kind of bad output. As first built, only the least reach,
        the worst corner of a row, the worst sample over conditions and the order of candidates
        were tested in both orders. The picks inside the figures, the samples and the
        confirmation were written inline and tested in neither (row 39). Each is now a proc of
        its own, tested with unequal values in both orders.
-     - search-1.1 to search-1.7, search-2.1 to search-2.6, search-5.1 to search-5.7,
-       search-8.1 to search-8.7.
+     - rows-1.1 to rows-1.7 and rows-2.1 to rows-2.4, search-2.4 to search-2.6, decks-1.1 to
+       decks-1.3, leakage-3.1 to leakage-3.3, spice-2.1, figures-2.1 to figures-2.4, and
+       confirm-1.1 and confirm-1.2.
    * - 33
      - The write study gave 2.4 ns at -40 C with -1.0 V, far from the 0.63 ns predicted at
        -1.2 V, and the confirmation might not measure what sign-off measures.
@@ -402,10 +403,11 @@ finding makes a row or a figure wrong, and a minor one affects a view or a claim
        of a point, and the worst of the 40 samples. A ``>`` turned into ``<`` in any of them
        failed no test.
      - major
-     - Each pick is a proc of its own (``KeepLarger``, ``LargestConditions``, ``ReadTime``,
-       ``Disturb``, ``Slower``, ``WorstOf``) and is tested with unequal values in both orders.
-       Row 32 now says what was and is tested.
-     - search-8.1 to search-8.7.
+     - Each pick is a proc of its own (``KeepLarger`` and ``LargestConditions`` of the
+       confirmation, ``read_time``, ``disturb`` and ``slower`` of a point's figures,
+       ``worst_of`` of the rows) and is tested with unequal values in both orders. Row 32 now
+       says what was and is tested.
+     - figures-2.1 to figures-2.4, rows-2.4, confirm-1.1 and confirm-1.2.
    * - 40
      - The read samples were skipped silently at any target temperature but -40 C and 85 C.
        The samples looked the read-time table up only where it existed, so a 27 C target ran
@@ -415,8 +417,8 @@ finding makes a row or a figure wrong, and a minor one affects a view or a claim
      - The read-time decks run at the target's temperature as well as at -40 C and 85 C, and
        the samples check every table they take before any run, stopping with its condition
        where one is missing.
-     - search-11.1 (a 27 C target on a one-point grid samples the read at 27 C) and
-       search-11.2.
+     - samples-2.1 (a 27 C target on a one-point grid samples the read at 27 C) and
+       samples-2.2.
    * - 41
      - pytest's skipped, expected-failure and unexpected-pass counts were not failures.
        ``tests/run.sh`` counted tcltest's skips as failures but read only pytest's exit code,
@@ -436,8 +438,8 @@ finding makes a row or a figure wrong, and a minor one affects a view or a claim
      - The table writes the margins from the rows the search holds, the caps from the walk's
        values and the bits from the layout generator, which prints them with the areas. Each
        50% point is worked out from the piecewise-linear source that the deck itself uses.
-     - search-9.1 to search-9.3 (ngspice on each deck's own source against the time the
-       parser subtracts), search-10.1, search-10.2, search-6.6, search-6.7.
+     - decks-2.1, decks-2.2 and samples-1.1 (ngspice on each deck's own source against the time
+       the parser subtracts), search-10.1, search-10.2, grid-1.3 and grid-1.4.
    * - 43
      - Figure 7 of the trimming paper was printed about 4e4 times short of the published steps,
        with no analysis of where the difference comes from.

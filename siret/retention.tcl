@@ -6,7 +6,7 @@ package require siret::leakage
 package provide siret::retention 0.1
 
 namespace eval ::siret::retention {
-    namespace export read_table rbl_wiring hold_times predict
+    namespace export read_table rbl_wiring hold_times predict interpolate
 
     variable step 0.05
     variable sense 0.1
@@ -116,7 +116,7 @@ proc ::siret::retention::Segment {pairs index slot value} {
 
 # Linear interpolation in a flat {x y ...} list with rising x, held flat
 # beyond both ends
-proc ::siret::retention::Interpolate {points x} {
+proc ::siret::retention::interpolate {points x} {
     if {$x < [lindex $points 0]} {
         return [lindex $points 1]
     }
@@ -167,7 +167,7 @@ proc ::siret::retention::hold_times {table capacitance start stored} {
 # dV/dt of SN at LEVEL, in V/s
 proc ::siret::retention::Rate {table capacitance level} {
     set current [::siret::leakage::current $table $level]
-    expr {$current / [Interpolate $capacitance $level]}
+    expr {$current / [interpolate $capacitance $level]}
 }
 
 # SN level after TIME from a {level seconds ...} list, or the last level
@@ -190,7 +190,7 @@ proc ::siret::retention::predict {fits capacitance held reads} {
     set difference [list apply {{times0 times1 reads time} {
         set level0 [::siret::retention::LevelAt $times0 $time]
         set level1 [::siret::retention::LevelAt $times1 $time]
-        expr {[::siret::retention::Interpolate $reads $level0] - [::siret::retention::Interpolate $reads $level1]}
+        expr {[::siret::retention::interpolate $reads $level0] - [::siret::retention::interpolate $reads $level1]}
     }} $times0 $times1 $reads]
 
     if {[{*}$difference 0.0] < $sense} {

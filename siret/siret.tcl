@@ -119,7 +119,7 @@ proc ::siret::cli::size {file args} {
     if {[dict get $target cell] ne "2T"} {
         return -code error -errorcode {SIRET SEARCH CELL} "$file: the search sizes the 2T cell only"
     }
-    set limits [::siret::search::limits [file join $root signoff $design.limits.toml]]
+    set limits [::siret::rows::limits [file join $root signoff $design.limits.toml]]
     dict set limits retention [dict get $target retention_us]
     set folder [file join $root build $name]
     set search [file join $folder search]
@@ -128,7 +128,7 @@ proc ::siret::cli::size {file args} {
     # the generator takes the sizes that the grid leaves alone from a sizes file
     set template [file join $search template.tcl]
     ::siret::search::write_sizes $template [file tail $file] $name \
-        [lindex [::siret::search::points $::siret::search::grid] 0] [dict get $target supply]
+        [lindex [::siret::grid::points $::siret::grid::grid] 0] [dict get $target supply]
 
     set workers [expr {[info exists env(SIRET_JOBS)] ? $env(SIRET_JOBS) : [exec nproc]}]
     if {![regexp {^[1-9][0-9]*$} $workers]} {

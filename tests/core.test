@@ -110,6 +110,26 @@ namespace eval ::coreTest {
         list [lindex $result 0] [string match "*source stepping failed" [lindex $result 1]]
     } -result {{SIRET SPICE RUN} 1}
 
+    # Runs of the search: a rejected deck, and a kept run
+    test spice-2.1 {a deck that ngspice rejects stops the search and names its log} -body {
+        variable work
+        set folder [file join $work garbled]
+        outcome {::siret::spice::run_all [list $folder "* garbled\nXbad 1 2 nosuchsubckt\n.end"] 1}
+    } -match glob -result {{SIRET SPICE RUN} {*garbled/run.log*}}
+
+    test spice-2.2 {a reused run is not run again, a changed deck is} -body {
+        variable work
+        set folder [file join $work reuse]
+        set deck "* reuse\nV1 a 0 1\nR1 a 0 1k\n.control\nop\nprint v(a)\n.endc\n.end"
+        ::siret::spice::run_all [list $folder $deck] 1 1
+        set first [file mtime [file join $folder run.log]]
+        after 1100
+        ::siret::spice::run_all [list $folder $deck] 1 1
+        set kept [expr {[file mtime [file join $folder run.log]] == $first}]
+        ::siret::spice::run_all [list $folder [string map {{V1 a 0 1} {V1 a 0 2}} $deck]] 1 1
+        list $kept [expr {[file mtime [file join $folder run.log]] != $first}]
+    } -result {1 1}
+
     # Wiring and ratios
 
     test coupling-1.1 {wiring is read by terminal in farads} -body {
@@ -265,6 +285,19 @@ namespace eval ::coreTest {
         set fit [::siret::leakage::fit 1 [dict get $sweeps 1] where]
         list [format %.2f [lindex $fit 0 end]] [expr {[::siret::leakage::current $fit 1.45] > 0}]
     } -result {1.50 1}
+
+    # Leakage tables as the search reads them
+    test leakage-3.1 {a leakage table with a short row stops the search} -body {
+        outcome {::siret::leakage::read_columns [case search_leakage_short_row.txt] {l0s0 l0s1} 1.2}
+    } -match glob -result {{SIRET SPICE TABLE} {*search_leakage_short_row.txt:2: expected 4 numbers*}}
+
+    test leakage-3.2 {a leakage table at the wrong levels stops the search} -body {
+        outcome {::siret::leakage::read_columns [case search_leakage_levels.txt] {l0s0} 1.2}
+    } -match glob -result {{SIRET LEAKAGE LEVEL} {*search_leakage_levels.txt:2: SN level -2.000000e-02 where the sweep puts -0.05 V}}
+
+    test leakage-3.3 {a missing leakage table stops the search} -body {
+        lindex [outcome {::siret::leakage::read_columns [case nokit_leakage.txt] {l0s0} 1.2}] 0
+    } -result {SIRET SPICE MISSING}
 
     # Retention
 

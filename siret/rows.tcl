@@ -1,0 +1,207 @@
+# Rows of the specification that the search holds: limits, margins and worst picks
+
+package require Tcl 8.6
+package require siret::spice
+package provide siret::rows 0.1
+
+namespace eval ::siret::rows {
+    namespace export limits reach meets least judge worst worst_sample worst_of
+
+    # figure, sense and margin of each row
+    variable rows {
+        retention {figure retention.t_ret_us sense min margin 1.5}
+        write     {figure write.t_write_ns   sense max margin 1.3}
+        read      {figure read.t_read_ns     sense max margin 1.3}
+        disturb   {figure disturb.dv_wwl_mv  sense max margin 0.8}
+    }
+}
+
+proc ::siret::rows::Fail {kind where message} {
+    return -code error -errorcode [list SIRET ROWS $kind] "$where: $message"
+}
+
+# Limits of the area row and the four rows of the search from the
+# specification's limits file: each [[spec]] table's name, figure and its
+# min or max
+proc ::siret::rows::limits {file} {
+    variable rows
+    set text [::siret::spice::slurp $file "limits file"]
+    set found [dict create]
+    set current {}
+    set number 0
+    foreach line [concat [split $text \n] {{[[end]]}}] {
+        incr number
+        set line [string trim $line]
+        if {[string match {\[*} $line]} {
+            if {[dict exists $current name]} {
+                set name [dict get $current name]
+                if {[dict exists $rows $name] || $name eq "area"} {
+                    if {[dict exists $found $name]} {
+                        Fail LIMITS $file "row $name is given twice"
+                    }
+                    dict set found $name $current
+                }
+            }
+            set current {}
+            continue
+        }
+        if {[regexp {^name\s*=\s*"([^"]*)"$} $line -> name]} {
+            dict set current name $name
+        } elseif {[regexp {^(min|max)\s*=\s*(\S+)$} $line -> key value]} {
+            if {![regexp {^[+-]?[0-9]+(\.[0-9]*)?([eE][+-]?[0-9]+)?$} $value]} {
+                Fail LIMITS $file:$number "$key $value is not a number"
+            }
+            dict set current $key $value
+        } elseif {[regexp {^figure\s*=\s*"([^"]*)"$} $line -> figure]} {
+            dict set current figure $figure
+        }
+    }
+    set limits [dict create]
+    if {![dict exists $found area] || ![dict exists $found area max]} {
+        Fail LIMITS $file "no row area with a max"
+    }
+    dict set limits area [dict get $found area max]
+    dict for {name row} $rows {
+        if {![dict exists $found $name]} {
+            Fail LIMITS $file "no row $name"
+        }
+        set spec [dict get $found $name]
+        set sense [dict get $row sense]
+        if {![dict exists $spec $sense]} {
+            Fail LIMITS $file "row $name has no $sense"
+        }
+        if {![dict exists $spec figure] || [dict get $spec figure] ne [dict get $row figure]} {
+            Fail LIMITS $file "row $name does not hold [dict get $row figure]"
+        }
+        dict set limits $name [dict get $spec $sense]
+    }
+    return $limits
+}
+
+# Reach of a figure against its row: the figure over the bar set by the
+# margin (retention), or the bar over the figure (write, read, disturb),
+# so that 1 or more reaches the margin. A missing figure reaches nothing.
+proc ::siret::rows::reach {row figure limit} {
+    variable rows
+    set margin [dict get $rows $row margin]
+    if {$figure eq "" || $figure < 0 || $figure == Inf} {
+        if {$row eq "retention" && $figure == Inf} {
+            return Inf
+        }
+        return 0.0
+    }
+    if {[dict get $rows $row sense] eq "min"} {
+        return [expr {$figure / ($limit * $margin)}]
+    }
+    if {$row eq "disturb"} {
+        set bar [expr {$limit * $margin}]
+    } else {
+        set bar [expr {$limit / $margin}]
+    }
+    if {$figure == 0} {
+        return Inf
+    }
+    expr {$bar / $figure}
+}
+
+# Whether a figure meets its row's limit, without margin
+proc ::siret::rows::meets {row figure limit} {
+    variable rows
+    if {$figure eq "" || $figure < 0} {
+        return 0
+    }
+    if {[dict get $rows $row sense] eq "min"} {
+        return [expr {$figure >= $limit}]
+    }
+    expr {$figure != Inf && $figure <= $limit}
+}
+
+# The least of a dict of reaches and the row it belongs to; the first
+# row wins a tie
+proc ::siret::rows::least {reaches} {
+    set binding {}
+    set value Inf
+    dict for {row reach} $reaches {
+        if {$binding eq {} || $reach < $value} {
+            set binding $row
+            set value $reach
+        }
+    }
+    list $binding $value
+}
+
+# Reaches of a point's worst figures, and whether every row meets its limit
+proc ::siret::rows::judge {worst limits} {
+    set reaches [dict create]
+    set meets 1
+    dict for {row entry} $worst {
+        lassign $entry condition figure
+        dict set reaches $row [reach $row $figure [dict get $limits $row]]
+        if {![meets $row $figure [dict get $limits $row]]} {
+            set meets 0
+        }
+    }
+    list $reaches $meets
+}
+
+# Worst of each row over its conditions: {row {condition figure}}
+proc ::siret::rows::worst {figures} {
+    variable rows
+    set worst [dict create]
+    dict for {row entries} $figures {
+        if {![dict exists $rows $row]} {
+            continue
+        }
+        dict set worst $row [worst_of $row $entries]
+    }
+    return $worst
+}
+
+# Worst sample of each row over its conditions: {row {condition sample figure}}
+proc ::siret::rows::worst_sample {samples} {
+    variable rows
+    set worst [dict create]
+    dict for {row entries} $samples {
+        set best {}
+        foreach {condition entry} $entries {
+            lassign $entry sample figure
+            set worse [expr {$best eq {} || ([dict get $rows $row sense] eq "min"
+                ? $figure < [lindex $best 2] : $figure > [lindex $best 2])}]
+            if {$worse} {
+                set best [list $condition $sample $figure]
+            }
+        }
+        dict set worst $row $best
+    }
+    return $worst
+}
+
+# Worst of {key figure ...} by the sense of ROW: {key figure}
+proc ::siret::rows::worst_of {row figures} {
+    variable rows
+    if {[dict get $rows $row sense] eq "min"} {
+        return [Smallest $figures]
+    }
+    Largest $figures
+}
+
+# Largest of a list {key figure ...}, and smallest, with the key
+proc ::siret::rows::Largest {pairs} {
+    set best {}
+    foreach {key figure} $pairs {
+        if {$best eq {} || $figure > [lindex $best 1]} {
+            set best [list $key $figure]
+        }
+    }
+    return $best
+}
+
+proc ::siret::rows::Smallest {pairs} {
+    set best {}
+    foreach {key figure} $pairs {
+        if {$best eq {} || $figure < [lindex $best 1]} {
+            set best [list $key $figure]
+        }
+    }
+    return $best
+}

@@ -1,0 +1,77 @@
+# Tests of the figures of a point: coupling, worst of its levels and read time
+
+package require tcltest 2.5
+
+namespace eval ::figuresTest {
+    namespace import ::tcltest::*
+
+    variable tests [file dirname [file normalize [info script]]]
+    variable root [file dirname $tests]
+    variable cases [file join $tests cases]
+    variable work [file join $root build test figures]
+
+    set ::auto_path [linsert $::auto_path 0 [file join $root siret]]
+    package require siret::figures 0.1
+    source [file join $tests helpers.tcl]
+
+    # Coupling carried from the step deck to a point, against a hand calculation
+    test figures-1.1 {the large-signal C_WWL of the deck gives the point's step} -body {
+        # deck: 2.0 fF of load plus 0.1 fF of MW, a 50 mV step over 2.4 V gives
+        # C_WWL = 2.1 * 0.05 / 2.35 = 0.044681 fF; the point's 1.7 fF of other
+        # capacitance then steps 2.4 * 0.044681 / (0.044681 + 1.7) = 61.46 mV
+        set wires {WWL 1e-17 WBL 1e-16 RWL 1e-16 RBL 1e-16 VDD 1e-15 ground 1e-16}
+        set mw {WWL 2e-17 WBL 5e-17 VDD 5e-17}
+        set mr {VDD 1e-16 RWL 5e-17 RBL 5e-17}
+        set table [::siret::figures::coupling $wires $mw $mr 2e-15 0.05 2.4 0]
+        format %.2f [expr {[dict get $table disturb] * 1e3}]
+    } -result 61.46
+
+    test figures-1.2 {a step outside the swing stops the search} -body {
+        lindex [outcome {::siret::figures::coupling {WWL 0 WBL 0 RWL 0 RBL 0 VDD 1e-15 ground 0} \
+            {WWL 0 WBL 0 VDD 0} {VDD 0 RWL 0 RBL 0} 1e-15 -0.01 2.4 0}] 0
+    } -result {SIRET FIGURES STEP}
+
+    test figures-1.3 {interpolation inside its points and nothing outside} -body {
+        list [::siret::figures::Between {0.0 1.0 0.1 2.0} 0.05] [::siret::figures::Between {0.0 1.0 0.1 2.0} 0.15] \
+            [::siret::figures::Between {0.0 1.0 0.1 2.0} -0.01]
+    } -result {1.5 {} {}}
+
+    # Worst of the two stored levels and of the two writes, in both orders
+    test figures-2.1 {the disturb of a point is the larger of its two stored levels, in either order} -body {
+        list [::siret::figures::disturb {0 {disturb 0.050} 1 {disturb 0.030}}] \
+            [::siret::figures::disturb {0 {disturb 0.030} 1 {disturb 0.050}}]
+    } -result {0.05 0.05}
+
+    test figures-2.2 {the write of a point is the slower of 0 and 1, in either order, and never where either never is} -body {
+        list [::siret::figures::slower 4e-10 6e-10] [::siret::figures::slower 6e-10 4e-10] \
+            [::siret::figures::slower -1 4e-10] [::siret::figures::slower 4e-10 -1]
+    } -result {6e-10 6e-10 Inf Inf}
+
+    # read times of a held 0 between the table's levels, others holding 1 or 0
+    proc readTimes {one zero} {
+        set times [dict create]
+        foreach v {0 1 2 3 4} {
+            dict set times [list 0 $v 1] [lindex $one $v]
+            dict set times [list 0 $v 0] [lindex $zero $v]
+        }
+        return $times
+    }
+
+    test figures-2.3 {the read time is the slower of the others holding 1 and 0, in either order} -body {
+        set slow {1.0e-9 1.1e-9 1.2e-9 1.3e-9 1.4e-9}
+        set fast {0.5e-9 0.6e-9 0.7e-9 0.8e-9 0.9e-9}
+        list [format %.4g [::siret::figures::read_time [readTimes $slow $fast] 0 0.15]] \
+            [format %.4g [::siret::figures::read_time [readTimes $fast $slow] 0 0.15]]
+    } -result {1.15 1.15}
+
+    test figures-2.4 {a held 0 next to a level that never reads reads never, on either side} -body {
+        set fast {0.5e-9 0.6e-9 0.7e-9 0.8e-9 0.9e-9}
+        set never {0.5e-9 0.6e-9 -1 0.8e-9 0.9e-9}
+        list [::siret::figures::read_time [readTimes $never $fast] 0 0.15] \
+            [::siret::figures::read_time [readTimes $fast $never] 0 0.15] \
+            [format %.4g [::siret::figures::read_time [readTimes $never $fast] 0 0.05]]
+    } -result {Inf Inf 0.55}
+
+    cleanupTests
+}
+namespace delete ::figuresTest

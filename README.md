@@ -19,7 +19,7 @@ The machine needs Tcl 8.6 with tcltest, Python 3 with venv, GNU make, the IHP SG
 |---|---|
 | `targets/` | target files, one key and value a line |
 | `sizes/` | device sizes and levels of each target, written by the sizing search and read by every view |
-| `siret/` | the Tcl package: target reader, schematic writer and netlist check, the equation core (coupling, leakage, retention, prediction), the sizing search, the Fowler-Nordheim recomputation of Figure 7 and the count of the pattern test |
+| `siret/` | the Tcl package: target reader, schematic writer and netlist check, the equation core (coupling, leakage, retention, prediction), the sizing search in eight packages (see the sizing search in `doc/gc2t_85c.md`), the Fowler-Nordheim recomputation of Figure 7 and the count of the pattern test |
 | `layout/` | KLayout generators of the bit cell and the array, and the area of a grid of sizes |
 | `cells/` | generated schematics, symbols and netlists, committed |
 | `benches/` | ngspice decks that signoff runs on the extracted cell and array |

@@ -237,6 +237,21 @@ The best point at each MW length shows what a longer MW buys. Every point below 
 
 At MW's minimum length the 100 us target misses its row at ff, so the search moves to a longer MW at the same array area, and its least reach falls from 2.16 to 1.48. The table comes from the wiring of the 10 us cell (see below), and the stretch row retention_100 still measures the 10 us design.
 
+### Code of the search
+
+The search is eight Tcl packages in `siret/`, one concern each. Each but `tables.tcl` has its tests in `tests/` under its own name, and the tests of the samples run the tables of a one-point grid.
+
+| Package | Holds |
+|---|---|
+| `grid.tcl` | the grid of sizes and levels, its points and the drawn array area of each from `layout/area.py` |
+| `rows.tcl` | the rows the search holds, the limits file, the margins and reaches, and the worst picks by a row's sense |
+| `decks.tcl` | the batched ngspice decks of the grid and the parsers of their output |
+| `tables.tcl` | the conditions of each kind of deck, SN's loads in them, and the runs that give the tables |
+| `figures.tcl` | the figures of one point from the tables: disturb, write, read and retention |
+| `samples.tcl` | the mismatch decks and the worst of the 40 samples of a point |
+| `confirm.tcl` | the transient confirmation on the write bench |
+| `search.tcl` | the order of the points, the walk, the sizes file and the predicted table |
+
 ### Limits of the search
 
 The wiring of every point is that of the present cell, so a point with another pitch or other device shapes is predicted with wiring it would not have. The committed sizes are a fixed point, since sign-off's rebuilt check holds both the sizes file and the wiring report equal to the ones CI builds from them. The 100 us case is not held so in CI, and its table above uses the wiring of the 10 us cell. `doc/studies/retention_100.sh` drew and extracted its point in a copy of the project on 2026-12-22 (`doc/studies/retention_100.md`). Its SN wiring is 1.82 fF against 1.86 fF, and the search on that wiring chose the same point, with disturb still binding at a least reach of 1.46. The write decks drive WBL from a source where the bench has an inverter, and the read decks lump the unselected cells and hold MW's capacitance at its smallest size. The read comes out 9% short of the bench's, and the cause has not been separated. Read is sampled at 85 C only. A search that runs every deck costs 3.3 core-minutes (`doc/budget.md`).
