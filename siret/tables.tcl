@@ -139,19 +139,14 @@ proc ::siret::tables::tables {grid target models wires rblWiring folder workers 
         lappend runs $where $deck
         lappend parsers [list writes $condition [list ::siret::decks::parse_writes @log [file join $where run.log] $vectors]]
     }
-    foreach condition [dict get $conditions reads] {
-        set mwCap [MwCap [dict get $tables devices $condition]]
-        lassign [::siret::decks::read_table_deck $grid $models {*}$condition $wires $rblWiring $mwCap $cells] deck vectors
-        set where [Folder $folder reads $condition]
-        lappend runs $where $deck
-        lappend parsers [list reads $condition [list ::siret::decks::parse_read_table @log [file join $where run.log] $vectors]]
-    }
-    foreach condition [dict get $conditions times] {
-        set mwCap [MwCap [dict get $tables devices $condition]]
-        lassign [::siret::decks::read_time_deck $grid $models {*}$condition $wires $rblWiring $mwCap $cells] deck vectors
-        set where [Folder $folder times $condition]
-        lappend runs $where $deck
-        lappend parsers [list times $condition [list ::siret::decks::parse_read_time @log [file join $where run.log] $vectors]]
+    foreach {kind build parse} {reads read_table_deck parse_read_table times read_time_deck parse_read_time} {
+        foreach condition [dict get $conditions $kind] {
+            set mwCap [MwCap [dict get $tables devices $condition]]
+            lassign [::siret::decks::$build $grid $models {*}$condition $wires $rblWiring $mwCap $cells] deck vectors
+            set where [Folder $folder $kind $condition]
+            lappend runs $where $deck
+            lappend parsers [list $kind $condition [list ::siret::decks::$parse @log [file join $where run.log] $vectors]]
+        }
     }
     foreach log [::siret::spice::run_all $runs $workers $reuse] parser $parsers {
         lassign $parser kind condition command
