@@ -7,14 +7,17 @@ export PDK := ihp-sg13g2
 export KLAYOUT_PATH := $(PDK_ROOT)/$(PDK)/libs.tech/klayout
 KLAYOUT := klayout -zz
 VENV    := build/venv
+PYTHON  := $(VENV)/bin/python
 
 LAYOUT_SOURCES := layout/bitcell.py layout/rules.py layout/sizes.py
 VIEW_SOURCES   := siret/xschem.tcl xschemrc
 BENCH_SOURCES  := siret/benches.tcl siret/target.tcl $(VIEW_SOURCES)
 CORE_SOURCES   := siret/spice.tcl siret/coupling.tcl siret/leakage.tcl siret/retention.tcl siret/predict.tcl
-SEARCH_SOURCES := $(foreach package,grid rows decks tables figures samples confirm search,siret/$(package).tcl) siret/target.tcl siret/siret.tcl layout/area.py $(CORE_SOURCES) $(LAYOUT_SOURCES)
+EXTRACT_SOURCES := extract/capacitance.py extract/tables.py extract/wiring.py
+SEARCH_SOURCES := $(foreach package,grid rows decks tables figures samples confirm drawn search,siret/$(package).tcl) \
+	siret/target.tcl siret/siret.tcl layout/area.py layout/cells.py $(CORE_SOURCES) $(LAYOUT_SOURCES) $(EXTRACT_SOURCES)
 
-.PHONY: all views benches layout caps predict size update-sizes signoff test update-views update-benches clean kit extremes
+.PHONY: all views benches layout caps wiring predict size update-sizes signoff test update-views update-benches clean kit extremes
 
 all: signoff
 
@@ -90,6 +93,20 @@ build/reports/$(NAME)_sn.md: build/gds/$(NAME)_bit.gds build/gds/$(NAME)_array8.
 	mv $@.part $@
 	cat $@
 
+# the same couplings from our klayout.db extractor, held against Magic's
+wiring: build/reports/$(NAME)_wiring.md
+
+build/reports/$(NAME)_wiring.md: $(SIZES) build/gds/$(NAME)_bit.gds build/gds/$(NAME)_array8.gds \
+		build/reports/$(NAME)_sn.md $(EXTRACT_SOURCES) layout/array.py | $(VENV)/.done
+	mkdir -p build/reports
+	$(PYTHON) extract/wiring.py report $(SIZES) build/gds/$(NAME)_bit.gds build/gds/$(NAME)_array8.gds > $@.tables
+	{ echo "<!-- written by make wiring with extract/wiring.py from build/gds/; do not edit -->"; \
+	  echo; echo "Wiring capacitance from extract/capacitance.py on the kit's Magic extraction rules, device capacitance not included."; echo; \
+	  cat $@.tables; echo; echo "## Against Magic's extraction"; echo; \
+	  $(PYTHON) extract/wiring.py compare build/reports/$(NAME)_sn.md $@.tables; } > $@.part
+	rm $@.tables
+	mv $@.part $@
+
 # couplings, leakage and retention of the sized cell predicted by the equation core
 predict: build/$(NAME)/core.md
 
@@ -99,15 +116,15 @@ build/$(NAME)/core.md: targets/$(NAME).target $(SIZES) doc/reports/$(NAME)_sn.md
 # the sizing search, written to build/sizes and compared with sizes/ by signoff
 size: build/sizes/$(NAME).tcl
 
-build/sizes/$(NAME).tcl: targets/$(NAME).target signoff/$(NAME).limits.toml doc/reports/$(NAME)_sn.md \
-		benches/$(NAME)_bit_write.sp $(SEARCH_SOURCES) | kit
+build/sizes/$(NAME).tcl: targets/$(NAME).target signoff/$(NAME).limits.toml benches/$(NAME)_bit_write.sp \
+		$(SEARCH_SOURCES) | kit $(VENV)/.done
 	tclsh siret/siret.tcl size targets/$(NAME).target -sizes $@
 
 # copy the sizes just searched over the committed ones
 update-sizes: size
 	cp build/sizes/$(NAME).tcl sizes/
 
-signoff: views benches layout caps predict size
+signoff: views benches layout caps wiring predict size
 	signoff run signoff/$(NAME).toml
 
 $(VENV)/.done:

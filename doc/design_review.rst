@@ -10,7 +10,9 @@ rows 22 to 24 the review of the pattern bench and its count, rows 25 to 36 the r
 the sizing search, rows 37 to 43 a second review of the search, the equation core and the
 test files after the search was built, rows 44 to 47 the faults that review found between the
 next pieces of work, and row 48 a fault found when the decks of the bench writer were run
-against the decks written before it. Every finding is kept here with the case that fails, how severe it is, what was done about
+against the decks written before it, rows 49 to 60 the review of the search on drawn wiring
+with the comb as a grid dimension, and row 61 the failure that the first sign-off run of the
+cell it chose found. Every finding is kept here with the case that fails, how severe it is, what was done about
 it, and the test or run that covers it. Where the covering part is not built yet, the row names the
 part that will bring it and the item in ``signoff/pending`` that stays open until then.
 
@@ -293,13 +295,14 @@ finding makes a row or a figure wrong, and a minor one affects a view or a claim
        another pitch or shape is predicted with the wrong wiring, and a search whose choice
        changed the layout could flip between two points.
      - major
-     - None for the grid, since drawing and extracting 162 cells would cost more than the whole
-       budget. The committed sizes are a fixed point: sign-off's rebuilt check holds the sizes
-       file and the wiring report equal to the ones CI builds from them, so a flip fails CI. The
-       100 us case is not held so in CI, and its table uses the wiring of the 10 us cell.
-     - rebuilt items of ``signoff/gc2t_85c.toml``; for the 100 us case the study
-       ``doc/studies/retention_100.sh`` of 2026-12-22, which drew and extracted its point (1.82 fF
-       of SN wiring against 1.86 fF) and searched again on that wiring: the same point.
+     - At first none for the grid. The search now draws reference cells at every comb length
+       and predicts each point on the wiring at its drawn finger, and it draws and extracts each
+       candidate and runs that cell's decks again on its own wiring before accepting it (rows 49
+       to 60). It no longer reads the committed cell's extraction, so the choice cannot flip
+       with the layout, and the committed sizes file is still held to the one CI writes.
+     - rebuilt items of ``signoff/gc2t_85c.toml``, ``tests/drawn.test``, and the search run of
+       ``make size`` in ``doc/gc2t_85c.md``. The study of the 100 us point on its own cell was
+       removed, since every candidate is now drawn.
    * - 29
      - The search's mismatch samples are not sign-off's, and a sample's stored 0 and 1, and its
        write of 0 and of 1, were different draws, so the worst sample could be milder than
@@ -482,7 +485,9 @@ finding makes a row or a figure wrong, and a minor one affects a view or a claim
      - major
      - The extractor comes before the datasheet, with every patch required to apply, a
        budget for the search, a temporary folder for each draw and reuse of draws by geometry.
-     - Not built yet: the extractor, ``siret:extract:capacitance`` in ``signoff/pending``.
+     - Every patch applies to the changed generator in every sign-off run, each KLayout run of
+       the search has a folder of its own as its ``TMPDIR``, and draws are kept by geometry.
+       The search's cost is measured in ``doc/budget.md``.
    * - 47
      - A Verilog view held by the rebuilt check cannot carry a signed-off figure, because CI
        builds the views before any sign-off run.
@@ -502,3 +507,118 @@ finding makes a row or a figure wrong, and a minor one affects a view or a claim
      - The runs of ``Decks written directly and generated`` in ``doc/gc2t_85c.md``: all 340
        values of ``spec/values.csv``, samples included, are equal but the leakage at ss and ff,
        which differs in the ninth digit.
+   * - 49
+     - The cache of drawn cells is keyed only by the sizes and the project's sources. A change of
+       the kit's PCell library or of a coefficient in its Magic rules would leave every kept
+       extraction in use, and a warm search could write sizes that a clean run does not rebuild.
+     - major
+     - Each kept cell carries a stamp of checksums of the generator and extractor sources, the
+       kit's Magic extraction rules, every file of its PCell library and KLayout's version. A
+       kept cell whose sizes file or stamp differs is drawn again.
+     - drawn-2.2 and drawn-2.3 in ``tests/drawn.test``.
+   * - 50
+     - A draw killed after its sizes file was written leaves a folder that a later search takes
+       for a finished one. TMPDIR changed inside one process would not reach the PCell library.
+     - major
+     - Cells are drawn in a scratch folder ``KEY.part``, by a KLayout process of its own with
+       its own ``TMPDIR``, and renamed into place only after the extractor has written the
+       report. Two searches of one design at the same time still share ``build/search/NAME``;
+       CI and the Makefile run them one after another, and nothing guards against two run
+       by hand.
+     - drawn-2.4 (a cell the generator refuses leaves no kept cell).
+   * - 51
+     - Keyed by the sizes text, one cell would be drawn again for every VWWL_ON level and for each
+       comb length below the devices' own finger, and the cold cost was not estimated.
+     - minor
+     - The key is the four device sizes and the drawn finger, so every point that draws the
+       same cell shares one draw, across targets of the design. The cold and warm costs are
+       measured in ``doc/budget.md``. The planted faults do not run the search.
+     - drawn-1.5 and drawn-2.2, and the search cost in ``doc/budget.md``.
+   * - 52
+     - The twelve tries can be spent on the VWWL_ON levels of one cell that misses on its drawn
+       wiring, while a cell that meets every row waits in thirteenth place.
+     - major
+     - A candidate whose figures on its drawn wiring miss a row nominally spends no try and runs
+       no samples, though the walk draws at most 24 of them, and a candidate that draws a cell
+       already completed at its level is passed over. Its decks hold every VWWL_ON level of its cell and are kept, so its siblings reuse
+       them. The siblings are not judged again before the walk reaches them.
+     - search-2.13 to search-2.16 in ``tests/search.test``.
+   * - 53
+     - The reference cells vary only the finger, so a point with a wider or longer device takes
+       the wiring of the smallest devices, and the order and the finger table rest on it.
+     - minor
+     - Each candidate is drawn and predicted again on its own wiring before it is accepted. The
+       model also draws eleven cells that each differ from the smallest devices in one size and
+       adds each size's difference, after the first model, with the references alone, put the
+       drawn SN wiring of MR 0.30/0.30 um cells 1.7% to 1.8% above it and sent the first 100 us
+       search through 102 drawn cells. The finger table gives each best point's SN wiring as
+       modelled and as drawn, now within 0.1%. How two sizes act together is left out.
+     - The finger table of the search run in ``doc/gc2t_85c.md``.
+   * - 54
+     - The references are lone cells, and an inner array cell also couples to its neighbours'
+       storage nodes, which the search's terminals do not hold.
+     - minor
+     - None. The search takes the lone cell's wiring as it took Magic's before. The inner array
+       cell's SN wiring is 3% larger (``doc/reports/gc2t_85c_wiring.md``), so the lone cell is
+       the pessimistic side for retention and disturb, and a net that is no port of the cell
+       stops the search.
+     - ``tests/test_capacitance.py`` (the inner cell names its neighbours), coupling-1.4 in
+       ``tests/core.test``.
+   * - 55
+     - A read that never happens at the longest reference would be taken as never at every load
+       between, and a weight outside the two wirings would mix -1 into a time.
+     - minor
+     - Each side's own table at a weight of 0 or 1; between them a never on either side stays
+       never, which only orders the grid since candidates run their own decks. A weight outside
+       the two wirings stops the search.
+     - tables-1.1 to tables-1.6 in ``tests/tables.test``.
+   * - 56
+     - The read bracket follows SN's wiring, but the read time follows RBL's load, so a wide MR
+       with a short comb takes a lighter RBL than it has.
+     - major
+     - A candidate runs every deck of its own cell (operating points, leakage, steps, writes,
+       read table and read time) at its drawn SN and RBL wiring, and only those figures accept
+       it. The bracket orders the grid.
+     - The search run of ``make size`` in ``doc/gc2t_85c.md`` (modelled and drawn least reach).
+   * - 57
+     - The step decks run at the shortest reference's wiring, and carrying their C_WWL to a
+       longer comb mixes in the deck's own WWL wiring and load.
+     - minor
+     - As for finding 56, a candidate's steps come from its own decks. For the chosen cell the
+       drawn least reach was 2.032 against 1.916 modelled.
+     - The predicted table of ``make size``.
+   * - 58
+     - Nothing checked that a point's SN load lay between the write decks' 1.5 fF and 3.5 fF.
+     - minor
+     - A load outside them stops the search with the point.
+     - figures-1.5 in ``tests/figures.test``.
+   * - 59
+     - Below the devices' own finger a comb length draws the same cell as a longer one, so two
+       grid points tie, and a sizes file could record a finger that is not drawn.
+     - minor
+     - The sizes file records the drawn finger, points that draw one cell at one level share
+       their figures, the walk passes over a cell already completed, and the finger table
+       groups points by the finger they draw. A first comb length that the grid's smallest
+       devices draw longer stops the search.
+     - search-6.6 and search-10.3 in ``tests/search.test``, grid-1.2.
+   * - 60
+     - The search chooses on our extractor, while the prediction row and sign-off use Magic's
+       extraction, so a coupling read low could pass the search and fail sign-off.
+     - major
+     - None beyond the comparison. Every figure held against Magic agrees within 2.5% on the
+       signed-off cell and within 2% on the layouts of the hand calculation, and a scale taken
+       from the committed cell would tie the search to it again.
+     - test_committed_cell_against_magic in ``tests/test_capacitance.py``, and
+       ``doc/studies/extractor_magic.md``.
+   * - 61
+     - The first search on drawn wiring chose MR 0.30/0.13 um with a 1.01 um finger (193.28 um2).
+       Its sign-off run failed the project's mr_stress row, 1.5148 V at ss, 85 C and 1.32 V,
+       because the smaller SN lets a charged RBL pull a held 1 higher, and the search held no
+       such row.
+     - blocker
+     - mr_stress became a gate row of the search: the held 1 at 1.32 V plus RBL's rise times
+       P_RBL, from the coupling table of the point, with a margin of 1.01. It predicted 1.5131 V
+       for that cell and 1.4725 V for the 1.49 um cell, against 1.5148 V and 1.474 V from the
+       stress bench. A gate row must reach its margin but does not rank the points.
+     - figures-1.4, rows-3.1, rows-3.6, rows-4.1 and rows-4.2, and the sign-off run of the cell
+       chosen with it.

@@ -2,8 +2,12 @@
 # python3 extract/magic_caps.py NETLIST NET [NET ...]; an array cell's net is named as Magic
 # names it, for example xr3c3_sn.
 
+import os
 import re
 import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from tables import format_table  # noqa: E402
 
 SCALE = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "a": 1e-18}
 VALUE = re.compile(r"^([0-9]*\.?[0-9]+(?:[eE][+-]?[0-9]+)?)([afpnum]?)F?$", re.IGNORECASE)
@@ -68,12 +72,7 @@ def main(argv):
     path = argv[1]
     capacitors = read(path)
     for net in argv[2:]:
-        table = couplings(capacitors, net, path)
-        print(f"| {net} to | fF |")
-        print("|---|---|")
-        for other in sorted(table, key=lambda name: (-table[name], name)):
-            print(f"| {other} | {table[other]:.4f} |")
-        print(f"| total | {sum(table.values()):.4f} |")
+        print(format_table(net, couplings(capacitors, net, path)))
         print()
 
 

@@ -2,9 +2,11 @@
 # geometry and without drawing.
 #
 # Run as: klayout -zz -r layout/area.py -rd sizes=sizes/NAME.tcl -rd grid=FILE
-# Each line of FILE is one point, "mw_w_um mw_l_um mr_w_um mr_l_um"; the other sizes come from
-# the sizes file. The first printed line is "bits N", the bits of the array; each line after it
-# repeats a point and adds pitch_x_um, pitch_y_um and the array's area in um2.
+# Each line of FILE is one point, "mw_w_um mw_l_um mr_w_um mr_l_um comb_finger_um"; the other
+# sizes come from the sizes file. The first printed line is "bits N", the bits of the array; each
+# line after it repeats a point and adds pitch_x_um, pitch_y_um, the drawn SN finger in um and the
+# array's area in um2. The finger fills the cell's free height, so where the devices need a taller
+# cell it is drawn longer than comb_finger_um.
 
 import os
 import re
@@ -15,28 +17,15 @@ import bitcell  # noqa: E402
 import rules as kit  # noqa: E402
 import sizes as sizefile  # noqa: E402
 
-NAMES = ("mw_w_um", "mw_l_um", "mr_w_um", "mr_l_um")
+NAMES = ("mw_w_um", "mw_l_um", "mr_w_um", "mr_l_um", "comb_finger_um")
 NUMBER = r"[0-9]+(\.[0-9]+)?"
 
 
 def read_grid(path):
     """The points of a grid file, as tuples of the size strings, with their line numbers."""
-    try:
-        with open(path) as handle:
-            lines = handle.read().splitlines()
-    except OSError as error:
-        raise sizefile.SizesError(f"{path}: cannot read grid file ({error.strerror})")
-    points = []
-    for number, text in enumerate(lines, 1):
-        words = text.split()
-        if not words or words[0].startswith("#"):
-            continue
-        if len(words) != len(NAMES) or not all(re.fullmatch(NUMBER, word) for word in words):
-            raise sizefile.SizesError(f"{path}:{number}: expected {' '.join(NAMES)}, got '{text.strip()}'")
-        points.append((number, tuple(words)))
-    if not points:
-        raise sizefile.SizesError(f"{path}: no points in grid file")
-    return points
+    rows = sizefile.read_rows(path, " ".join(NAMES), "grid file", "points",
+                              lambda words: all(re.fullmatch(NUMBER, word) for word in words))
+    return [(number, tuple(words)) for number, words in rows]
 
 
 def areas(sizes_path, grid_path):
@@ -48,7 +37,8 @@ def areas(sizes_path, grid_path):
         values = dict(base, **dict(zip(NAMES, point)))
         geometry = bitcell.Geometry(values, f"{grid_path}:{number}", rules)
         area = bitcell.array_area(geometry, bitcell.ARRAY_ROWS, bitcell.ARRAY_COLUMNS)
-        lines.append(" ".join(point) + f" {geometry.pitch_x:.2f} {geometry.pitch_y:.2f} {area:.4f}")
+        finger = geometry.finger_y1 - geometry.finger_y0
+        lines.append(" ".join(point) + f" {geometry.pitch_x:.2f} {geometry.pitch_y:.2f} {finger:.2f} {area:.4f}")
     return lines
 
 

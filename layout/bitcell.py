@@ -168,7 +168,9 @@ def box(x0, y0, x1, y1):
 
 
 def square(x, y, size):
-    return box(x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+    # from the snapped corner, so that a centre between grid points keeps the cut's exact size
+    x0, y0, side = nm(x - size / 2), nm(y - size / 2), nm(size)
+    return pya.Box(x0, y0, x0 + side, y0 + side)
 
 
 class Drawer:

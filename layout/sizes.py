@@ -1,4 +1,5 @@
-# Reader for sizes/NAME.tcl, shared by the layout generators.
+# Readers for sizes/NAME.tcl and for the list files of the sizing search, shared by the layout
+# generators and the extractor's driver.
 
 import re
 
@@ -47,3 +48,25 @@ def number(values, name, path, low=None, high=None):
     if high is not None and value > high:
         raise SizesError(f"{path}: {name} {text} is above {high}")
     return value
+
+
+def read_rows(path, fields, kind, items, check=None):
+    """(line number, words) of each line of a list file of KIND, each line one of ITEMS in the
+    words FIELDS (a text like "SIZES OUT") that CHECK accepts where given; blank lines and
+    comments are skipped."""
+    try:
+        with open(path) as handle:
+            lines = handle.read().splitlines()
+    except OSError as error:
+        raise SizesError(f"{path}: cannot read {kind} ({error.strerror})")
+    rows = []
+    for number, text in enumerate(lines, 1):
+        words = text.split()
+        if not words or words[0].startswith("#"):
+            continue
+        if len(words) != len(fields.split()) or (check is not None and not check(words)):
+            raise SizesError(f"{path}:{number}: expected {fields}, got '{text.strip()}'")
+        rows.append((number, words))
+    if not rows:
+        raise SizesError(f"{path}: no {items} in {kind}")
+    return rows

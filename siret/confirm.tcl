@@ -44,7 +44,7 @@ proc ::siret::confirm::cell_netlist {name models point report} {
     lassign $models mwModel mrModel
     lassign [::siret::coupling::report_table $report sn] sn
     lassign [::siret::coupling::report_table $report RBL] rbl
-    set nodes {VDD VDD RWL RWL RBL RBL WBL WBL WWL WWL untied_substrate 0 sn sn}
+    set nodes {VDD VDD RWL RWL RBL RBL WBL WBL WWL WWL untied_substrate 0 substrate 0 sn sn}
     set lines [list "* $name at the search's point, wiring lumped from the storage-node report" \
         ".subckt $name WWL WBL RWL RBL VDD" \
         [::siret::decks::device XMW sn WWL WBL VDD $mwModel [dict get $point mw_w_um] [dict get $point mw_l_um]] \

@@ -9,7 +9,7 @@ namespace eval ::siret::coupling {
 
     # SN's neighbours: the cell's ports, and ground for the substrate
     variable terminals {WWL WBL RWL RBL VDD ground}
-    variable wiringNames {untied_substrate ground}
+    variable wiringNames {untied_substrate ground substrate ground}
     variable decimalPattern {^[+-]?([0-9]+(\.[0-9]*)?|\.[0-9]+)([eE][+-]?[0-9]+)?$}
 }
 
@@ -73,7 +73,8 @@ proc ::siret::coupling::report_table {report net} {
 }
 
 # Wiring capacitance on SN by terminal, in farads, from the lone cell's
-# "| sn to | fF |" table; the substrate counts as ground
+# "| sn to | fF |" table; the substrate (untied_substrate in Magic's
+# netlist) counts as ground
 proc ::siret::coupling::wiring {report} {
     variable terminals
     variable wiringNames

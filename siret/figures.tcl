@@ -11,7 +11,7 @@ package require siret::rows
 package provide siret::figures 0.1
 
 namespace eval ::siret::figures {
-    namespace export figures levels coupling disturb slower read_time retention
+    namespace export figures levels coupling disturb stress slower read_time retention
 }
 
 proc ::siret::figures::Fail {kind where message} {
@@ -30,21 +30,25 @@ proc ::siret::figures::figures {grid tables target wires point {limits ""}} {
     set supply [dict get $target supply]
     set hold $supply
     set swing [expr {$hold - [dict get $point vwwl_on_v]}]
-    set result [dict create disturb {} write {} read {} retention {} crossing {}]
+    set result [dict create disturb {} mr_stress {} write {} read {} retention {} crossing {}]
     set couplings [dict create]
+    set stressSupply [dict get $::siret::rows::rows mr_stress supply]
 
-    # disturb and held levels
+    # disturb, held levels and MR's gate stress
     foreach condition [dict keys [dict get $tables steps]] {
         set stored [levels $grid $tables $wires $condition $mwIndex $mrIndex $k $swing $supply]
         dict set couplings $condition $stored
         dict lappend result disturb $condition [expr {[disturb $stored] * 1e3}]
+        lassign $condition corner temperature
+        dict lappend result mr_stress [list $corner $temperature $stressSupply] \
+            [stress [dict get $stored 1] $swing $supply $stressSupply]
     }
 
     # write, with SN's capacitance other than MW's between the two of the deck
     lassign $writeCaps low high
     dict for {condition writes} [dict get $tables writes] {
         set load [::siret::tables::write_load [dict get $tables devices $condition] $wires $mrIndex]
-        set weight [expr {($load - $low) / ($high - $low)}]
+        set weight [write_weight $load $point]
         set times {}
         foreach written {0 1} {
             set fast [dict get $writes [list $mwIndex $k 0 $written]]
@@ -81,10 +85,11 @@ proc ::siret::figures::figures {grid tables target wires point {limits ""}} {
 }
 
 # Coupling tables of both stored levels of a point at one condition of
-# the step decks: {0 table 1 table}
+# the step decks, with the point's wiring WIRES: {0 table 1 table}. The
+# decks may have simulated another wiring; its C_WWL carries over.
 proc ::siret::figures::levels {grid tables wires condition mwIndex mrIndex k swing supply} {
     set devices [dict get $tables devices $condition]
-    set others [::siret::tables::step_others $grid $devices $wires]
+    set others [dict get $tables step_others $condition]
     set stored [dict create]
     foreach level {0 1} value [list 0 $supply] {
         set mwDevice [dict get $devices mw [list $mwIndex $level]]
@@ -122,6 +127,27 @@ proc ::siret::figures::DeviceCaps {mwDevice mrDevice} {
         RWL [dict get $mrDevice RWL] \
         RBL [dict get $mrDevice RBL] \
         ground 0.0
+}
+
+# Share of the way from the write decks' lower SN load to their upper one
+# of a point's LOAD, which must lie between them
+proc ::siret::figures::write_weight {load point} {
+    lassign $::siret::tables::writeCaps low high
+    set weight [expr {($load - $low) / ($high - $low)}]
+    if {$weight < 0 || $weight > 1} {
+        Fail LOAD [::siret::grid::describe $point] [format "SN's write load of %.4g fF is outside the write decks' %.4g to %.4g fF" \
+            [expr {$load * 1e15}] [expr {$low * 1e15}] [expr {$high * 1e15}]]
+    }
+    return $weight
+}
+
+# MR's gate stress in V: SN of a held 1 at the supply HIGH after a long
+# read of a 0 has charged its RBL to HIGH, from the coupling table of a
+# stored 1 at SUPPLY. The WWL step grows with the swing, WBL is back at
+# VDD, and RBL's rise couples in by P_RBL.
+proc ::siret::figures::stress {table swing supply high} {
+    set step [expr {[dict get $table step] * ($high - $supply + $swing) / $swing}]
+    expr {$high + $step + [dict get $table ratios RBL] * $high}
 }
 
 # The larger disturb in V of the coupling tables of the two stored levels

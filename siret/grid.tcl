@@ -4,13 +4,14 @@ package require Tcl 8.6
 package provide siret::grid 0.1
 
 namespace eval ::siret::grid {
-    namespace export points mw_sizes mr_sizes indices describe areas
+    namespace export points mw_sizes mr_sizes indices describe cell areas
 
     variable grid [dict create \
         mw_w_um   {0.30 0.40 0.50} \
         mw_l_um   {0.40 0.52 0.64 0.76 0.88 1.00} \
         mr_w_um   {0.30 0.40 0.50} \
         mr_l_um   {0.13 0.20 0.30} \
+        comb_finger_um {1.01 1.13 1.25 1.37 1.49} \
         vwwl_on_v {-0.8 -0.9 -1.0 -1.1 -1.2 -1.3 -1.4 -1.5}]
     variable root [file dirname [file dirname [file normalize [info script]]]]
 }
@@ -26,9 +27,11 @@ proc ::siret::grid::points {grid} {
         foreach mwL [dict get $grid mw_l_um] {
             foreach mrW [dict get $grid mr_w_um] {
                 foreach mrL [dict get $grid mr_l_um] {
-                    foreach level [dict get $grid vwwl_on_v] {
-                        lappend points [dict create mw_w_um $mwW mw_l_um $mwL mr_w_um $mrW \
-                            mr_l_um $mrL vwwl_on_v $level]
+                    foreach comb [dict get $grid comb_finger_um] {
+                        foreach level [dict get $grid vwwl_on_v] {
+                            lappend points [dict create mw_w_um $mwW mw_l_um $mwL mr_w_um $mrW \
+                                mr_l_um $mrL comb_finger_um $comb vwwl_on_v $level]
+                        }
                     }
                 }
             }
@@ -69,13 +72,19 @@ proc ::siret::grid::indices {grid point} {
 
 # A point as text
 proc ::siret::grid::describe {point} {
-    format "MW %s/%s um, MR %s/%s um, VWWL_ON %s V" [dict get $point mw_w_um] [dict get $point mw_l_um] \
-        [dict get $point mr_w_um] [dict get $point mr_l_um] [dict get $point vwwl_on_v]
+    format "MW %s/%s um, MR %s/%s um, SN finger %s um, VWWL_ON %s V" [dict get $point mw_w_um] [dict get $point mw_l_um] \
+        [dict get $point mr_w_um] [dict get $point mr_l_um] [dict get $point comb_finger_um] [dict get $point vwwl_on_v]
 }
 
-# Bits of the drawn array and its area at every MW and MR size of the
-# grid from the layout generator, as {bits N areas {{mwW mwL mrW mrL} um2
-# ...}}. SIZES is a sizes file that gives the other settings.
+# The drawn cell of a point: its four device sizes and SN finger
+proc ::siret::grid::cell {point} {
+    lmap name {mw_w_um mw_l_um mr_w_um mr_l_um comb_finger_um} {dict get $point $name}
+}
+
+# Bits of the drawn array, its area and the drawn SN finger at every MW
+# size, MR size and comb length of the grid from the layout generator, as
+# {bits N areas {{mwW mwL mrW mrL comb} um2 ...} fingers {{...} um ...}}.
+# SIZES is a sizes file that gives the other settings.
 proc ::siret::grid::areas {grid sizes folder} {
     global env
     variable root
@@ -83,7 +92,9 @@ proc ::siret::grid::areas {grid sizes folder} {
     set lines {}
     foreach mw [mw_sizes $grid] {
         foreach mr [mr_sizes $grid] {
-            lappend lines "$mw $mr"
+            foreach comb [dict get $grid comb_finger_um] {
+                lappend lines "$mw $mr $comb"
+            }
         }
     }
     set gridFile [file join $folder grid.txt]
@@ -112,19 +123,22 @@ proc ::siret::grid::ParseAreas {output gridFile lines} {
         Fail AREA "area.py output line 1" "expected the bits of the array, got \"[lindex $outputLines 0]\""
     }
     set table [dict create]
+    set fingers [dict create]
     set number 1
     foreach line [lrange $outputLines 1 end] {
         incr number
         set fields [regexp -all -inline {\S+} $line]
-        if {[llength $fields] != 7 || ![string is double -strict [lindex $fields 6]]} {
-            Fail AREA "area.py output line $number" "expected 4 sizes, 2 pitches and an area, got \"$line\""
+        if {[llength $fields] != 9 || ![string is double -strict [lindex $fields 7]]
+                || ![string is double -strict [lindex $fields 8]]} {
+            Fail AREA "area.py output line $number" "expected 5 sizes, 2 pitches, a finger and an area, got \"$line\""
         }
-        dict set table [lrange $fields 0 3] [lindex $fields 6]
+        dict set table [lrange $fields 0 4] [lindex $fields 8]
+        dict set fingers [lrange $fields 0 4] [lindex $fields 7]
     }
     foreach line $lines {
         if {![dict exists $table $line]} {
             Fail AREA $gridFile "the layout generator gave no area for $line"
         }
     }
-    dict create bits $bits areas $table
+    dict create bits $bits areas $table fingers $fingers
 }

@@ -7,12 +7,15 @@ package provide siret::rows 0.1
 namespace eval ::siret::rows {
     namespace export limits reach meets least judge worst worst_sample worst_of
 
-    # figure, sense and margin of each row
+    # figure, sense and margin of each row. A gate row must reach its
+    # margin but takes no part in the least reach, so it does not rank the
+    # points; mr_stress is predicted at its row's supply.
     variable rows {
         retention {figure retention.t_ret_us sense min margin 1.5}
         write     {figure write.t_write_ns   sense max margin 1.3}
         read      {figure read.t_read_ns     sense max margin 1.3}
         disturb   {figure disturb.dv_wwl_mv  sense max margin 0.8}
+        mr_stress {figure stress.v_mr_gate_v sense max margin 1.01 gate 1 supply 1.32}
     }
 }
 
@@ -20,40 +23,45 @@ proc ::siret::rows::Fail {kind where message} {
     return -code error -errorcode [list SIRET ROWS $kind] "$where: $message"
 }
 
-# Limits of the area row and the four rows of the search from the
-# specification's limits file: each [[spec]] table's name, figure and its
-# min or max
+# Limits of the area row and of the search's rows from a sign-off file:
+# each [[spec]] table's name, figure, its min or max and the supply of its
+# "at" line, the file's include read first
 proc ::siret::rows::limits {file} {
     variable rows
-    set text [::siret::spice::slurp $file "limits file"]
     set found [dict create]
-    set current {}
-    set number 0
-    foreach line [concat [split $text \n] {{[[end]]}}] {
-        incr number
-        set line [string trim $line]
-        if {[string match {\[*} $line]} {
-            if {[dict exists $current name]} {
-                set name [dict get $current name]
-                if {[dict exists $rows $name] || $name eq "area"} {
-                    if {[dict exists $found $name]} {
-                        Fail LIMITS $file "row $name is given twice"
+    foreach source [Sources $file] {
+        set current {}
+        set table ""
+        set number 0
+        foreach line [concat [split [::siret::spice::slurp $source "limits file"] \n] {{[[end]]}}] {
+            incr number
+            set line [string trim $line]
+            if {[string match {\[*} $line]} {
+                if {$table eq {[[spec]]} && [dict exists $current name]} {
+                    set name [dict get $current name]
+                    if {[dict exists $rows $name] || $name eq "area"} {
+                        if {[dict exists $found $name]} {
+                            Fail LIMITS $source "row $name is given twice"
+                        }
+                        dict set found $name $current
                     }
-                    dict set found $name $current
                 }
+                set current {}
+                set table $line
+                continue
             }
-            set current {}
-            continue
-        }
-        if {[regexp {^name\s*=\s*"([^"]*)"$} $line -> name]} {
-            dict set current name $name
-        } elseif {[regexp {^(min|max)\s*=\s*(\S+)$} $line -> key value]} {
-            if {![regexp {^[+-]?[0-9]+(\.[0-9]*)?([eE][+-]?[0-9]+)?$} $value]} {
-                Fail LIMITS $file:$number "$key $value is not a number"
+            if {[regexp {^name\s*=\s*"([^"]*)"$} $line -> name]} {
+                dict set current name $name
+            } elseif {[regexp {^(min|max)\s*=\s*(\S+)$} $line -> key value]} {
+                if {![regexp {^[+-]?[0-9]+(\.[0-9]*)?([eE][+-]?[0-9]+)?$} $value]} {
+                    Fail LIMITS $source:$number "$key $value is not a number"
+                }
+                dict set current $key $value
+            } elseif {[regexp {^figure\s*=\s*"([^"]*)"$} $line -> figure]} {
+                dict set current figure $figure
+            } elseif {[regexp {^at\s*=.*\mvdd\s*=\s*([0-9.]+)} $line -> supply]} {
+                dict set current supply $supply
             }
-            dict set current $key $value
-        } elseif {[regexp {^figure\s*=\s*"([^"]*)"$} $line -> figure]} {
-            dict set current figure $figure
         }
     }
     set limits [dict create]
@@ -73,9 +81,22 @@ proc ::siret::rows::limits {file} {
         if {![dict exists $spec figure] || [dict get $spec figure] ne [dict get $row figure]} {
             Fail LIMITS $file "row $name does not hold [dict get $row figure]"
         }
+        if {[dict exists $row supply] && (![dict exists $spec supply] || [dict get $spec supply] != [dict get $row supply])} {
+            Fail LIMITS $file "row $name is not held at [dict get $row supply] V, where the search predicts it"
+        }
         dict set limits $name [dict get $spec $sense]
     }
     return $limits
+}
+
+# The file and the file its include line names, the include first and
+# taken from the project folder above the file's own
+proc ::siret::rows::Sources {file} {
+    set text [::siret::spice::slurp $file "limits file"]
+    if {![regexp -line {^include\s*=\s*"([^"]+)"\s*$} $text -> included]} {
+        return [list $file]
+    }
+    list [file join [file dirname [file dirname [file normalize $file]]] $included] $file
 }
 
 # Reach of a figure against its row: the figure over the bar set by the
@@ -116,12 +137,16 @@ proc ::siret::rows::meets {row figure limit} {
     expr {$figure != Inf && $figure <= $limit}
 }
 
-# The least of a dict of reaches and the row it belongs to; the first
-# row wins a tie
+# The least of a dict of reaches and the row it belongs to, gate rows
+# left out; the first row wins a tie
 proc ::siret::rows::least {reaches} {
+    variable rows
     set binding {}
     set value Inf
     dict for {row reach} $reaches {
+        if {[dict exists $rows $row gate]} {
+            continue
+        }
         if {$binding eq {} || $reach < $value} {
             set binding $row
             set value $reach
@@ -130,14 +155,17 @@ proc ::siret::rows::least {reaches} {
     list $binding $value
 }
 
-# Reaches of a point's worst figures, and whether every row meets its limit
+# Reaches of a point's worst figures, and whether every row meets its
+# limit and every gate row its margin
 proc ::siret::rows::judge {worst limits} {
+    variable rows
     set reaches [dict create]
     set meets 1
     dict for {row entry} $worst {
         lassign $entry condition figure
-        dict set reaches $row [reach $row $figure [dict get $limits $row]]
-        if {![meets $row $figure [dict get $limits $row]]} {
+        set value [reach $row $figure [dict get $limits $row]]
+        dict set reaches $row $value
+        if {![meets $row $figure [dict get $limits $row]] || ([dict exists $rows $row gate] && $value < 1)} {
             set meets 0
         }
     }

@@ -63,7 +63,7 @@ proc ::siret::samples::samples {grid tables target models wires point folder wor
     lappend jobs [list leakage $where $names]
     foreach temperature [lsort -real -unique [concat $temperatures $hot]] {
         set condition [list tt $temperature $supply]
-        set others [::siret::tables::step_others $grid [dict get $tables devices $condition] $wires]
+        set others [dict get $tables step_others $condition]
         set mean [expr {([dict get $others 0] + [dict get $others 1]) / 2}]
         lassign [SampleStepsDeck $models $mw [dict get $point vwwl_on_v] tt $temperature $supply $supply \
             $mean $wired $seed $samples] deck names
@@ -122,7 +122,7 @@ proc ::siret::samples::samples {grid tables target models wires point folder wor
             steps {
                 set steps [::siret::spice::values $log $file $names]
                 set devices [dict get $tables devices $condition]
-                set others [::siret::tables::step_others $grid $devices $wires]
+                set others [dict get $tables step_others $condition]
                 set mean [expr {([dict get $others 0] + [dict get $others 1]) / 2}]
                 set figures {}
                 for {set sample 0} {$sample < $samples} {incr sample} {

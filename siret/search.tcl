@@ -10,10 +10,11 @@ package require siret::tables
 package require siret::figures
 package require siret::samples
 package require siret::confirm
+package require siret::drawn
 package provide siret::search 0.1
 
 namespace eval ::siret::search {
-    namespace export order walk evaluate run write_sizes write_table
+    namespace export order walk evaluate run drawn_point write_sizes write_table
 
     # Topology of the 2T cell with the comb of the present layout
     variable fixed {
@@ -26,12 +27,13 @@ namespace eval ::siret::search {
         rbl_layer      Metal5
         wwl_layer      GatPoly
         rwl_layer      Metal1
-        comb_finger_um 1.49
     }
 
-    # candidates taken through mismatch and the transient confirmation
+    # candidates taken through mismatch and the transient confirmation, and
+    # candidates passed over after they missed on their own wiring
     variable tries 12
     variable areaTries 3
+    variable misses 24
 }
 
 proc ::siret::search::Fail {kind where message} {
@@ -58,35 +60,90 @@ proc ::siret::search::order {candidates} {
     lsort -command [namespace current]::Compare $candidates
 }
 
-# Every point with its area, figures, worst figures and reaches
-proc ::siret::search::evaluate {grid tables target wires limits areas} {
+# Every point with its area, drawn SN finger, modelled wiring, figures,
+# worst figures and reaches. WIRINGS holds the modelled wiring of each
+# cell of the grid (four sizes and the drawn finger), and a point's read
+# tables lie between those of TABLES, run at the wiring LOWER, and those
+# of UPPER, run at the wiring HIGHER, by its SN wiring. Points that draw
+# the same cell at the same VWWL_ON share their figures.
+proc ::siret::search::evaluate {grid tables upper wirings lower higher target limits areas fingers} {
+    set low [tcl::mathop::+ {*}[dict values [dict get $lower wires]]]
+    set high [tcl::mathop::+ {*}[dict values [dict get $higher wires]]]
+    set byCell [dict create]
+    set byPoint [dict create]
     set candidates {}
     set index 0
     foreach point [::siret::grid::points $grid] {
-        set key [list [dict get $point mw_w_um] [dict get $point mw_l_um] [dict get $point mr_w_um] [dict get $point mr_l_um]]
+        set key [::siret::grid::cell $point]
         if {![dict exists $areas $key]} {
             Fail AREA $key "no area for this point of the grid"
         }
-        set figures [::siret::figures::figures $grid $tables $target $wires $point $limits]
+        set finger [dict get $fingers $key]
+        set cell [list {*}[lrange $key 0 3] $finger]
+        set same [list {*}$cell [dict get $point vwwl_on_v]]
+        if {[dict exists $byPoint $same]} {
+            lappend candidates [dict replace [dict get $byPoint $same] index $index point $point]
+            incr index
+            continue
+        }
+        if {![dict exists $byCell $cell]} {
+            set wires [dict get $wirings $cell wires]
+            set weight [expr {$high == $low ? 0.0 : ([tcl::mathop::+ {*}[dict values $wires]] - $low) / ($high - $low)}]
+            dict set byCell $cell [list $wires [::siret::tables::between $tables $upper $weight]]
+        }
+        lassign [dict get $byCell $cell] wires pointTables
+        set figures [::siret::figures::figures $grid $pointTables $target $wires $point $limits]
         set worst [::siret::rows::worst $figures]
         lassign [::siret::rows::judge $worst $limits] reaches meets
         set meets [expr {$meets && [dict get $areas $key] <= [dict get $limits area]}]
         lassign [::siret::rows::least $reaches] binding value
-        lappend candidates [dict create index $index point $point area [dict get $areas $key] \
-            figures $figures worst $worst reaches $reaches meets $meets least $value binding $binding]
+        set candidate [dict create index $index point $point area [dict get $areas $key] finger $finger cell $same \
+            wires $wires figures $figures worst $worst reaches $reaches meets $meets least $value binding $binding]
+        dict set byPoint $same $candidate
+        lappend candidates $candidate
         incr index
     }
     return $candidates
 }
 
+# Modelled wiring of every cell of the grid, by its four sizes and drawn
+# finger, and the cells of the least and the most SN wiring
+proc ::siret::search::Wirings {model fingers} {
+    set wirings [dict create]
+    set least {}
+    set most {}
+    dict for {key finger} $fingers {
+        set cell [list {*}[lrange $key 0 3] $finger]
+        if {[dict exists $wirings $cell]} {
+            continue
+        }
+        set sizes [dict create comb_finger_um $finger]
+        foreach name {mw_w_um mw_l_um mr_w_um mr_l_um} value [lrange $key 0 3] {
+            dict set sizes $name $value
+        }
+        set wiring [::siret::drawn::modelled $model $sizes]
+        dict set wirings $cell $wiring
+        set total [tcl::mathop::+ {*}[dict values [dict get $wiring wires]]]
+        if {$least eq {} || $total < [lindex $least 1]} {
+            set least [list $cell $total]
+        }
+        if {$most eq {} || $total > [lindex $most 1]} {
+            set most [list $cell $total]
+        }
+    }
+    list $wirings [dict get $wirings [lindex $least 0]] [dict get $wirings [lindex $most 0]]
+}
+
 # Sizing search of a target: the chosen candidate with its worst samples
 # and confirmation, the candidates, the best point at each MW length and
-# the chosen point with MW at the kit's minimum length
-# The grid's decks run in DECKS, where a passed run of the same deck is kept.
-proc ::siret::search::run {target limits report sizes bench cellName folder decks workers {grid ""}} {
-    variable fixed
+# at each SN finger length, and the chosen point with MW at the kit's
+# minimum length. The grid's decks run in DECKS, where a passed run of the
+# same deck is kept, and its cells are drawn in DECKS/cells.
+proc ::siret::search::run {target limits sizes bench cellName folder decks workers {grid ""}} {
     variable tries
     variable areaTries
+    variable misses
+    variable fixed
     if {$grid eq ""} {
         set grid $::siret::grid::grid
     }
@@ -95,22 +152,38 @@ proc ::siret::search::run {target limits report sizes bench cellName folder deck
         Fail GRID $shortest "the grid's shortest MW length is not the kit's minimum"
     }
     set models [list [dict get $fixed mw_model] [dict get $fixed mr_model]]
-    set wires [::siret::coupling::wiring $report]
-    set rblWiring [::siret::retention::rbl_wiring $report]
-
     set drawn [::siret::grid::areas $grid $sizes [file join $folder area]]
     set areas [dict get $drawn areas]
-    set tables [::siret::tables::tables $grid $target $models $wires $rblWiring $decks $workers 1]
-    set candidates [evaluate $grid $tables $target $wires $limits $areas]
+    set fingers [dict get $drawn fingers]
+
+    # reference cells at the grid's smallest devices, where each comb length is drawn as set
+    set smallest [list [lindex [dict get $grid mw_w_um] 0] $shortest [lindex [dict get $grid mr_w_um] 0] \
+        [lindex [dict get $grid mr_l_um] 0]]
+    foreach comb [dict get $grid comb_finger_um] {
+        set finger [dict get $fingers [list {*}$smallest $comb]]
+        if {abs($finger - $comb) > 1e-6} {
+            Fail GRID $comb "the generator draws the SN finger of the grid's smallest devices at $finger um, not at this comb length"
+        }
+    }
+    set longest [tcl::mathfunc::max {*}[dict values $fingers]]
+    set cells [file join $decks cells]
+    set model [::siret::drawn::model $grid [concat [dict get $grid comb_finger_um] $longest] $fingers \
+        [lindex [dict get $grid comb_finger_um] end] $sizes $cells]
+    lassign [Wirings $model $fingers] wirings lower upper
+
+    set tables [::siret::tables::tables $grid $target $models [dict get $lower wires] [dict get $lower rbl] $decks $workers 1]
+    set upperReads [::siret::tables::read_tables $grid $target $models [dict get $upper wires] [dict get $upper rbl] \
+        [dict get $tables devices] [file join $decks upper] $workers 1]
+    set candidates [evaluate $grid $tables $upperReads $wirings $lower $upper $target $limits $areas $fingers]
 
     set passing [order [lmap candidate $candidates {
         if {![dict get $candidate meets]} continue
         set candidate
     }]]
     set pool [expr {$passing ne {} ? $passing : $candidates}]
-    set complete [list [namespace current]::Try $grid $tables $target $models $wires $limits $report \
-        $bench $cellName $folder $workers]
-    lassign [walk $pool $complete $tries $areaTries] chosen tried untried reached
+    set complete [list [namespace current]::Try $grid $target $models $limits $sizes $bench $cellName $folder \
+        $cells $workers]
+    lassign [walk $pool $complete $tries $areaTries $misses] chosen tried untried reached missed
 
     # best point at each MW length, nominal figures
     set lengths [dict create]
@@ -122,6 +195,30 @@ proc ::siret::search::run {target limits report sizes bench cellName folder deck
         dict set lengths $length [expr {$group eq {} ? {} : [lindex $group 0]}]
     }
 
+    # best point drawn at each comb length, nominal figures, and its cell drawn and extracted
+    set combs [dict create]
+    set best {}
+    foreach comb [dict get $grid comb_finger_um] {
+        set found {}
+        foreach candidate $passing {
+            if {abs([dict get $candidate finger] - $comb) < 1e-6} {
+                set found $candidate
+                break
+            }
+        }
+        dict set combs $comb $found
+        if {$found ne {}} {
+            lappend best [DrawnCell $found]
+        }
+    }
+    set reports [::siret::drawn::reports $sizes $best $cells]
+    dict for {comb found} $combs {
+        if {$found ne {}} {
+            set reports [lassign $reports report]
+            dict set combs $comb drawn [dict get [::siret::drawn::wiring $report] wires]
+        }
+    }
+
     # chosen point with MW at the kit's minimum length
     set minimum {}
     foreach candidate $candidates {
@@ -130,56 +227,107 @@ proc ::siret::search::run {target limits report sizes bench cellName folder deck
             set minimum $candidate
         }
     }
-    dict create chosen $chosen tried $tried untried $untried reached $reached \
-        candidates [llength $candidates] passing [llength $passing] lengths $lengths minimum $minimum grid $grid \
-        bits [dict get $drawn bits] tries $tries area_tries $areaTries
+    dict create chosen $chosen tried $tried untried $untried reached $reached missed $missed \
+        candidates [llength $candidates] passing [llength $passing] lengths $lengths combs $combs minimum $minimum \
+        grid $grid bits [dict get $drawn bits] tries $tries area_tries $areaTries misses $misses
+}
+
+# The cell a candidate draws: its device sizes and its drawn SN finger
+proc ::siret::search::DrawnCell {candidate} {
+    dict replace [dict filter [dict get $candidate point] key mw_* mr_*] comb_finger_um [dict get $candidate finger]
+}
+
+# A candidate's point with the SN finger as drawn, as the sizes file gives it
+proc ::siret::search::drawn_point {candidate} {
+    dict merge [dict get $candidate point] [DrawnCell $candidate]
 }
 
 # The walk over CANDIDATES in their order: each candidate whose nominal
 # least reach is at least 1 is completed by the command prefix COMPLETE
 # (called with the candidate and a run number), at most AREATRIES of one
 # area and TRIES in all, until one meets every limit and reaches every
-# margin with its samples and transients. Where none does, the rest of
-# the tries go to the largest nominal least reaches, and of all completed
-# candidates the largest overall least reach is kept, one that meets
-# every limit first. Returns {chosen tried untried reached}.
-proc ::siret::search::walk {candidates complete tries areaTries} {
+# margin with its samples and transients. A completion that misses a row
+# nominally on its drawn wiring ("completed" 0) spends no try, though at
+# most MISSES of them are drawn, and a candidate that draws the same cell
+# at the same level as one already completed is passed over. Where none
+# reaches, the rest of the tries go to the largest nominal least reaches, and of all completed candidates
+# the largest overall least reach is kept, one that meets every limit
+# first. Returns {chosen tried untried reached missed}, MISSED being the
+# completions that missed on their drawn wiring, in the order they came.
+proc ::siret::search::walk {candidates complete tries areaTries {misses Inf}} {
     set tried {}
+    set count 0
+    set passed 0
+    set seen {}
     set perArea [dict create]
     set untried 0
     foreach candidate $candidates {
         if {![dict get $candidate meets] || [dict get $candidate least] < 1} {
             break
         }
+        if {[dict exists $candidate cell]} {
+            if {[dict get $candidate cell] in $seen} {
+                continue
+            }
+            lappend seen [dict get $candidate cell]
+        }
         set area [format %.4f [dict get $candidate area]]
-        dict incr perArea $area
-        if {[llength $tried] >= $tries || [dict get $perArea $area] > $areaTries} {
+        if {$count >= $tries || ([dict exists $perArea $area] && [dict get $perArea $area] >= $areaTries)} {
             incr untried
             continue
         }
         set candidate [{*}$complete $candidate [llength $tried]]
         lappend tried $candidate
+        if {[dict exists $candidate completed] && ![dict get $candidate completed]} {
+            if {[incr passed] >= $misses} {
+                break
+            }
+            continue
+        }
+        incr count
+        dict incr perArea $area
         if {[dict get $candidate meets_all] && [dict get $candidate overall] >= 1} {
-            return [list $candidate [llength $tried] $untried 1]
+            return [list $candidate $count $untried 1 [Missed $tried]]
         }
     }
 
     set done [lmap candidate $tried {dict get $candidate index}]
     foreach candidate [lsort -command [namespace current]::ByLeast $candidates] {
-        if {[llength $tried] >= $tries} {
+        if {$count >= $tries || $passed >= $misses} {
             break
         }
-        if {[dict get $candidate index] ni $done} {
-            lappend tried [{*}$complete $candidate [llength $tried]]
+        if {[dict get $candidate index] in $done} {
+            continue
+        }
+        if {[dict exists $candidate cell]} {
+            if {[dict get $candidate cell] in $seen} {
+                continue
+            }
+            lappend seen [dict get $candidate cell]
+        }
+        set candidate [{*}$complete $candidate [llength $tried]]
+        lappend tried $candidate
+        if {![dict exists $candidate completed] || [dict get $candidate completed]} {
+            incr count
+        } else {
+            incr passed
         }
     }
+    set missed [Missed $tried]
     set ranked [lsort -command [namespace current]::ByOverall $tried]
     foreach candidate $ranked {
         if {[dict get $candidate meets_all]} {
-            return [list $candidate [llength $tried] $untried 0]
+            return [list $candidate $count $untried 0 $missed]
         }
     }
-    list [lindex $ranked 0] [llength $tried] $untried 0
+    list [lindex $ranked 0] $count $untried 0 $missed
+}
+
+proc ::siret::search::Missed {tried} {
+    lmap candidate $tried {
+        if {![dict exists $candidate completed] || [dict get $candidate completed]} continue
+        set candidate
+    }
 }
 
 # Larger nominal, and larger overall, least reach first, then the grid order
@@ -202,25 +350,51 @@ proc ::siret::search::ByOverall {a b} {
 }
 
 # Complete as the walk calls it, each try in its own folder
-proc ::siret::search::Try {grid tables target models wires limits report bench cellName folder workers candidate number} {
-    Complete $candidate $grid $tables $target $models $wires $limits $report $bench $cellName \
-        [file join $folder tries $number] $workers
+proc ::siret::search::Try {grid target models limits sizes bench cellName folder cells workers candidate number} {
+    Complete $candidate $grid $target $models $limits $sizes $bench $cellName [file join $folder tries $number] \
+        $cells $workers
 }
 
-# Worst samples, the transient confirmation and the overall least reach
-proc ::siret::search::Complete {candidate grid tables target models wires limits report bench cellName folder workers} {
-    set point [dict get $candidate point]
-    set samples [::siret::samples::samples $grid $tables $target $models $wires $point [file join $folder samples] $workers]
+# The candidate's cell drawn and extracted, its figures again from decks
+# at that wiring, and where it still meets every row nominally, its worst
+# samples, the transient confirmation and the overall least reach
+proc ::siret::search::Complete {candidate grid target models limits sizes bench cellName folder cells workers} {
+    set cell [DrawnCell $candidate]
+    set report [lindex [::siret::drawn::reports $sizes [list $cell] $cells] 0]
+    set wiring [::siret::drawn::wiring $report]
+    set wires [dict get $wiring wires]
+
+    # decks of the drawn cell alone, at every VWWL_ON level of the grid
+    set own [dict create]
+    foreach name {mw_w_um mw_l_um mr_w_um mr_l_um comb_finger_um} {
+        dict set own $name [list [dict get $cell $name]]
+    }
+    dict set own vwwl_on_v [dict get $grid vwwl_on_v]
+    set tables [::siret::tables::tables $own $target $models $wires [dict get $wiring rbl] \
+        [file join $cells [::siret::drawn::key $cell] decks] $workers 1]
+    set point [dict merge [dict get $candidate point] $cell]
+    set figures [::siret::figures::figures $own $tables $target $wires $point $limits]
+    set worst [::siret::rows::worst $figures]
+    lassign [::siret::rows::judge $worst $limits] reaches meets
+    set meets [expr {$meets && [dict get $candidate area] <= [dict get $limits area]}]
+    lassign [::siret::rows::least $reaches] binding value
+    dict set candidate modelled [dict create least [dict get $candidate least] wires [dict get $candidate wires]]
+    set candidate [dict replace $candidate wires $wires report $report figures $figures worst $worst \
+        reaches $reaches meets $meets least $value binding $binding samples {} confirmed {} \
+        sample_reaches {} confirm_reaches {}]
+    if {!$meets} {
+        return [dict replace $candidate completed 0 meets_all 0 overall $value overall_binding $binding all_reaches $reaches]
+    }
+
+    set samples [::siret::samples::samples $own $tables $target $models $wires $point [file join $folder samples] $workers]
     set worstSample [::siret::rows::worst_sample $samples]
-    set reaches [dict get $candidate reaches]
-    set meets [dict get $candidate meets]
     dict for {row entry} $worstSample {
         set figure [lindex $entry 2]
         dict set candidate sample_reaches $row [::siret::rows::reach $row $figure [dict get $limits $row]]
         set meets [expr {$meets && [::siret::rows::meets $row $figure [dict get $limits $row]]}]
     }
-    set cell [::siret::confirm::cell_netlist $cellName $models $point $report]
-    set confirmed [::siret::confirm::confirm $bench $cell $point [dict get $candidate figures] [file join $folder confirm] $workers]
+    set netlist [::siret::confirm::cell_netlist $cellName $models $point $report]
+    set confirmed [::siret::confirm::confirm $bench $netlist $point $figures [file join $folder confirm] $workers]
     dict for {row entry} $confirmed {
         set figure [lindex $entry 1]
         dict set candidate confirm_reaches $row [::siret::rows::reach $row $figure [dict get $limits $row]]
@@ -242,15 +416,16 @@ proc ::siret::search::Complete {candidate grid tables target models wires limits
     dict set candidate overall $value
     dict set candidate overall_binding $binding
     dict set candidate all_reaches $all
+    dict set candidate completed 1
     return $candidate
 }
 
 proc ::siret::search::Figure {row figure} {
-    set units {retention us write ns read ns disturb mV crossing ns}
+    set units {retention us write ns read ns disturb mV mr_stress V crossing ns}
     if {$figure == Inf} {
         return [expr {$row eq "retention" ? "over 10 s" : "never"}]
     }
-    format "%.4g %s" $figure [dict get $units $row]
+    format [expr {$row eq "mr_stress" ? "%.4f %s" : "%.4g %s"}] $figure [dict get $units $row]
 }
 
 # sizes/NAME.tcl of the chosen point
@@ -294,21 +469,48 @@ proc ::siret::search::write_table {file targetName name result limits} {
     set grid [dict get $result grid]
     set point [dict get $chosen point]
     set area [dict get $chosen area]
-    set counts [lmap key {mw_w_um mw_l_um mr_w_um mr_l_um vwwl_on_v} {llength [dict get $grid $key]}]
+    set counts [lmap key {mw_w_um mw_l_um mr_w_um mr_l_um comb_finger_um vwwl_on_v} {llength [dict get $grid $key]}]
     set reached [dict get $result reached]
 
     set lines [list "<!-- written by tclsh siret/siret.tcl size $targetName; do not edit -->" "" \
         "# Predicted table of $name" "" \
-        [format "The search walked %d points (%s MW widths, %s MW lengths, %s MR widths, %s MR lengths and %s levels of VWWL_ON), of which %d meet every row at every condition. %s is chosen, with a %d-bit array of %.2f um2 (%.3f um2 a bit)." \
-            [dict get $result candidates] {*}$counts [dict get $result passing] [::siret::grid::describe $point] $bits $area \
-            [expr {$area / $bits}]] \
+        [format "The search walked %d points (%s MW widths, %s MW lengths, %s MR widths, %s MR lengths, %s SN finger lengths and %s levels of VWWL_ON), of which %d meet every row at every condition. %s is chosen, with a %d-bit array of %.2f um2 (%.3f um2 a bit)." \
+            [dict get $result candidates] {*}$counts [dict get $result passing] [::siret::grid::describe [drawn_point $chosen]] \
+            $bits $area [expr {$area / $bits}]] \
         ""]
+    if {[dict exists $chosen modelled]} {
+        lappend lines [format "The grid's points are predicted with the wiring of reference cells drawn at their SN finger length. The chosen cell was drawn and extracted, and its figures below come from decks at its own wiring, %.4f fF on SN against %.4f fF modelled, with a nominal least reach of %.3f against %.3f modelled." \
+            [expr {[tcl::mathop::+ {*}[dict values [dict get $chosen wires]]] * 1e15}] \
+            [expr {[tcl::mathop::+ {*}[dict values [dict get $chosen modelled wires]]] * 1e15}] \
+            [dict get $chosen least] [dict get $chosen modelled least]] ""
+    }
     set tried [dict get $result tried]
     set walk [expr {$tried == 1 ? "1 candidate was" : "$tried candidates were"}]
     if {$reached} {
         lappend lines "It is the smallest array whose margins reach the targets ($margins of its limit), with the largest least margin among the points of that area. $walk taken through mismatch and the transient confirmation."
     } else {
         lappend lines "No point that was tried reaches every margin ($margins of its limit) with its samples and transients, so the point with the largest least margin is kept. $walk taken through mismatch and the transient confirmation."
+    }
+    set missed [expr {[dict exists $result missed] ? [dict get $result missed] : {}}]
+    if {[llength $missed] > 0} {
+        lappend lines "" "These candidates were drawn and extracted first and missed a row nominally on their own wiring, so they were passed over without samples:" "" \
+            "| Point | Area (um2) | Least reach, modelled | Rows missed on its own wiring |" "|---|---|---|---|"
+        foreach candidate $missed {
+            set misses {}
+            dict for {row entry} [dict get $candidate worst] {
+                set figure [lindex $entry 1]
+                set reach [dict get $candidate reaches $row]
+                if {![::siret::rows::meets $row $figure [dict get $limits $row]]
+                        || ([dict exists $rows $row gate] && $reach < 1)} {
+                    lappend misses "$row [Figure $row $figure] at [::siret::tables::describe [lindex $entry 0]]"
+                }
+            }
+            lappend lines [format "| %s | %.2f | %.3f | %s |" [::siret::grid::describe [drawn_point $candidate]] \
+                [dict get $candidate area] [dict get $candidate modelled least] [join $misses ", "]]
+        }
+    }
+    if {[dict exists $result misses] && [llength $missed] >= [dict get $result misses]} {
+        lappend lines "" "The walk draws at most [dict get $result misses] candidates that miss on their own wiring, and it stopped there."
     }
     set untried [dict get $result untried]
     if {$untried > 0} {
@@ -344,8 +546,8 @@ proc ::siret::search::write_table {file targetName name result limits} {
             [Figure $row $bar] [Figure $row $figure] [::siret::tables::describe $condition] $sampleFigure $sampleAt $transient \
             [dict get $chosen all_reaches $row]]
     }
-    lappend lines "" "Read is sampled at the target temperature only." [format "The binding row is %s, with a least reach of %.3f." \
-        [dict get $chosen overall_binding] [dict get $chosen overall]]
+    lappend lines "" "Read is sampled at the target temperature only, and mr_stress is neither sampled nor confirmed. mr_stress gates the points but takes no part in their least reach." \
+        [format "The binding row is %s, with a least reach of %.3f." [dict get $chosen overall_binding] [dict get $chosen overall]]
     set minimum [dict get $result minimum]
     if {$minimum ne {}} {
         set length [dict get $minimum point mw_l_um]
@@ -358,7 +560,7 @@ proc ::siret::search::write_table {file targetName name result limits} {
     }
 
     lappend lines "" "## Every condition, nominal" "" "| Row | Condition | Figure |" "|---|---|---|"
-    foreach row {retention write read disturb crossing} {
+    foreach row {retention write read disturb mr_stress crossing} {
         foreach {condition figure} [dict get $chosen figures $row] {
             lappend lines "| $row | [::siret::tables::describe $condition] | [Figure $row $figure] |"
         }
@@ -374,9 +576,27 @@ proc ::siret::search::write_table {file targetName name result limits} {
             continue
         }
         lassign [dict get $candidate worst retention] condition figure
-        lappend lines [format "| %s | %s | %.3f | %s | %.3f | %s |" $length [::siret::grid::describe [dict get $candidate point]] \
+        lappend lines [format "| %s | %s | %.3f | %s | %.3f | %s |" $length [::siret::grid::describe [drawn_point $candidate]] \
             [expr {[dict get $candidate area] / $bits}] [Figure retention $figure] [dict get $candidate least] \
             [dict get $candidate binding]]
+    }
+
+    lappend lines "" "## Best point at each SN finger length" "" \
+        "The smallest array among the points whose SN finger is drawn at each comb length and that meet every row, nominal figures with the reference wiring. Each of these cells was drawn and extracted for its SN wiring." "" \
+        "| SN finger (um) | Point | Area a bit (um2) | SN wiring, modelled (fF) | SN wiring, drawn (fF) | Shortest retention | Largest disturb | Least reach | Binding row |" \
+        "|---|---|---|---|---|---|---|---|---|"
+    dict for {comb candidate} [dict get $result combs] {
+        if {$candidate eq {}} {
+            lappend lines "| $comb | no point meets every row | | | | | | | |"
+            continue
+        }
+        lassign [dict get $candidate worst retention] - retention
+        lassign [dict get $candidate worst disturb] - disturb
+        lappend lines [format "| %s | %s | %.3f | %.4f | %.4f | %s | %s | %.3f | %s |" $comb \
+            [::siret::grid::describe [drawn_point $candidate]] [expr {[dict get $candidate area] / $bits}] \
+            [expr {[tcl::mathop::+ {*}[dict values [dict get $candidate wires]]] * 1e15}] \
+            [expr {[tcl::mathop::+ {*}[dict values [dict get $candidate drawn]]] * 1e15}] \
+            [Figure retention $retention] [Figure disturb $disturb] [dict get $candidate least] [dict get $candidate binding]]
     }
     file mkdir [file dirname $file]
     set channel [open $file w]

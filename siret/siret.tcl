@@ -130,7 +130,7 @@ proc ::siret::cli::size {file args} {
     if {[dict get $target cell] ne "2T"} {
         return -code error -errorcode {SIRET SEARCH CELL} "$file: the search sizes the 2T cell only"
     }
-    set limits [::siret::rows::limits [file join $root signoff $design.limits.toml]]
+    set limits [::siret::rows::limits [file join $root signoff $design.toml]]
     dict set limits retention [dict get $target retention_us]
     set folder [file join $root build $name]
     set search [file join $folder search]
@@ -145,9 +145,8 @@ proc ::siret::cli::size {file args} {
     if {![regexp {^[1-9][0-9]*$} $workers]} {
         return -code error -errorcode {SIRET SEARCH USAGE} "size: SIRET_JOBS \"$workers\" is not a count of runs"
     }
-    set result [::siret::search::run $target $limits [file join $root doc reports ${design}_sn.md] $template \
-        [file join $root benches ${design}_bit_write.sp] ${design}_bit $search \
-        [file join $root build search $design] $workers]
+    set result [::siret::search::run $target $limits $template [file join $root benches ${design}_bit_write.sp] \
+        ${design}_bit $search [file join $root build search $design] $workers]
     set targetName [expr {[string first $root/ [file normalize $file]] == 0
         ? [string range [file normalize $file] [string length $root/] end] : [file tail $file]}]
     ::siret::search::write_table [file join $folder predicted.md] $targetName $name $result $limits
@@ -156,7 +155,7 @@ proc ::siret::cli::size {file args} {
             "$file: no point meets every row with its samples and transients; see [file join $folder predicted.md]"
     }
     ::siret::search::write_sizes [dict get $options -sizes] $targetName $name \
-        [dict get $result chosen point] [dict get $target supply]
+        [::siret::search::drawn_point [dict get $result chosen]] [dict get $target supply]
     puts [dict get $options -sizes]
     puts [file join $folder predicted.md]
 }

@@ -8,7 +8,7 @@ package require siret::decks
 package provide siret::tables 0.1
 
 namespace eval ::siret::tables {
-    namespace export tables describe step_others write_load
+    namespace export tables read_tables between describe step_others write_load
 
     variable corners {tt ss ff sf fs}
     variable temperatures {-40 85}
@@ -96,12 +96,13 @@ proc ::siret::tables::MwCap {devices} {
 }
 
 # Every deck of the grid, run WORKERS at a time, and their tables:
-# {devices {condition table} leakage ... steps ... writes ... reads ... times ...}
+# {devices {condition table} leakage ... steps ... writes ... reads ... times ...
+# step_others ...}, step_others being the SN capacitance that each step deck
+# simulated besides MW's own, by stored level
 proc ::siret::tables::tables {grid target models wires rblWiring folder workers {reuse 0}} {
     variable writeCaps
     variable writeEnd
     set supply [dict get $target supply]
-    set cells [dict get $target bitline_cells]
     set conditions [Conditions $target]
     set wired [dict get $wires WWL]
 
@@ -127,8 +128,9 @@ proc ::siret::tables::tables {grid target models wires rblWiring folder workers 
         lappend parsers [list leakage $condition [list ::siret::leakage::read_columns [file join $where leakage.txt] $vectors [lindex $condition 2]]]
     }
     foreach condition [dict get $conditions steps] {
-        set devices [dict get $tables devices $condition]
-        lassign [::siret::decks::steps_deck $grid $models {*}$condition $supply [step_others $grid $devices $wires] $wired] deck vectors
+        set others [step_others $grid [dict get $tables devices $condition] $wires]
+        dict set tables step_others $condition $others
+        lassign [::siret::decks::steps_deck $grid $models {*}$condition $supply $others $wired] deck vectors
         set where [Folder $folder steps $condition]
         lappend runs $where $deck
         lappend parsers [list steps $condition [list ::siret::decks::parse_steps @log [file join $where run.log] $vectors]]
@@ -139,18 +141,86 @@ proc ::siret::tables::tables {grid target models wires rblWiring folder workers 
         lappend runs $where $deck
         lappend parsers [list writes $condition [list ::siret::decks::parse_writes @log [file join $where run.log] $vectors]]
     }
+    lassign [ReadRuns $grid $target $models $wires $rblWiring [dict get $tables devices] $folder] readRuns readParsers
+    lappend runs {*}$readRuns
+    lappend parsers {*}$readParsers
+    foreach log [::siret::spice::run_all $runs $workers $reuse] parser $parsers {
+        lassign $parser kind condition command
+        dict set tables $kind $condition [{*}[lmap word $command {expr {$word eq "@log" ? $log : $word}}]]
+    }
+    return $tables
+}
+
+# Runs and parsers of the read table and read time decks at the wiring
+# WIRES and RBLWIRING, MW's capacitance taken from DEVICES
+proc ::siret::tables::ReadRuns {grid target models wires rblWiring devices folder} {
+    set cells [dict get $target bitline_cells]
+    set conditions [Conditions $target]
+    set runs {}
+    set parsers {}
     foreach {kind build parse} {reads read_table_deck parse_read_table times read_time_deck parse_read_time} {
         foreach condition [dict get $conditions $kind] {
-            set mwCap [MwCap [dict get $tables devices $condition]]
+            set mwCap [MwCap [dict get $devices $condition]]
             lassign [::siret::decks::$build $grid $models {*}$condition $wires $rblWiring $mwCap $cells] deck vectors
             set where [Folder $folder $kind $condition]
             lappend runs $where $deck
             lappend parsers [list $kind $condition [list ::siret::decks::$parse @log [file join $where run.log] $vectors]]
         }
     }
+    list $runs $parsers
+}
+
+# The read table and read time decks alone, at another wiring: {reads ... times ...}
+proc ::siret::tables::read_tables {grid target models wires rblWiring devices folder workers {reuse 0}} {
+    lassign [ReadRuns $grid $target $models $wires $rblWiring $devices $folder] runs parsers
+    set tables [dict create]
     foreach log [::siret::spice::run_all $runs $workers $reuse] parser $parsers {
         lassign $parser kind condition command
         dict set tables $kind $condition [{*}[lmap word $command {expr {$word eq "@log" ? $log : $word}}]]
+    }
+    return $tables
+}
+
+# TABLES with its read tables taken WEIGHT of the way from its own to those
+# of UPPER, {reads ... times ...} at another wiring. A read time that never
+# happens (-1) on either side never happens between them.
+proc ::siret::tables::between {tables upper weight} {
+    if {$weight < -1e-9 || $weight > 1 + 1e-9} {
+        return -code error -errorcode {SIRET TABLES WEIGHT} \
+            "read tables: weight [format %.4g $weight] is outside the two wirings that were simulated"
+    }
+    if {$weight <= 1e-9} {
+        return $tables
+    }
+    set exact [expr {$weight >= 1 - 1e-9}]
+    dict for {condition table} [dict get $tables reads] {
+        set mixed [dict create]
+        dict for {index points} $table {
+            set other [dict get $upper reads $condition $index]
+            dict set mixed $index [lmap {level rbl} $points {level2 rbl2} $other {
+                if {$level != $level2} {
+                    return -code error -errorcode {SIRET TABLES LEVELS} \
+                        "read tables of [describe $condition]: levels $level and $level2 differ"
+                }
+                list $level [expr {$exact ? $rbl2 : $rbl + ($rbl2 - $rbl) * $weight}]
+            }]
+            dict set mixed $index [concat {*}[dict get $mixed $index]]
+        }
+        dict set tables reads $condition $mixed
+    }
+    dict for {condition table} [dict get $tables times] {
+        set mixed [dict create]
+        dict for {key time} $table {
+            set other [dict get $upper times $condition $key]
+            if {$exact} {
+                dict set mixed $key $other
+            } elseif {$time < 0 || $other < 0} {
+                dict set mixed $key -1
+            } else {
+                dict set mixed $key [expr {$time + ($other - $time) * $weight}]
+            }
+        }
+        dict set tables times $condition $mixed
     }
     return $tables
 }

@@ -28,4 +28,4 @@ set wwl_layer       GatPoly
 set rwl_layer       Metal1
 
 # length of the SN finger on Metal3; the generator derives the pitch from it and the sizes
-set comb_finger_um  1.49
+set comb_finger_um  1.37

@@ -31,6 +31,18 @@ namespace eval ::figuresTest {
             {WWL 0 WBL 0 VDD 0} {VDD 0 RWL 0 RBL 0} 1e-15 -0.01 2.4 0}] 0
     } -result {SIRET FIGURES STEP}
 
+    test figures-1.4 {MR's gate stress at 1.32 V against a hand calculation} -body {
+        # a stored 1 steps 50 mV over a 2.3 V return at 1.2 V, so 50 * 2.42 / 2.3 = 52.61 mV over the
+        # 2.42 V return at 1.32 V, and RBL's rise of 1.32 V adds 0.1 * 1.32 V: 1.32 + 0.05261 + 0.132
+        format %.4f [::siret::figures::stress {step 0.05 ratios {RBL 0.1}} 2.3 1.2 1.32]
+    } -result 1.5046
+
+    test figures-1.5 {an SN write load just outside the write decks' loads stops the search, at both ends} -body {
+        set point {mw_w_um 0.30 mw_l_um 0.40 mr_w_um 0.30 mr_l_um 0.30 comb_finger_um 1.49 vwwl_on_v -1.2}
+        list [outcome {::siret::figures::write_weight 1.499e-15 $point}] [outcome {::siret::figures::write_weight 3.501e-15 $point}] \
+            [format %.3f [lindex [outcome {::siret::figures::write_weight 2.0e-15 $point}] 1]]
+    } -result {{{SIRET FIGURES LOAD} {MW 0.30/0.40 um, MR 0.30/0.30 um, SN finger 1.49 um, VWWL_ON -1.2 V: SN's write load of 1.499 fF is outside the write decks' 1.5 to 3.5 fF}} {{SIRET FIGURES LOAD} {MW 0.30/0.40 um, MR 0.30/0.30 um, SN finger 1.49 um, VWWL_ON -1.2 V: SN's write load of 3.501 fF is outside the write decks' 1.5 to 3.5 fF}} 0.250}
+
     test figures-1.3 {interpolation inside its points and nothing outside} -body {
         list [::siret::figures::Between {0.0 1.0 0.1 2.0} 0.05] [::siret::figures::Between {0.0 1.0 0.1 2.0} 0.15] \
             [::siret::figures::Between {0.0 1.0 0.1 2.0} -0.01]

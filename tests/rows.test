@@ -81,10 +81,31 @@ namespace eval ::rowsTest {
     } -result {{1 10.0} {1 10.0} {2 20.0} {2 20.0} {2 20.0} {2 20.0} {2 20.0} {2 20.0}}
 
     # Limits file
-    test rows-3.1 {the four limits of the 85 C specification} -body {
+    test rows-3.1 {the limits of the 85 C specification and the project's mr_stress row} -body {
         variable root
-        ::siret::rows::limits [file join $root signoff gc2t_85c.limits.toml]
-    } -result {area 256 retention 10 write 2 read 5 disturb 150}
+        ::siret::rows::limits [file join $root signoff gc2t_85c.toml]
+    } -result {area 256 retention 10 write 2 read 5 disturb 150 mr_stress 1.5}
+
+    test rows-3.5 {the locked limits alone lack the mr_stress row} -body {
+        variable root
+        outcome {::siret::rows::limits [file join $root signoff gc2t_85c.limits.toml]}
+    } -match glob -result {{SIRET ROWS LIMITS} {*gc2t_85c.limits.toml: no row mr_stress}}
+
+    test rows-3.6 {an mr_stress row held at another supply stops the search} -body {
+        outcome {::siret::rows::limits [case search_limits_stress_supply.toml]}
+    } -match glob -result {{SIRET ROWS LIMITS} {*search_limits_stress_supply.toml: row mr_stress is not held at 1.32 V, where the search predicts it}}
+
+    # gate rows
+    test rows-4.1 {a gate row takes no part in the least reach, in either order} -body {
+        list [::siret::rows::least {mr_stress 1.005 disturb 1.2 write 2.0}] \
+            [::siret::rows::least {write 2.0 disturb 1.2 mr_stress 1.005}]
+    } -result {{disturb 1.2} {disturb 1.2}}
+
+    test rows-4.2 {a gate row just short of its margin fails the point, just past it passes} -body {
+        set limits {mr_stress 1.5 disturb 150}
+        list [lindex [::siret::rows::judge {mr_stress {{ss 85 1.32} 1.4860} disturb {{ff 85 1.2} 50.0}} $limits] 1] \
+            [lindex [::siret::rows::judge {mr_stress {{ss 85 1.32} 1.4850} disturb {{ff 85 1.2} 50.0}} $limits] 1]
+    } -result {0 1}
 
     test rows-3.2 {a missing limits file stops the search} -body {
         lindex [outcome {::siret::rows::limits [case nokit.limits.toml]}] 0

@@ -30,7 +30,8 @@ namespace eval ::samplesTest {
     } -result {1 1}
 
     # Samples of a 27 C target on a small grid, read included
-    variable small [dict create mw_w_um {0.30} mw_l_um {0.40} mr_w_um {0.30} mr_l_um {0.30} vwwl_on_v {-1.2}]
+    variable small [dict create mw_w_um {0.30} mw_l_um {0.40} mr_w_um {0.30} mr_l_um {0.30} comb_finger_um {1.49} \
+        vwwl_on_v {-1.2}]
     variable cool {supply 1.2 temperature 27 retention_us 10 bitline_cells 16 cell 2T}
     variable coolTables {}
 
@@ -84,7 +85,7 @@ namespace eval ::samplesTest {
         outcome {::siret::samples::samples $small $tables $cool {sg13_hv_pmos sg13_lv_pmos} \
             [::siret::coupling::wiring $report] [lindex [::siret::grid::points $small] 0] \
             [file join $work cool missing] 1}
-    } -result {{SIRET SAMPLES TABLE} {tt, 27 C, 1.2 V: no times table of the grid for the samples of MW 0.30/0.40 um, MR 0.30/0.30 um, VWWL_ON -1.2 V}}
+    } -result {{SIRET SAMPLES TABLE} {tt, 27 C, 1.2 V: no times table of the grid for the samples of MW 0.30/0.40 um, MR 0.30/0.30 um, SN finger 1.49 um, VWWL_ON -1.2 V}}
 
     cleanupTests
 }

@@ -139,9 +139,10 @@ def slacks(g):
 
 
 @pytest.mark.parametrize("changes, binding, pitch", [
-    ({}, ("rbl_shield", "comb"), (1.24, 2.64)),
-    ({"mw_w_um": "1.0"}, ("mw_to_tap",), (1.69, 2.64)),
-    ({"mr_w_um": "0.5"}, ("sn_bar_to_tap",), (1.41, 2.64)),
+    ({}, ("rbl_shield", "comb"), (1.24, 2.52)),
+    ({"mw_w_um": "1.0"}, ("mw_to_tap",), (1.69, 2.52)),
+    ({"mr_w_um": "0.5"}, ("sn_bar_to_tap",), (1.41, 2.52)),
+    ({"mr_l_um": "0.13", "comb_finger_um": "1.01"}, ("comb", "thick_oxide"), (1.24, 2.16)),
     ({"mw_l_um": "1.0", "comb_finger_um": "0.5"}, ("thick_oxide",), (1.24, 2.93)),
 ])
 def test_each_pitch_constraint_binds(tmp_path, changes, binding, pitch):
@@ -172,8 +173,8 @@ def test_array_area_by_hand():
     # the core overhangs the pitch by 0.35 um on the left (n-well around MW) and 0.46 um at the
     # bottom (n-well below MR), and mirroring puts that overhang on every side
     g = geometry(DEFAULT)
-    assert bitcell.array_area(g, 8, 8) == pytest.approx((8 * 1.24 + 0.70) * (8 * 2.64 + 0.92))
-    assert bitcell.array_area(g, 8, 8) == pytest.approx(234.0648)
+    assert bitcell.array_area(g, 8, 8) == pytest.approx((8 * 1.24 + 0.70) * (8 * 2.52 + 0.92))
+    assert bitcell.array_area(g, 8, 8) == pytest.approx(223.8696)
 
 
 def test_odd_array_is_refused():
@@ -199,6 +200,13 @@ def test_other_routing_refused(tmp_path, name, value):
         geometry(with_values(tmp_path, **{name: value}))
 
 
+@pytest.mark.parametrize("offset", [0.0, 0.0025, 0.00249999, 0.00250001, 0.004])
+def test_cut_keeps_its_size_between_grid_points(offset):
+    # a centre between grid points, as the SN Via2 of a 2.52 um pitch has, must not widen the cut
+    cut = bitcell.square(0.62, 1.035 + offset, 0.19)
+    assert (cut.width(), cut.height()) == (190, 190)
+
+
 def test_grid_snap():
     assert bitcell.nm(0.1234) == 125
     assert bitcell.nm(2.64) == 2640
@@ -217,17 +225,27 @@ def grid(tmp_path, text, name="grid.txt"):
 
 
 def test_grid_area_in_either_order(tmp_path):
-    small, large = "0.30 0.40 0.30 0.30", "0.50 1.00 0.50 0.30"
+    small, large = "0.30 0.40 0.30 0.30 1.49", "0.50 1.00 0.50 0.30 1.49"
     forward = area.areas(DEFAULT, grid(tmp_path, f"{small}\n{large}\n", "forward.txt"))
     backward = area.areas(DEFAULT, grid(tmp_path, f"{large}\n{small}\n", "backward.txt"))
     assert forward == backward[::-1]
-    assert forward[0] == f"{small} 1.24 2.64 234.0648"
-    assert forward[1] == f"{large} 1.41 2.93 {(8 * 1.41 + 0.70) * (8 * 2.93 + 0.92):.4f}"
+    assert forward[0] == f"{small} 1.24 2.64 1.49 234.0648"
+    # MW's length sets the pitch here, and the finger fills it
+    assert forward[1] == f"{large} 1.41 2.93 1.78 {(8 * 1.41 + 0.70) * (8 * 2.93 + 0.92):.4f}"
+
+
+@pytest.mark.parametrize("comb, pitch, finger", [("1.49", "2.64", "1.49"), ("1.37", "2.52", "1.37"),
+                                                 ("1.13", "2.33", "1.18"), ("1.01", "2.33", "1.18")])
+def test_comb_sets_the_pitch_down_to_the_devices(tmp_path, comb, pitch, finger):
+    # at the committed devices the cell is 2.33 um tall with a 1.18 um finger; a longer comb adds
+    # its length to the pitch, a shorter one is drawn at 1.18 um
+    line = area.areas(DEFAULT, grid(tmp_path, f"0.30 0.40 0.30 0.30 {comb}\n"))[0]
+    assert line.split()[5:8] == ["1.24", pitch, finger]
 
 
 @pytest.mark.parametrize("text, message", [
-    ("0.30 0.40 0.30\n", r"grid.txt:1: expected mw_w_um mw_l_um mr_w_um mr_l_um"),
-    ("# points\n0.30 0.40 0.30 0.3u\n", r"grid.txt:2: expected mw_w_um mw_l_um mr_w_um mr_l_um"),
+    ("0.30 0.40 0.30 0.30\n", r"grid.txt:1: expected mw_w_um mw_l_um mr_w_um mr_l_um comb_finger_um"),
+    ("# points\n0.30 0.40 0.30 0.30 1.4u\n", r"grid.txt:2: expected mw_w_um mw_l_um mr_w_um mr_l_um comb_finger_um"),
     ("# no points\n", r"grid.txt: no points in grid file"),
 ])
 def test_garbled_grid_fails(tmp_path, text, message):
@@ -243,11 +261,11 @@ def test_missing_grid_fails(tmp_path):
 def test_refused_point_names_its_line(tmp_path):
     # MW below the kit's minimum thick-oxide length
     with pytest.raises(sizefile.SizesError, match=r"^\S*grid.txt:2: mw_l_um 0.35 is below 0.4$"):
-        area.areas(DEFAULT, grid(tmp_path, "0.30 0.40 0.30 0.30\n0.30 0.35 0.30 0.30\n"))
+        area.areas(DEFAULT, grid(tmp_path, "0.30 0.40 0.30 0.30 1.49\n0.30 0.35 0.30 0.30 1.49\n"))
 
 
 def test_area_command_fails_on_a_refused_point(tmp_path):
-    path = grid(tmp_path, "0.30 0.40 0.30 0.30\n0.30 0.35 0.30 0.30\n")
+    path = grid(tmp_path, "0.30 0.40 0.30 0.30 1.49\n0.30 0.35 0.30 0.30 1.49\n")
     run = subprocess.run(["klayout", "-zz", "-r", os.path.join(ROOT, "layout", "area.py"), "-rd", f"sizes={DEFAULT}",
                           "-rd", f"grid={path}"], capture_output=True, text=True, timeout=120)
     assert run.returncode == 1

@@ -16,7 +16,7 @@ set vwwl_hold_v     1.2
 set sn_cap          comb
 set comb_layers     {Metal2 Metal3}
 set comb_fingers    1
-set comb_finger_um  1.49
+set comb_finger_um  1.01
 
 set wbl_layer       Metal4
 set rbl_layer       Metal5

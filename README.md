@@ -9,7 +9,9 @@ The machine needs Tcl 8.6 with tcltest, Python 3 with venv, GNU make, the IHP SG
     make          # views, layouts and sign-off of the default target gc2t_85c
     make test     # unit tests, then every target built from source and signed off
 
-`tclsh siret/siret.tcl size targets/gc2t_85c.target` is the sizing search. It walks a fixed grid of MW and MR sizes and VWWL_ON levels against the target and the specification's limits in `signoff/gc2t_85c.limits.toml`, and writes `sizes/gc2t_85c.tcl` and the predicted table `build/gc2t_85c/predicted.md`. `make NAME=gc2t_85c size` writes the sizes to `build/sizes/` instead, where sign-off holds them equal to the committed file, and `make update-sizes` copies them over it. The search runs its ngspice decks side by side, as many as `SIRET_JOBS` (by default the number of cores), and keeps the runs of its grid in `build/search/` so that a second search of the same design reruns only the decks that changed.
+`tclsh siret/siret.tcl size targets/gc2t_85c.target` is the sizing search. It walks a fixed grid of MW and MR sizes, SN finger lengths and VWWL_ON levels against the target, the specification's limits in `signoff/gc2t_85c.limits.toml` and the project's mr_stress row in `signoff/gc2t_85c.toml`, and writes `sizes/gc2t_85c.tcl` and the predicted table `build/gc2t_85c/predicted.md`. It predicts each point with the wiring of reference cells that it draws with the layout generator and extracts with our extractor, and it draws and extracts each candidate it takes through mismatch. `make NAME=gc2t_85c size` writes the sizes to `build/sizes/` instead, where sign-off holds them equal to the committed file, and `make update-sizes` copies them over it. The search runs its ngspice decks side by side, as many as `SIRET_JOBS` (by default the number of cores), and keeps the runs of its grid and its drawn cells in `build/search/` so that a second search of the same design reruns only the decks and draws that changed.
+
+`extract/capacitance.py` is our wiring capacitance extractor, written with klayout.db on the kit's Magic extraction rules (`python3 extract/capacitance.py GDS CELL NET ...` prints each net's couplings). `make NAME=gc2t_85c wiring` writes its tables of the drawn cell and array, held against Magic's extraction from `make caps`, to `build/reports/gc2t_85c_wiring.md`, which sign-off holds equal to `doc/reports/gc2t_85c_wiring.md`.
 
 `make NAME=gc2t_85c predict` runs the equation core on the committed sizes (`tclsh siret/siret.tcl predict targets/gc2t_85c.target`). It predicts the couplings, disturb step, leakage and retention at each corner into `build/gc2t_85c/core.md` and `predicted.txt`, and sign-off holds that prediction against the retention bench. `make NAME=gc2t_85c layout` builds only the layouts into `build/gds/`, with a pitch that the generator derives from the sizes and the kit's rules. `klayout -zz -r layout/area.py -rd sizes=sizes/gc2t_85c.tcl -rd grid=FILE` gives that pitch and the 8x8 array's area for a list of MW and MR sizes without drawing them, and `make extremes` draws the four corners of the sizing grid for their DRC and LVS runs. While working on a bench, `signoff sim signoff/gc2t_85c.toml read --corner tt` runs one bench on the extracted cell and prints what it measures. After a change of sizes or of the schematic writer, `make update-views` copies the views just built over the committed ones in `cells/`, and sign-off holds the two equal. `make NAME=gc2t_85c benches` writes the xschem testbenches of every bench (`tclsh siret/siret.tcl benches targets/gc2t_85c.target sizes/gc2t_85c.tcl`), netlists them into the decks that sign-off runs and draws them as SVG, all in `build/`, and `make update-benches` copies them over `benches/` and `doc/pictures/`, which sign-off also holds equal.
 
@@ -19,8 +21,9 @@ The machine needs Tcl 8.6 with tcltest, Python 3 with venv, GNU make, the IHP SG
 |---|---|
 | `targets/` | target files, one key and value a line |
 | `sizes/` | device sizes and levels of each target, written by the sizing search and read by every view |
-| `siret/` | the Tcl package: target reader, schematic writer and netlist check, the bench writer and its deck check, the equation core (coupling, leakage, retention, prediction), the sizing search in eight packages (see the sizing search in `doc/gc2t_85c.md`), the Fowler-Nordheim recomputation of Figure 7 and the count of the pattern test |
-| `layout/` | KLayout generators of the bit cell and the array, and the area of a grid of sizes |
+| `siret/` | the Tcl package: target reader, schematic writer and netlist check, the bench writer and its deck check, the equation core (coupling, leakage, retention, prediction), the sizing search in nine packages (see the sizing search in `doc/gc2t_85c.md`), the Fowler-Nordheim recomputation of Figure 7 and the count of the pattern test |
+| `layout/` | KLayout generators of the bit cell and the array, the cells of the sizing search, and the area of a grid of sizes |
+| `extract/` | our klayout.db wiring capacitance extractor, its report and comparison with Magic, and the reader of Magic's extracted netlists |
 | `cells/` | generated schematics, symbols and netlists, committed |
 | `benches/` | xschem testbenches of each target (`benches/NAME/`) and the ngspice decks netlisted from them, which signoff runs on the extracted cell and array; generated, committed |
 | `signoff/` | sign-off configuration, the locked limits and the open items |

@@ -2,19 +2,21 @@
 
 | Bench | Runs | Core-seconds | Core-seconds a run |
 |---|---|---|---|
-| write | 82 | 145 | 1.8 |
-| disturb | 90 | 146 | 1.6 |
-| read | 90 | 252 | 2.8 |
-| stress | 10 | 31 | 3.1 |
-| retention | 45 | 532 | 11.8 |
-| leakage | 5 | 4 | 0.8 |
-| pattern | 5 | 157 | 31.4 |
+| write | 82 | 93 | 1.1 |
+| disturb | 90 | 97 | 1.1 |
+| read | 90 | 125 | 1.4 |
+| stress | 10 | 14 | 1.4 |
+| retention | 45 | 264 | 5.9 |
+| leakage | 5 | 3 | 0.7 |
+| pattern | 5 | 86 | 17.2 |
 
 | Step | Core-seconds | Seconds |
 |---|---|---|
-| equation core | 36 | 36 |
-| tcl unit tests, the 100 us search among them | 345 | 225 |
-| sizing search, reusing the grid runs of the tests | 45 | 38 |
-| sizing search, every run | 197 | 76 |
-| python unit tests | 67 | 67 |
-| signoff run | 1531 | 304 |
+| equation core | 21.8 | 22 |
+| extractor, lone bit cell (SN and RBL) | 0.2 | 0 |
+| extractor, 8x8 array (xr3c3_sn with the 64 storage nodes named, RBL3 and WBL3) | 11.2 | 12 |
+| tcl unit tests, the 100 us search among them | 244.2 | 143 |
+| sizing search, reusing the grid runs of the tests | 56.8 | 32 |
+| sizing search, every run | 137.1 | 44 |
+| python unit tests | 61.4 | 62 |
+| signoff run | 897.7 | 183 |

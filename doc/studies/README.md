@@ -23,12 +23,12 @@ The first sizes file took -1.3 V from this study: the write kept four times its 
 
 ## Cost of the benches
 
-`bench_cost.sh` runs each bench through `signoff sim`, then the equation core, the unit tests, the sizing search and the whole sign-off run, under `/usr/bin/time`, and writes `doc/reports/gc2t_85c_cost.md`. `doc/budget.md` holds the figures against the CI budget.
+`bench_cost.sh` runs each bench through `signoff sim`, then the equation core, our extractor on the cell and the array, the unit tests, the sizing search and the whole sign-off run, under `/usr/bin/time`, and writes `doc/reports/gc2t_85c_cost.md`. `doc/budget.md` holds the figures against the CI budget.
 
 ## Gate fringe in the disturb step
 
 `fringe.sh` reruns the disturb bench of the last sign-off run on the extracted cell with the kit's pre-layout device parasitics put back, and writes `fringe.md`. See design-review finding 15.
 
-## The 100 us case on its own cell
+## Our extractor against Magic
 
-`retention_100.sh` draws and extracts, in a copy of the project, the point that `tests/search.test` chose for the 100 us target on the wiring of the 10 us cell, searches the 100 us target again on the wiring of that drawn cell, and writes `retention_100.md`. See the sizing search in `doc/gc2t_85c.md`.
+`extractor_magic.py` draws two Metal3 lines at two spacings, a Metal2 plate over a Metal1 plate and a lone Metal3 line, runs Magic's extraction and ours on each, and writes `extractor_magic.md`. See the wiring extractor in `doc/gc2t_85c.md`.
