@@ -116,7 +116,7 @@ build/$(NAME)/core.md: targets/$(NAME).target $(SIZES) doc/reports/$(NAME)_sn.md
 # the sizing search, written to build/sizes and compared with sizes/ by signoff
 size: build/sizes/$(NAME).tcl
 
-build/sizes/$(NAME).tcl: targets/$(NAME).target signoff/$(NAME).limits.toml benches/$(NAME)_bit_write.sp \
+build/sizes/$(NAME).tcl: targets/$(NAME).target signoff/$(NAME).toml signoff/$(NAME).limits.toml benches/$(NAME)_bit_write.sp \
 		$(SEARCH_SOURCES) | kit $(VENV)/.done
 	tclsh siret/siret.tcl size targets/$(NAME).target -sizes $@
 

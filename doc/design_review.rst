@@ -11,8 +11,8 @@ the sizing search, rows 37 to 43 a second review of the search, the equation cor
 test files after the search was built, rows 44 to 47 the faults that review found between the
 next pieces of work, and row 48 a fault found when the decks of the bench writer were run
 against the decks written before it, rows 49 to 60 the review of the search on drawn wiring
-with the comb as a grid dimension, and row 61 the failure that the first sign-off run of the
-cell it chose found. Every finding is kept here with the case that fails, how severe it is, what was done about
+with the comb as a grid dimension, row 61 the failure that the first sign-off run of the
+cell it chose found, and rows 62 to 71 a second reading of that change once it was built. Every finding is kept here with the case that fails, how severe it is, what was done about
 it, and the test or run that covers it. Where the covering part is not built yet, the row names the
 part that will bring it and the item in ``signoff/pending`` that stays open until then.
 
@@ -485,8 +485,9 @@ finding makes a row or a figure wrong, and a minor one affects a view or a claim
      - major
      - The extractor comes before the datasheet, with every patch required to apply, a
        budget for the search, a temporary folder for each draw and reuse of draws by geometry.
-     - Every patch applies to the changed generator in every sign-off run, each KLayout run of
-       the search has a folder of its own as its ``TMPDIR``, and draws are kept by geometry.
+     - Every patch applies to the changed generator in every sign-off run, each KLayout run that
+       draws cells for the search has a folder of its own as its ``TMPDIR`` (the area run has the
+       search's own folder), and draws are kept by geometry.
        The search's cost is measured in ``doc/budget.md``.
    * - 47
      - A Verilog view held by the rebuilt check cannot carry a signed-off figure, because CI
@@ -605,9 +606,10 @@ finding makes a row or a figure wrong, and a minor one affects a view or a claim
      - The search chooses on our extractor, while the prediction row and sign-off use Magic's
        extraction, so a coupling read low could pass the search and fail sign-off.
      - major
-     - None beyond the comparison. Every figure held against Magic agrees within 2.5% on the
-       signed-off cell and within 2% on the layouts of the hand calculation, and a scale taken
-       from the committed cell would tie the search to it again.
+     - None beyond the comparison. In the ``make wiring`` run of 2026-12-22 every figure held
+       against Magic agreed within 2.5% on the signed-off cell, and within 2% on the layouts of
+       the hand calculation; the test holds them to the issue's 15% and 25%. A scale taken from
+       the committed cell would tie the search to it again.
      - test_committed_cell_against_magic in ``tests/test_capacitance.py``, and
        ``doc/studies/extractor_magic.md``.
    * - 61
@@ -622,3 +624,67 @@ finding makes a row or a figure wrong, and a minor one affects a view or a claim
        stress bench. A gate row must reach its margin but does not rank the points.
      - figures-1.4, rows-3.1, rows-3.6, rows-4.1 and rows-4.2, and the sign-off run of the cell
        chosen with it.
+   * - 62
+     - The walk marked a cell as seen when the area cap left it untried, so the fallback pass,
+       which completes the largest nominal reaches where none reached, skipped it.
+     - major
+     - A cell is marked once it is completed.
+     - search-2.17 in ``tests/search.test``.
+   * - 63
+     - A label on two separate nets (a broken via between two labelled pieces) gave the table of
+       one piece, chosen by the order of the nets.
+     - major
+     - Two nets with one label stop the extractor with the GDS and the label.
+     - test_label_on_two_nets_fails in ``tests/test_capacitance.py``.
+   * - 64
+     - Two targets on one net (SN shorted to RBL) gave two equal tables, and the SN table had no
+       RBL row, which the search reads as 0 fF.
+     - major
+     - Two targets on one net stop the extractor.
+     - test_two_targets_on_one_net_fail.
+   * - 65
+     - The sizes file did not depend on ``signoff/NAME.toml``, which now holds the mr_stress row, so
+       a change of that row left a stale sizes file that the rebuilt check would pass.
+     - major
+     - The Makefile rule of the sizes file depends on it.
+     - The Makefile.
+   * - 66
+     - The fallback ranking put candidates that missed on their own wiring, with a nominal reach
+       and no samples, beside candidates that ran their samples, and a kept candidate without a
+       retention figure stopped the predicted table.
+     - major
+     - Candidates that ran their samples are ranked first, those that missed only where none ran,
+       and the table writes "not worked out" for a row without a figure.
+     - search-2.16 and search-2.18.
+   * - 67
+     - A capacitance rule without the ``default`` prefix, or one under ``variants *``, was skipped
+       without a word.
+     - minor
+     - ``variants *`` counts as the nominal variant, and a capacitance rule of another form there
+       stops the extractor with the file and line. The kit's rules use only the default forms.
+     - test_rule_without_default_fails.
+   * - 68
+     - The errors of the limits reader named the top file but not the line, even for a row of the
+       included limits file.
+     - minor
+     - Each row keeps the file and line of its name, and the errors give them, both places for a
+       row given twice.
+     - rows-3.6 and rows-3.7 in ``tests/rows.test``.
+   * - 69
+     - The stamp of a kept cell did not cover the klayout module of the virtual environment that
+       extracts, and a failing ``klayout -v`` was reported as a checksum failure.
+     - minor
+     - The stamp holds the module's version, and each failure is reported as itself.
+     - drawn-2.3.
+   * - 70
+     - Equal SN wiring totals left the choice of the bracketing cells to the order of
+       ``layout/area.py``'s output.
+     - minor
+     - Equal totals fall to the cell key that sorts first.
+     - search-11.1.
+   * - 71
+     - A held coupling missing from Magic's table was taken as 0 fF, and the comparison stopped on
+       a division by zero without naming a report.
+     - minor
+     - A missing or zero Magic figure stops the comparison with the report and the coupling.
+     - test_magic_table_without_a_held_coupling_fails.

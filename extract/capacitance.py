@@ -69,6 +69,10 @@ GDS = {"Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0), "NWel
        "Metal5": (67, 0), "TopMetal1": (126, 0), "TopMetal2": (134, 0)}
 TEXT = 25
 
+# capacitance rules of Magic's extract section without the default prefix, which this file
+# does not read, so that a kit that used them fails instead of losing a coupling
+CAPACITANCE = ("areacap", "perimc", "sidewall", "overlap", "sideoverlap", "fringeshieldhalo")
+
 SUBSTRATE = "substrate"
 NUMBER = r"[+-]?[0-9]+(\.[0-9]*)?([eE][+-]?[0-9]+)?"
 
@@ -118,14 +122,18 @@ def read_rules(path):
         if section != "extract":
             continue
         if words[0] == "variants":
-            nominal = "()" in " ".join(words[1:]).replace(" ", "").split(",") or words[1:] == ["()"]
+            nominal = words[1:] == ["*"] or "()" in "".join(words[1:]).split(",")
             continue
         if words[0] == "sidehalo":
             rules.halo = value(words, 1, where, text)
             continue
         if words[0] == "units" and words[1:] != ["microns"]:
             raise CapacitanceError(f"{where}: units {' '.join(words[1:])}, expected microns")
-        if not nominal or not words[0].startswith("default"):
+        if not nominal:
+            continue
+        if words[0] in CAPACITANCE:
+            raise CapacitanceError(f"{where}: {words[0]} is a capacitance rule this extractor does not read")
+        if not words[0].startswith("default"):
             continue
         kind = words[0]
         if kind in ("defaultareacap", "defaultperimeter"):
@@ -294,6 +302,8 @@ class Nets:
         found = [net.cluster_id for net in self.circuit.each_net() if net.name == label]
         if not found:
             raise CapacitanceError(f"{where}: no net {label} in {self.cell.name} of {self.path}")
+        if len(found) > 1:
+            raise CapacitanceError(f"{where}: {len(found)} separate nets are labelled {label} in {self.cell.name} of {self.path}")
         return found[0]
 
     def describe(self, net):
@@ -560,6 +570,8 @@ def couplings(gds, cell_name, targets, names=(), rules_path=None):
     wanted = []
     for spec in targets:
         name, net = resolve(nets, spec, f"{gds} {cell_name}")
+        if net in named:
+            raise CapacitanceError(f"{gds} {cell_name}: targets {named[net]} and {name} are one net")
         named[net] = name
         wanted.append((name, net))
     for spec in names:

@@ -106,8 +106,12 @@ def compare(magic_path, own_path):
         own, own_total = read_table(own_path, table)
         if figure == "total":
             pair = (magic_total, own_total)
+        elif figure not in magic or magic[figure] <= 0:
+            raise TableError(f"{magic_path}: the table of {table} has no coupling to {figure}")
         else:
-            pair = (magic.get(figure, 0.0), own.get(figure, 0.0))
+            pair = (magic[figure], own.get(figure, 0.0))
+        if pair[0] <= 0:
+            raise TableError(f"{magic_path}: the table of {table} has a total of {pair[0]:.4f} fF")
         rows.append((table, figure, *pair, bound))
     for table in sorted({table for table, _, _ in HELD}):
         magic, _ = read_table(magic_path, table)

@@ -27,7 +27,8 @@ proc ::siret::drawn::key {cell} {
         [dict get $cell mr_w_um] [dict get $cell mr_l_um] [dict get $cell comb_finger_um]
 }
 
-# Checksums of the generator, the extractor, the kit's rules and PCells and KLayout's version
+# Checksums of the generator, the extractor, the kit's rules and PCells, and the versions of
+# KLayout and of the klayout module that extracts
 proc ::siret::drawn::Stamp {} {
     global env
     variable root
@@ -40,10 +41,16 @@ proc ::siret::drawn::Stamp {} {
     set files [lmap source $sources {file join $root $source}]
     lappend files [file join $kit magic ihp-sg13g2-extract.tech]
     lappend files {*}[lsort [glob -nocomplain -directory [file join $kit klayout python sg13g2_pycell_lib] -types f *.py *.json */*.py]]
-    if {[catch {exec md5sum {*}$files} sums] || [catch {exec klayout -zz -v} version]} {
+    if {[catch {exec md5sum {*}$files} sums]} {
         Fail STAMP $root "cannot take the checksums of the generator and the kit: $sums"
     }
-    set stamp "[string trim $version]\n[string map [list $root/ {} $kit/ {}] $sums]"
+    if {[catch {exec klayout -zz -v} version]} {
+        Fail STAMP $root "cannot read KLayout's version: $version"
+    }
+    if {[catch {exec [Python] -c "import klayout; print(klayout.__version__)"} module]} {
+        Fail STAMP $root "cannot read the version of the klayout module of [Python]: $module"
+    }
+    set stamp "[string trim $version]\nklayout module [string trim $module]\n[string map [list $root/ {} $kit/ {}] $sums]"
     return $stamp
 }
 

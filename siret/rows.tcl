@@ -41,7 +41,7 @@ proc ::siret::rows::limits {file} {
                     set name [dict get $current name]
                     if {[dict exists $rows $name] || $name eq "area"} {
                         if {[dict exists $found $name]} {
-                            Fail LIMITS $source "row $name is given twice"
+                            Fail LIMITS [dict get $current at] "row $name is given twice, first at [dict get $found $name at]"
                         }
                         dict set found $name $current
                     }
@@ -52,6 +52,7 @@ proc ::siret::rows::limits {file} {
             }
             if {[regexp {^name\s*=\s*"([^"]*)"$} $line -> name]} {
                 dict set current name $name
+                dict set current at $source:$number
             } elseif {[regexp {^(min|max)\s*=\s*(\S+)$} $line -> key value]} {
                 if {![regexp {^[+-]?[0-9]+(\.[0-9]*)?([eE][+-]?[0-9]+)?$} $value]} {
                     Fail LIMITS $source:$number "$key $value is not a number"
@@ -75,14 +76,15 @@ proc ::siret::rows::limits {file} {
         }
         set spec [dict get $found $name]
         set sense [dict get $row sense]
+        set at [dict get $spec at]
         if {![dict exists $spec $sense]} {
-            Fail LIMITS $file "row $name has no $sense"
+            Fail LIMITS $at "row $name has no $sense"
         }
         if {![dict exists $spec figure] || [dict get $spec figure] ne [dict get $row figure]} {
-            Fail LIMITS $file "row $name does not hold [dict get $row figure]"
+            Fail LIMITS $at "row $name does not hold [dict get $row figure]"
         }
         if {[dict exists $row supply] && (![dict exists $spec supply] || [dict get $spec supply] != [dict get $row supply])} {
-            Fail LIMITS $file "row $name is not held at [dict get $row supply] V, where the search predicts it"
+            Fail LIMITS $at "row $name is not held at [dict get $row supply] V, where the search predicts it"
         }
         dict set limits $name [dict get $spec $sense]
     }

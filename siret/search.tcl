@@ -124,10 +124,11 @@ proc ::siret::search::Wirings {model fingers} {
         set wiring [::siret::drawn::modelled $model $sizes]
         dict set wirings $cell $wiring
         set total [tcl::mathop::+ {*}[dict values [dict get $wiring wires]]]
-        if {$least eq {} || $total < [lindex $least 1]} {
+        # equal totals fall to the cell that sorts first, whatever order area.py gave
+        if {$least eq {} || $total < [lindex $least 1] || ($total == [lindex $least 1] && $cell < [lindex $least 0])} {
             set least [list $cell $total]
         }
-        if {$most eq {} || $total > [lindex $most 1]} {
+        if {$most eq {} || $total > [lindex $most 1] || ($total == [lindex $most 1] && $cell < [lindex $most 0])} {
             set most [list $cell $total]
         }
     }
@@ -250,9 +251,10 @@ proc ::siret::search::drawn_point {candidate} {
 # nominally on its drawn wiring ("completed" 0) spends no try, though at
 # most MISSES of them are drawn, and a candidate that draws the same cell
 # at the same level as one already completed is passed over. Where none
-# reaches, the rest of the tries go to the largest nominal least reaches, and of all completed candidates
-# the largest overall least reach is kept, one that meets every limit
-# first. Returns {chosen tried untried reached missed}, MISSED being the
+# reaches, the rest of the tries go to the largest nominal least reaches,
+# and of the candidates that ran their samples (of those that missed on
+# their own wiring where none did) the largest overall least reach is
+# kept, one that meets every limit first. Returns {chosen tried untried reached missed}, MISSED being the
 # completions that missed on their drawn wiring, in the order they came.
 proc ::siret::search::walk {candidates complete tries areaTries {misses Inf}} {
     set tried {}
@@ -265,11 +267,8 @@ proc ::siret::search::walk {candidates complete tries areaTries {misses Inf}} {
         if {![dict get $candidate meets] || [dict get $candidate least] < 1} {
             break
         }
-        if {[dict exists $candidate cell]} {
-            if {[dict get $candidate cell] in $seen} {
-                continue
-            }
-            lappend seen [dict get $candidate cell]
+        if {[dict exists $candidate cell] && [dict get $candidate cell] in $seen} {
+            continue
         }
         set area [format %.4f [dict get $candidate area]]
         if {$count >= $tries || ([dict exists $perArea $area] && [dict get $perArea $area] >= $areaTries)} {
@@ -278,6 +277,9 @@ proc ::siret::search::walk {candidates complete tries areaTries {misses Inf}} {
         }
         set candidate [{*}$complete $candidate [llength $tried]]
         lappend tried $candidate
+        if {[dict exists $candidate cell]} {
+            lappend seen [dict get $candidate cell]
+        }
         if {[dict exists $candidate completed] && ![dict get $candidate completed]} {
             if {[incr passed] >= $misses} {
                 break
@@ -314,7 +316,11 @@ proc ::siret::search::walk {candidates complete tries areaTries {misses Inf}} {
         }
     }
     set missed [Missed $tried]
-    set ranked [lsort -command [namespace current]::ByOverall $tried]
+    set completed [lmap candidate $tried {
+        if {[dict exists $candidate completed] && ![dict get $candidate completed]} continue
+        set candidate
+    }]
+    set ranked [lsort -command [namespace current]::ByOverall [expr {$completed ne {} ? $completed : $tried}]]
     foreach candidate $ranked {
         if {[dict get $candidate meets_all]} {
             return [list $candidate $count $untried 0 $missed]
@@ -525,6 +531,11 @@ proc ::siret::search::write_table {file targetName name result limits} {
         "| Row | Limit | Bar with margin | Nominal worst | At | Worst of $samples samples | At | Transient | Reach |" \
         "|---|---|---|---|---|---|---|---|---|"
     foreach row [dict keys $rows] {
+        if {![dict exists $chosen worst $row]} {
+            # a point that misses another row nominally has no retention worked out
+            lappend lines "| $row | | | not worked out | | | | | |"
+            continue
+        }
         lassign [dict get $chosen worst $row] condition figure
         set limit [dict get $limits $row]
         set margin [dict get $rows $row margin]
@@ -551,11 +562,13 @@ proc ::siret::search::write_table {file targetName name result limits} {
     set minimum [dict get $result minimum]
     if {$minimum ne {}} {
         set length [dict get $minimum point mw_l_um]
-        lassign [dict get $minimum worst retention] condition figure
         if {$length == [dict get $point mw_l_um]} {
             lappend lines "MW is at the kit's minimum length of $length um, so the retention with MW at its minimum is the one above."
-        } else {
+        } elseif {[dict exists $minimum worst retention]} {
+            lassign [dict get $minimum worst retention] condition figure
             lappend lines "With MW at the kit's minimum length of $length um the shortest retention would be [Figure retention $figure] at [::siret::tables::describe $condition]."
+        } else {
+            lappend lines "With MW at the kit's minimum length of $length um the point misses another row, so its retention was not worked out."
         }
     }
 

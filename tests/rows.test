@@ -93,7 +93,21 @@ namespace eval ::rowsTest {
 
     test rows-3.6 {an mr_stress row held at another supply stops the search} -body {
         outcome {::siret::rows::limits [case search_limits_stress_supply.toml]}
-    } -match glob -result {{SIRET ROWS LIMITS} {*search_limits_stress_supply.toml: row mr_stress is not held at 1.32 V, where the search predicts it}}
+    } -match glob -result {{SIRET ROWS LIMITS} {*search_limits_stress_supply.toml:26: row mr_stress is not held at 1.32 V, where the search predicts it}}
+
+    test rows-3.7 {a row given in the included limits and again in the file names both lines} -body {
+        variable work
+        file mkdir [file join $work twice signoff]
+        set limits [file join $work twice signoff twice.limits.toml]
+        set channel [open $limits w]
+        puts $channel "\[\[spec\]\]\nname = \"write\"\nfigure = \"write.t_write_ns\"\nmax = 2"
+        close $channel
+        set toml [file join $work twice signoff twice.toml]
+        set channel [open $toml w]
+        puts $channel "include = \"signoff/twice.limits.toml\"\n\n\[\[spec\]\]\nname = \"write\"\nfigure = \"write.t_write_ns\"\nmax = 3"
+        close $channel
+        outcome {::siret::rows::limits $toml}
+    } -match glob -result {{SIRET ROWS LIMITS} {*twice.toml:4: row write is given twice, first at *twice.limits.toml:2}}
 
     # gate rows
     test rows-4.1 {a gate row takes no part in the least reach, in either order} -body {

@@ -107,6 +107,18 @@ namespace eval ::searchTest {
         list [dict get $chosen index] $tried $untried $reached [llength $missed]
     } -result {2 0 0 0 2}
 
+    test search-2.17 {a cell left untried by the area cap is completed when no candidate reaches} -body {
+        walked [list [drawnPoint 1 230.0 2.0 a] [drawnPoint 2 230.0 1.9 b] [drawnPoint 3 240.0 1.8 c]] \
+            {1 {completed 1 meets_all 1 overall 0.5} 2 {completed 1 meets_all 1 overall 0.7}
+             3 {completed 1 meets_all 1 overall 0.6}} 12 1
+    } -result {2 3 1 0}
+
+    test search-2.18 {a candidate that ran its samples is kept before one that missed on its own wiring, in either order} -body {
+        set outcomes {1 {completed 0 meets_all 0 overall 0.9} 2 {completed 1 meets_all 0 overall 0.5}}
+        list [walked [list [drawnPoint 1 230.0 0.8 a] [drawnPoint 2 230.0 0.7 b]] $outcomes] \
+            [walked [list [drawnPoint 2 230.0 0.8 b] [drawnPoint 1 230.0 0.7 a]] $outcomes]
+    } -result {{2 1 0 0} {2 1 0 0}}
+
     test search-2.14 {a candidate that draws a cell already tried at its level is passed over} -body {
         walked [list [drawnPoint 1 230.0 2.0 a] [drawnPoint 2 230.0 2.0 a] [drawnPoint 3 240.0 1.8 c]] \
             {1 {completed 1 meets_all 0 overall 0.9} 2 {completed 1 meets_all 1 overall 1.5}

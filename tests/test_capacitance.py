@@ -163,10 +163,12 @@ def test_inner_cell_names_its_neighbours(drawn):
     assert column["xr3c3_sn"] == pytest.approx(column["xr4c3_sn"], rel=0.05)
 
 
-def sn_report(path, value):
+def sn_report(path, value, couplings=("RBL", "WBL")):
     rest = "".join(f"\n| {name} to | fF |\n|---|---|\n| VDD | 1.0000 |\n| total | 1.0000 |\n"
                    for name in ("xr3c3_sn", "RBL"))
-    path.write_text(f"| sn to | fF |\n|---|---|\n| VDD | {value:.4f} |\n| total | {value:.4f} |\n" + rest)
+    rows = "".join(f"| {name} | 0.1000 |\n" for name in couplings)
+    vdd = value - 0.1 * len(couplings)
+    path.write_text(f"| sn to | fF |\n|---|---|\n| VDD | {vdd:.4f} |\n{rows}| total | {value:.4f} |\n" + rest)
     return str(path)
 
 
@@ -254,6 +256,37 @@ def test_garbled_rule_line_names_file_and_line(tmp_path):
     gds = write_gds(tmp_path / "one.gds", [("Metal3", 0, 0, 10, 0.2, "A")])
     with pytest.raises(capacitance.CapacitanceError, match=rf"garbled\.tech:{number + 1}: expected a number"):
         capacitance.couplings(gds, "t", ["A"], rules_path=str(rules))
+
+
+def test_rule_without_default_fails(tmp_path):
+    # a capacitance rule of another form in the nominal variant must not be dropped unread
+    lines = open(RULES).read().splitlines()
+    number = next(n for n, text in enumerate(lines) if re.match(r"^\s*defaultareacap\s+allm3\s", text))
+    lines.insert(number + 1, " sideoverlap allm3 metal3 allm2 metal2 40")
+    rules = tmp_path / "plain.tech"
+    rules.write_text("\n".join(lines) + "\n")
+    gds = write_gds(tmp_path / "one.gds", [("Metal3", 0, 0, 10, 0.2, "A")])
+    with pytest.raises(capacitance.CapacitanceError,
+                       match=rf"plain\.tech:{number + 2}: sideoverlap is a capacitance rule this extractor does not read"):
+        capacitance.couplings(gds, "t", ["A"], rules_path=str(rules))
+
+
+def test_label_on_two_nets_fails(tmp_path):
+    gds = write_gds(tmp_path / "two.gds", [("Metal3", 0, 0, 10, 0.2, "A"), ("Metal3", 0, 1.2, 10, 1.4, "A")])
+    with pytest.raises(capacitance.CapacitanceError, match=r"2 separate nets are labelled A in t"):
+        capacitance.couplings(gds, "t", ["A"])
+
+
+def test_two_targets_on_one_net_fail(tmp_path):
+    gds = write_gds(tmp_path / "one.gds", [("Metal3", 0, 0, 10, 0.2, "A")])
+    with pytest.raises(capacitance.CapacitanceError, match=r"targets A and S are one net"):
+        capacitance.couplings(gds, "t", ["A", "S=Metal3:5,0.1"])
+
+
+def test_magic_table_without_a_held_coupling_fails(tmp_path):
+    magic = sn_report(tmp_path / "magic.md", 1.0, couplings=("WBL",))
+    with pytest.raises(tables.TableError, match=r"magic\.md: the table of sn has no coupling to RBL"):
+        wiring.compare(magic, magic)
 
 
 def test_missing_rules_fail(tmp_path):

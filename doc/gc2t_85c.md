@@ -226,7 +226,7 @@ The array area and the drawn finger of each point come from `layout/area.py` in 
 
 The search draws its own cells with the layout generator and extracts them with our extractor (see Wiring extractor). It reads no Magic report. `siret/drawn.tcl` draws a list of cells in one KLayout run (`layout/cells.py`) with a temporary folder of its own, extracts them in one Python run (`extract/wiring.py cells`) and keeps each cell in `build/search/gc2t_85c/cells/`, under its device sizes and drawn finger. A cell is drawn in a scratch folder and renamed into place once its report is written, and it is kept for the next search while its sizes file and a stamp of checksums (the generator and extractor sources, the kit's Magic rules and PCell library, and KLayout's version) are unchanged.
 
-Six reference cells are drawn at the grid's smallest devices, one at each comb length and one at the longest finger any point draws (1.78 um, MW 1.00 um with MR 0.30 um). Eleven more each differ from the smallest devices in one size alone (two MW widths, five MW lengths, two MR widths and two MR lengths), drawn with the longest comb length. A point takes its SN and RBL wiring, terminal by terminal, on the straight line between the two references nearest to its drawn finger, plus the difference that each of its sizes made in its own cell. MR's width matters most: at 0.50 um it adds 8% to SN's wiring and 18% to its coupling to RBL. The search stops if the smallest devices draw a comb length longer than asked, which would put a reference at the wrong finger. Points that draw the same cell at the same VWWL_ON share their figures.
+Six reference cells are drawn at the grid's smallest devices, one at each comb length and one at the longest finger any point draws (1.78 um, MW 1.00 um with MR 0.30 um). Eleven more each differ from the smallest devices in one size alone (two MW widths, five MW lengths, two MR widths and two MR lengths), drawn with the longest comb length. A point takes its SN wiring, terminal by terminal, on the straight line between the two references nearest to its drawn finger, plus the difference that each of its sizes made in its own cell. Its RBL wiring enters only through the read decks, which run at the wiring of the two cells that bracket the grid. MR's width matters most: in the cells that the search run of 2026-12-22 drew with the 1.37 um finger, 0.50 um instead of 0.30 um added 8% to SN's wiring and 18% to its coupling to RBL. The search stops if the smallest devices draw a comb length longer than asked, which would put a reference at the wrong finger. Points that draw the same cell at the same VWWL_ON share their figures.
 
 ### Batched decks
 
