@@ -524,8 +524,8 @@ finding makes a row or a figure wrong, and a minor one affects a view or a claim
      - Cells are drawn in a scratch folder ``KEY.part``, by a KLayout process of its own with
        its own ``TMPDIR``, and renamed into place only after the extractor has written the
        report. Two searches of one design at the same time still share ``build/search/NAME``;
-       CI and the Makefile run them one after another, and nothing guards against two run
-       by hand.
+       CI and the Makefile run them one after another, and nothing guards against two started
+       at once outside them.
      - drawn-2.4 (a cell the generator refuses leaves no kept cell).
    * - 51
      - Keyed by the sizes text, one cell would be drawn again for every VWWL_ON level and for each
@@ -553,7 +553,7 @@ finding makes a row or a figure wrong, and a minor one affects a view or a claim
        adds each size's difference, after the first model, with the references alone, put the
        drawn SN wiring of MR 0.30/0.30 um cells 1.7% to 1.8% above it and sent the first 100 us
        search through 102 drawn cells. The finger table gives each best point's SN wiring as
-       modelled and as drawn, now within 0.1%. How two sizes act together is left out.
+       modelled and as drawn, within 0.1% in the search run of ``make size`` on 2026-12-22. How two sizes act together is left out.
      - The finger table of the search run in ``doc/gc2t_85c.md``.
    * - 54
      - The references are lone cells, and an inner array cell also couples to its neighbours'
@@ -586,7 +586,8 @@ finding makes a row or a figure wrong, and a minor one affects a view or a claim
        longer comb mixes in the deck's own WWL wiring and load.
      - minor
      - As for finding 56, a candidate's steps come from its own decks. For the chosen cell the
-       drawn least reach was 2.032 against 1.916 modelled.
+       drawn least reach was 2.032 against 1.940 modelled in the search run of ``make size`` on
+       2026-12-22.
      - The predicted table of ``make size``.
    * - 58
      - Nothing checked that a point's SN load lay between the write decks' 1.5 fF and 3.5 fF.
@@ -621,7 +622,7 @@ finding makes a row or a figure wrong, and a minor one affects a view or a claim
      - mr_stress became a gate row of the search: the held 1 at 1.32 V plus RBL's rise times
        P_RBL, from the coupling table of the point, with a margin of 1.01. It predicted 1.5131 V
        for that cell and 1.4725 V for the 1.49 um cell, against 1.5148 V and 1.474 V from the
-       stress bench. A gate row must reach its margin but does not rank the points.
+       stress bench in the sign-off runs of both cells on 2026-12-22. A gate row must reach its margin but does not rank the points.
      - figures-1.4, rows-3.1, rows-3.6, rows-4.1 and rows-4.2, and the sign-off run of the cell
        chosen with it.
    * - 62

@@ -78,10 +78,7 @@ def main():
     if not sizes_path or not out:
         raise bitcell.LayoutError("usage: klayout -zz -r layout/array.py -rd sizes=sizes/NAME.tcl -rd out=FILE.gds")
     layout, top, geometry = build(sizes_path)
-    os.makedirs(os.path.dirname(out) or ".", exist_ok=True)
-    partial = out + ".part.gds"
-    layout.write(partial)
-    os.replace(partial, out)
+    bitcell.write_gds(layout, out)
     box = top.dbbox()
     print(f"{top.name}: {box.width():.3f} um by {box.height():.3f} um, {box.area():.2f} um2, "
           f"{box.area() / (ROWS * COLUMNS):.3f} um2 a bit")

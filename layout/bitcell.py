@@ -372,16 +372,21 @@ def build(sizes_path):
     return layout, top, geometry
 
 
+def write_gds(layout, out):
+    """Written under a partial name and renamed, so that a failed run leaves no GDS behind."""
+    os.makedirs(os.path.dirname(out) or ".", exist_ok=True)
+    partial = out + ".part.gds"
+    layout.write(partial)
+    os.replace(partial, out)
+
+
 def main():
     sizes_path = globals().get("sizes")
     out = globals().get("out")
     if not sizes_path or not out:
         raise LayoutError("usage: klayout -zz -r layout/bitcell.py -rd sizes=sizes/NAME.tcl -rd out=FILE.gds")
     layout, top, geometry = build(sizes_path)
-    os.makedirs(os.path.dirname(out) or ".", exist_ok=True)
-    partial = out + ".part.gds"
-    layout.write(partial)
-    os.replace(partial, out)
+    write_gds(layout, out)
     area = top.dbbox().area()
     print(f"{top.name}: {top.dbbox().width():.3f} um by {top.dbbox().height():.3f} um, {area:.3f} um2")
 

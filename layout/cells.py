@@ -18,10 +18,7 @@ def main():
         raise bitcell.LayoutError("usage: klayout -zz -r layout/cells.py -rd list=FILE")
     for _, (sizes_path, out) in sizefile.read_rows(path, "SIZES OUT", "cell list", "cells"):
         layout, top, _ = bitcell.build(sizes_path)
-        os.makedirs(os.path.dirname(out) or ".", exist_ok=True)
-        partial = out + ".part.gds"
-        layout.write(partial)
-        os.replace(partial, out)
+        bitcell.write_gds(layout, out)
         print(f"{top.name}: {out}")
 
 

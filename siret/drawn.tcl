@@ -2,6 +2,7 @@
 
 package require Tcl 8.6
 package require siret::spice
+package require siret::grid
 package require siret::coupling
 package require siret::retention
 package provide siret::drawn 0.1
@@ -81,7 +82,6 @@ proc ::siret::drawn::Python {} {
 # are drawn in one KLayout run and extracted in one Python run, each in a
 # scratch folder renamed into place once its report is written.
 proc ::siret::drawn::reports {template cells folder} {
-    global env
     variable root
     file mkdir $folder
     set stamp [Stamp]
@@ -121,9 +121,7 @@ proc ::siret::drawn::reports {template cells folder} {
     file mkdir [file join $work tmp]
     Write [file join $work draw.txt] [join $draws \n]
     Write [file join $work extract.txt] [join $extractions \n]
-    set klayout [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech klayout]
-    if {[catch {exec env KLAYOUT_PATH=$klayout TMPDIR=[file join $work tmp] PDK=ihp-sg13g2 \
-            klayout -zz -r [file join $root layout cells.py] -rd list=[file join $work draw.txt] 2>@1} output]} {
+    if {[catch {::siret::grid::klayout cells.py [file join $work tmp] list [file join $work draw.txt]} output]} {
         Fail DRAW [file join $work draw.txt] "the layout generator failed: [string trim $output]"
     }
     if {[catch {exec [Python] [file join $root extract wiring.py] cells [file join $work extract.txt] 2>@1} output]} {

@@ -25,7 +25,6 @@ proc ::siret::figures::Fail {kind where message} {
 # retention over the longest hold is Inf. With LIMITS, the retention of a
 # point that misses another row is left out.
 proc ::siret::figures::figures {grid tables target wires point {limits ""}} {
-    variable ::siret::tables::writeCaps
     lassign [::siret::grid::indices $grid $point] mwIndex mrIndex k
     set supply [dict get $target supply]
     set hold $supply
@@ -45,7 +44,6 @@ proc ::siret::figures::figures {grid tables target wires point {limits ""}} {
     }
 
     # write, with SN's capacitance other than MW's between the two of the deck
-    lassign $writeCaps low high
     dict for {condition writes} [dict get $tables writes] {
         set load [::siret::tables::write_load [dict get $tables devices $condition] $wires $mrIndex]
         set weight [write_weight $load $point]

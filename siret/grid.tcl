@@ -4,7 +4,7 @@ package require Tcl 8.6
 package provide siret::grid 0.1
 
 namespace eval ::siret::grid {
-    namespace export points mw_sizes mr_sizes indices describe cell areas
+    namespace export points mw_sizes mr_sizes indices describe cell areas klayout
 
     variable grid [dict create \
         mw_w_um   {0.30 0.40 0.50} \
@@ -86,8 +86,6 @@ proc ::siret::grid::cell {point} {
 # {bits N areas {{mwW mwL mrW mrL comb} um2 ...} fingers {{...} um ...}}.
 # SIZES is a sizes file that gives the other settings.
 proc ::siret::grid::areas {grid sizes folder} {
-    global env
-    variable root
     file mkdir $folder
     set lines {}
     foreach mw [mw_sizes $grid] {
@@ -104,15 +102,26 @@ proc ::siret::grid::areas {grid sizes folder} {
 
     set temporary [file join $folder tmp]
     file mkdir $temporary
-    set klayout [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech klayout]
-    if {[catch {
-        exec env KLAYOUT_PATH=$klayout TMPDIR=[file normalize $temporary] PDK=ihp-sg13g2 \
-            klayout -zz -r [file join $root layout area.py] -rd sizes=[file normalize $sizes] \
-            -rd grid=[file normalize $gridFile] 2>@1
-    } output]} {
+    if {[catch {klayout area.py $temporary sizes [file normalize $sizes] grid [file normalize $gridFile]} output]} {
         Fail AREA $gridFile "the layout generator refused the grid: [string trim $output]"
     }
     ParseAreas $output $gridFile $lines
+}
+
+# Output of the script SCRIPT of layout/ run by KLayout in batch on the
+# kit's technology with its variables ARGS (name value ...), its temporary
+# files in TEMPORARY, since the kit's PCell library writes them under
+# fixed names; an error carries the output
+proc ::siret::grid::klayout {script temporary args} {
+    global env
+    variable root
+    set options {}
+    foreach {name value} $args {
+        lappend options -rd $name=$value
+    }
+    exec env KLAYOUT_PATH=[file join $env(PDK_ROOT) ihp-sg13g2 libs.tech klayout] \
+        TMPDIR=[file normalize $temporary] PDK=ihp-sg13g2 \
+        klayout -zz -r [file join $root layout $script] {*}$options 2>@1
 }
 
 # Bits and areas from the output of layout/area.py for the grid file

@@ -93,17 +93,23 @@ proc ::siret::search::evaluate {grid tables upper wirings lower higher target li
         }
         lassign [dict get $byCell $cell] wires pointTables
         set figures [::siret::figures::figures $grid $pointTables $target $wires $point $limits]
-        set worst [::siret::rows::worst $figures]
-        lassign [::siret::rows::judge $worst $limits] reaches meets
-        set meets [expr {$meets && [dict get $areas $key] <= [dict get $limits area]}]
-        lassign [::siret::rows::least $reaches] binding value
-        set candidate [dict create index $index point $point area [dict get $areas $key] finger $finger cell $same \
-            wires $wires figures $figures worst $worst reaches $reaches meets $meets least $value binding $binding]
+        set candidate [dict merge [dict create index $index point $point area [dict get $areas $key] finger $finger \
+            cell $same wires $wires] [Judge $figures [dict get $areas $key] $limits]]
         dict set byPoint $same $candidate
         lappend candidates $candidate
         incr index
     }
     return $candidates
+}
+
+# A point's figures judged against the limits and the area row:
+# {figures worst reaches meets least binding}
+proc ::siret::search::Judge {figures area limits} {
+    set worst [::siret::rows::worst $figures]
+    lassign [::siret::rows::judge $worst $limits] reaches meets
+    lassign [::siret::rows::least $reaches] binding value
+    dict create figures $figures worst $worst reaches $reaches \
+        meets [expr {$meets && $area <= [dict get $limits area]}] least $value binding $binding
 }
 
 # Modelled wiring of every cell of the grid, by its four sizes and drawn
@@ -380,14 +386,13 @@ proc ::siret::search::Complete {candidate grid target models limits sizes bench 
         [file join $cells [::siret::drawn::key $cell] decks] $workers 1]
     set point [dict merge [dict get $candidate point] $cell]
     set figures [::siret::figures::figures $own $tables $target $wires $point $limits]
-    set worst [::siret::rows::worst $figures]
-    lassign [::siret::rows::judge $worst $limits] reaches meets
-    set meets [expr {$meets && [dict get $candidate area] <= [dict get $limits area]}]
-    lassign [::siret::rows::least $reaches] binding value
     dict set candidate modelled [dict create least [dict get $candidate least] wires [dict get $candidate wires]]
-    set candidate [dict replace $candidate wires $wires report $report figures $figures worst $worst \
-        reaches $reaches meets $meets least $value binding $binding samples {} confirmed {} \
-        sample_reaches {} confirm_reaches {}]
+    set candidate [dict merge $candidate [Judge $figures [dict get $candidate area] $limits] \
+        [dict create wires $wires report $report samples {} confirmed {} sample_reaches {} confirm_reaches {}]]
+    set reaches [dict get $candidate reaches]
+    set meets [dict get $candidate meets]
+    set value [dict get $candidate least]
+    set binding [dict get $candidate binding]
     if {!$meets} {
         return [dict replace $candidate completed 0 meets_all 0 overall $value overall_binding $binding all_reaches $reaches]
     }

@@ -29,7 +29,7 @@ CI must finish within 60 minutes on a machine that may have only 2 cores, so eve
 
 The whole sign-off run of gc2t_85c (DRC, LVS, extraction, every row, and the faults sn_open_lvs, sn_open_pattern, wwl_overlap and write_l_min) took 898 core-seconds, 15.0 core-minutes, and 183 s on the 8 cores. The faults are not timed apart. The figures vary with the load of the machine, whose 8 cores run two threads each, by up to 60% between runs of the same decks: the same script measured 1531 core-seconds for the sign-off run of the cell with the 1.49 um finger earlier on 2026-12-22 and 31.4 core-seconds a pattern run against 17.2 here.
 
-The extractor reads the lone cell in 0.2 core-seconds and the array in 11.2, most of it the Python loop over the edges of the long bit lines of column 3. The search draws its 17 model cells in one KLayout run and extracts them in one Python run, which took 7 core-seconds (4.6 s) with no kept cell in a run by hand on 2026-12-22 (`tclsh` on `::siret::drawn::model` alone), and each candidate adds one draw and the decks of its cell at every VWWL_ON level.
+The extractor reads the lone cell in 0.2 core-seconds and the array in 11.2, most of it the Python loop over the edges of the long bit lines of column 3. The search draws its 17 model cells in one KLayout run and extracts them in one Python run, which took 7 core-seconds (4.6 s) with no kept cell when `::siret::drawn::model` alone was run under `tclsh` on 2026-12-22, and each candidate adds one draw and the decks of its cell at every VWWL_ON level.
 
 A sizing search that runs every deck and draws every cell costs 137 core-seconds, 2.3 core-minutes, inside its bound of 5 core-minutes a target. It walks 6480 points where it walked 1296, but points that draw the same cell share their figures and the retention integral runs only for points that meet the other rows, which the mr_stress gate makes fewer. The search keeps its grid runs and drawn cells in `build/search/gc2t_85c/` and reruns only decks whose text changed and cells whose sizes or checksums changed. In CI the Tcl tests run first and their search of the 100 us case runs every deck and draws every model cell, so `make size` then finds them and costs 57 core-seconds, most of it the Tcl, the decks of its candidates and the mismatch and bench runs of the one it takes. The walk draws at most 24 candidates that miss on their own wiring; before that cap and the model's one-size cells, the first search of the 100 us case drew 102 cells and was stopped after ten minutes.
 
