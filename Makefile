@@ -14,7 +14,7 @@ VIEW_SOURCES   := siret/xschem.tcl xschemrc
 BENCH_SOURCES  := siret/benches.tcl siret/target.tcl $(VIEW_SOURCES)
 CORE_SOURCES   := siret/spice.tcl siret/coupling.tcl siret/leakage.tcl siret/retention.tcl siret/predict.tcl
 EXTRACT_SOURCES := extract/capacitance.py extract/tables.py extract/wiring.py
-SEARCH_SOURCES := $(foreach package,grid rows decks tables figures samples confirm drawn search,siret/$(package).tcl) \
+SEARCH_SOURCES := $(foreach package,grid rows decks tables figures samples confirm drawn search predicted,siret/$(package).tcl) \
 	siret/target.tcl siret/siret.tcl layout/area.py layout/cells.py $(CORE_SOURCES) $(LAYOUT_SOURCES) $(EXTRACT_SOURCES)
 
 .PHONY: all views benches layout caps wiring predict size update-sizes signoff test update-views update-benches clean kit extremes

@@ -12,7 +12,9 @@ test files after the search was built, rows 44 to 47 the faults that review foun
 next pieces of work, and row 48 a fault found when the decks of the bench writer were run
 against the decks written before it, rows 49 to 60 the review of the search on drawn wiring
 with the comb as a grid dimension, row 61 the failure that the first sign-off run of the
-cell it chose found, and rows 62 to 71 a second reading of that change once it was built. Every finding is kept here with the case that fails, how severe it is, what was done about
+cell it chose found, rows 62 to 71 a second reading of that change once it was built, and rows
+72 to 84 a test audit that changed one line of the extractor, the bench writer and the search
+at a time in copies of the tree. Every finding is kept here with the case that fails, how severe it is, what was done about
 it, and the test or run that covers it. Where the covering part is not built yet, the row names the
 part that will bring it and the item in ``signoff/pending`` that stays open until then.
 
@@ -689,3 +691,100 @@ finding makes a row or a figure wrong, and a minor one affects a view or a claim
      - minor
      - A missing or zero Magic figure stops the comparison with the report and the coupling.
      - test_magic_table_without_a_held_coupling_fails.
+   * - 72
+     - The predicted table stopped with ``expected floating-point number but got ""`` on a
+       candidate that missed another row on its own wiring, because such a point has no
+       retention and the list of missed candidates, the kept point's row and the line on MW at
+       its minimum length took the empty figure as a number. Row 66 mended the kept point's row
+       only where the row was absent.
+     - major
+     - A row counts as worked out only with a figure. The missed list leaves out a row without
+       one, the kept point's row reads "not worked out", and so does the line on MW at its
+       minimum length. The 100 us case, run again, stops with the search's own message and its
+       table (a target of 100 us in the design notes of gc2t_85c).
+     - search-10.6 and search-10.7.
+   * - 73
+     - search-7.1 could not fail. Every error of the size command counted as the listed miss,
+       so a search that could not read its limits file passed.
+     - major
+     - Only the search's own no-point stop, with the predicted table written by that run, is the
+       listed miss; any other error fails the test.
+     - search-7.1.
+   * - 74
+     - MR's gate stress taken from the stored 0 in place of the stored 1 passed every test, and
+       the chosen point's mr_stress reach is 1.004.
+     - major
+     - No fix needed in the product. Step tables that step the two stored levels by 40 and 60 mV
+       are held against a hand calculation for the stored 1 (1.56175 V; the stored 0 would give
+       1.54228 V).
+     - figures-1.6.
+   * - 75
+     - ``Judge`` not holding the area row passed every test.
+     - major
+     - No fix needed. Figures that meet every row meet at 256.0 um2 and miss at 256.01 um2.
+     - search-12.1.
+   * - 76
+     - Leaving ``extract/capacitance.py`` out of the files that stamp a kept cell passed, so kept
+       cells would outlive a change of the extractor.
+     - major
+     - No fix needed. The test finds the Python files that the draw and the extraction load from
+       their import lines, adds a byte to each in a copy of the tree, and requires the stamp to
+       change every time.
+     - drawn-3.1.
+   * - 77
+     - ``max`` in place of ``min`` where a candidate's nominal, sample and transient reaches are
+       merged passed, and so did every VWWL_ON level of a cell sharing the first level's
+       figures.
+     - major
+     - The merge is its own procedure, tested with unequal reaches in both orders. Two levels of
+       one cell run through ``evaluate`` on hand-made step tables and keep their own disturb
+       (60.0 and 45.0 mV).
+     - search-12.2 and search-12.3.
+   * - 78
+     - Dropping the upward fringe of a lower edge onto the conductor above the space beside it
+       passed every test of the extractor and moves the cell's SN total by 3%.
+     - major
+     - No fix needed. A Metal1 line under a wider Metal2 plate is held within 2% of the hand
+       value from the kit's rules.
+     - test_metal1_line_fringes_up_onto_a_wider_metal2_plate.
+   * - 79
+     - Letting the downward fringe reach a conductor under an inner plane (``- covered`` removed)
+       passed, with SN to RBL 7% higher on the cell.
+     - major
+     - No fix needed. Metal3 over Metal2 over a wider Metal1 is held within 2% on both couplings
+       (A to C 0.1646 fF from the kit's rules).
+     - test_metal2_hides_the_metal1_under_it_from_the_fringe.
+   * - 80
+     - Only a neighbour 0.5 um away was tested, so an eighth of the halo in the neighbour filter
+       passed.
+     - major
+     - No fix needed. Two Metal3 lines 7.5 um apart, inside the kit's side halo, couple by
+       0.0505 fF within 2%.
+     - test_line_near_the_edge_of_the_halo_still_couples.
+   * - 81
+     - Removing the connection of the taps to the n-well passed, and SN to VDD fell 13% into an
+       unnamed well net.
+     - major
+     - No fix needed. A Metal1 plate over an n-well tapped to VDD names only VDD and the
+       substrate, and its coupling to VDD is held within 2% of the hand value.
+     - test_tap_ties_the_well_to_its_net.
+   * - 82
+     - The deck check tested with ``<`` in place of ``!=`` passed, because only a deeper
+       underdrive (-1.3 V against -1.2 V) was tried.
+     - minor
+     - No fix needed. A deck at -1.1 V fails the check too.
+     - benches-2.15.
+   * - 83
+     - A deck that includes a file by ``.include`` or ``.inc`` was not tried; only ``.lib``
+       was.
+     - minor
+     - No fix needed. Decks that include their own copy of the cell by either form fail the
+       check.
+     - benches-2.16.
+   * - 84
+     - Two branches were reached by no test: a report table whose total does not match its rows,
+       and a capacitor from a net to itself in Magic's netlist.
+     - minor
+     - No fix needed. A total 0.1 fF off its rows stops the reader with the file and line, and a
+       capacitor from ``sn`` to ``sn`` is left out of the net's table and total.
+     - test_report_total_off_its_rows_fails and test_capacitor_from_a_net_to_itself_is_skipped.

@@ -17,4 +17,5 @@ package ifneeded siret::figures 0.1 [list source -encoding utf-8 [file join $dir
 package ifneeded siret::samples 0.1 [list source -encoding utf-8 [file join $dir samples.tcl]]
 package ifneeded siret::confirm 0.1 [list source -encoding utf-8 [file join $dir confirm.tcl]]
 package ifneeded siret::search 0.1 [list source -encoding utf-8 [file join $dir search.tcl]]
+package ifneeded siret::predicted 0.1 [list source -encoding utf-8 [file join $dir predicted.tcl]]
 package ifneeded siret::drawn 0.1 [list source -encoding utf-8 [file join $dir drawn.tcl]]

@@ -149,7 +149,8 @@ proc ::siret::cli::size {file args} {
         ${design}_bit $search [file join $root build search $design] $workers]
     set targetName [expr {[string first $root/ [file normalize $file]] == 0
         ? [string range [file normalize $file] [string length $root/] end] : [file tail $file]}]
-    ::siret::search::write_table [file join $folder predicted.md] $targetName $name $result $limits
+    package require siret::predicted
+    ::siret::predicted::write_table [file join $folder predicted.md] $targetName $name $result $limits
     if {![dict get $result chosen meets_all]} {
         return -code error -errorcode {SIRET SEARCH NONE} \
             "$file: no point meets every row with its samples and transients; see [file join $folder predicted.md]"

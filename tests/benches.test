@@ -201,6 +201,14 @@ namespace eval ::benchesTest {
         deckCase bench_deck_param_stale
     } -result {PARAM {bench_deck_param_stale.spice:9: .param vwwl=-1.3, expected -1.2 (vwwl_on_v in the sizes)}}
 
+    test benches-2.15 {an underdrive shallower than the sizes'} -body {
+        deckCase bench_deck_param_shallow
+    } -result {PARAM {bench_deck_param_shallow.spice:9: .param vwwl=-1.1, expected -1.2 (vwwl_on_v in the sizes)}}
+
+    test benches-2.16 {a deck that includes its own copy of the cell, by .include and by .inc} -body {
+        list [deckCase bench_deck_include] [deckCase bench_deck_inc]
+    } -result {{MODEL {bench_deck_include.spice:9: .include gc2t_85c_bit.spice, expected no model or cell file}} {MODEL {bench_deck_inc.spice:9: .inc gc2t_85c_bit.spice, expected no model or cell file}}}
+
     test benches-2.10 {a copy of the cell in the deck} -body {
         deckCase bench_deck_subckt
     } -result {SUBCKT {bench_deck_subckt.spice:17: .subckt gc2t_85c_bit in a bench, expected the cells to come from whoever runs it}}

@@ -109,6 +109,76 @@ namespace eval ::drawnTest {
             [file exists [file join $folder mw0.30_0.40_mr0.30_0.05_f1.37]]
     } -result {{SIRET DRAWN DRAW} 1 0}
 
+    # Python files that the draw and the extraction load: the two scripts that drawn.tcl runs and
+    # every project file they import, read from their import lines
+    proc imported {root} {
+        set found {}
+        set queue {layout/cells.py extract/wiring.py}
+        while {$queue ne {}} {
+            set queue [lassign $queue file]
+            if {$file in $found} {
+                continue
+            }
+            lappend found $file
+            foreach line [split [::siret::spice::slurp [file join $root $file] script] \n] {
+                if {![regexp {^(?:import|from)\s+(\w+)} $line -> module]} {
+                    continue
+                }
+                foreach folder {layout extract} {
+                    if {[file exists [file join $root $folder $module.py]]} {
+                        lappend queue $folder/$module.py
+                    }
+                }
+            }
+        }
+        lsort $found
+    }
+
+    # Stamp of the tree at ROOT, with the tests' own venv
+    proc stampOf {root} {
+        set saved $::siret::drawn::root
+        set ::siret::drawn::root $root
+        set ::siret::drawn::stamp ""
+        try {
+            ::siret::drawn::Stamp
+        } finally {
+            set ::siret::drawn::root $saved
+            set ::siret::drawn::stamp ""
+        }
+    }
+
+    test drawn-3.1 {one byte more in any file that the draw or the extraction loads changes the stamp} -body {
+        variable root
+        variable work
+        set scratch [file join $work stamp]
+        file delete -force $scratch
+        foreach folder {layout extract} {
+            file mkdir [file join $scratch $folder]
+            foreach file [glob -directory [file join $root $folder] *.py] {
+                file copy $file [file join $scratch $folder]
+            }
+        }
+        file mkdir [file join $scratch build]
+        file link -symbolic [file join $scratch build venv] [file join $root build venv]
+        set files [imported $scratch]
+        set base [stampOf $scratch]
+        set unchanged {}
+        foreach file $files {
+            set path [file join $scratch $file]
+            set text [::siret::spice::slurp $path script]
+            set channel [open $path a]
+            puts -nonewline $channel \n
+            close $channel
+            if {[stampOf $scratch] eq $base} {
+                lappend unchanged $file
+            }
+            set channel [open $path w]
+            puts -nonewline $channel $text
+            close $channel
+        }
+        list $files $unchanged
+    } -result {{extract/capacitance.py extract/tables.py extract/wiring.py layout/bitcell.py layout/cells.py layout/rules.py layout/sizes.py} {}}
+
     cleanupTests
 }
 namespace delete ::drawnTest

@@ -37,6 +37,20 @@ namespace eval ::figuresTest {
         format %.4f [::siret::figures::stress {step 0.05 ratios {RBL 0.1}} 2.3 1.2 1.32]
     } -result 1.5046
 
+    test figures-1.6 {MR's gate stress of a point is taken from its stored 1} -body {
+        # the point's other SN capacitance equals the deck's 1.8 fF, so a stored 1 keeps its 60 mV
+        # step over the 2.4 V return; C_WWL = 1.8 * 0.06 / 2.34 fF, the total 1.8 * 2.4 / 2.34 fF,
+        # and P_RBL = 0.25 * 2.34 / 4.32 = 0.13542, so 1.32 + 0.060 * 2.52 / 2.4 + 0.13542 * 1.32
+        # = 1.56175 V (the stored 0, stepping 40 mV, would give 1.54228 V)
+        set grid {mw_w_um {0.30} mw_l_um {0.40} mr_w_um {0.30} mr_l_um {0.30} comb_finger_um {1.37} vwwl_on_v {-1.2}}
+        set point {mw_w_um 0.30 mw_l_um 0.40 mr_w_um 0.30 mr_l_um 0.30 comb_finger_um 1.37 vwwl_on_v -1.2}
+        set wires {WWL 0.02e-15 WBL 0.1e-15 RWL 0.1e-15 RBL 0.2e-15 VDD 1.0e-15 ground 0.1e-15}
+        set figures [::siret::figures::figures $grid [stepTables {ss 85 1.2} {{0 0 0} 0.040 {0 0 1} 0.060}] \
+            {supply 1.2} $wires $point]
+        lassign [dict get $figures mr_stress] condition stress
+        list $condition [format %.5f $stress]
+    } -result {{ss 85 1.32} 1.56175}
+
     test figures-1.5 {an SN write load just outside the write decks' loads stops the search, at both ends} -body {
         set point {mw_w_um 0.30 mw_l_um 0.40 mr_w_um 0.30 mr_l_um 0.30 comb_finger_um 1.49 vwwl_on_v -1.2}
         list [outcome {::siret::figures::write_weight 1.499e-15 $point}] [outcome {::siret::figures::write_weight 3.501e-15 $point}] \

@@ -35,3 +35,13 @@ proc crossings {name line levels counts} {
 proc within {measured expected} {
     expr {abs($measured - $expected) < 1e-12}
 }
+
+# Step tables of one MW and one MR at CONDITION, with the device capacitance on SN of each
+# stored level and the SN capacitance that each step deck simulated besides MW's
+proc stepTables {condition steps} {
+    set mw {WWL 0.02e-15 WBL 0.05e-15 VDD 0.05e-15}
+    set mr {VDD 0.1e-15 RWL 0.05e-15 RBL 0.05e-15}
+    set devices [dict create mw [dict create {0 0} $mw {0 1} $mw] mr [dict create {0 0} $mr {0 1} $mr]]
+    dict create devices [dict create $condition $devices] steps [dict create $condition $steps] \
+        step_others [dict create $condition {0 1.7e-15 1 1.7e-15}] writes {} times {} reads {} leakage {}
+}

@@ -13,6 +13,7 @@ namespace eval ::searchTest {
 
     set ::auto_path [linsert $::auto_path 0 [file join $root siret]]
     package require siret::search 0.1
+    package require siret::predicted 0.1
     package require siret::xschem 0.1
     source [file join $tests helpers.tcl]
 
@@ -179,16 +180,22 @@ namespace eval ::searchTest {
 
     # A listed miss: since the search holds the mr_stress gate, no point of the grid keeps 150 us
     # nominally and MR's gate stress within 1.485 V, so the search writes no sizes file. The case
-    # runs in every CI run and prints what it found; it passes again once a point qualifies.
+    # runs in every CI run and prints what it found; it passes again once a point qualifies. Only
+    # the search's own no-point stop, with its predicted table written, is taken as the miss.
     test search-7.1 {a 100 us target chooses a longer MW than the 10 us one, with 1.5x of 100 us nominally (listed miss)} -body {
         variable root
         variable tclsh
         variable work
         set sizes [file join $work retention_100.tcl]
-        file delete $sizes
-        if {[catch {exec $tclsh [file join $root siret siret.tcl] size [case target_retention_100.target] \
-                -design gc2t_85c -sizes $sizes 2>@1} message]} {
+        set target [case target_retention_100.target]
+        set table [file join $root build target_retention_100 predicted.md]
+        file delete $sizes $table
+        if {[catch {exec $tclsh [file join $root siret siret.tcl] size $target -design gc2t_85c -sizes $sizes 2>@1} message]} {
             set lines [lsearch -all -inline -not -exact [split [string trim $message] \n] "child process exited abnormally"]
+            set none "$target: no point meets every row with its samples and transients; see $table"
+            if {[lindex $lines end] ne $none || ![file exists $table]} {
+                error "the search stopped on something other than its own no-point stop: [join $lines \n]"
+            }
             puts "listed miss search-7.1: [lindex $lines end]"
             return "listed miss"
         }
@@ -197,6 +204,36 @@ namespace eval ::searchTest {
         set retention [nominal [file join $root build target_retention_100 predicted.md] retention]
         list [expr {[dict get $chosen mw_l_um] > [dict get $committed mw_l_um]}] [expr {$retention >= 150}]
     } -match regexp -result {^(1 1|listed miss)$}
+
+    # Judgement of a point's figures, the area row included
+    test search-12.1 {figures that meet every row meet at the area row's 256 um2 and miss just past it} -body {
+        set figures {retention {{ff 85 1.2} 70.0} write {{ss -40 1.2} 0.6} read {{ss 85 1.2} 0.45}
+            disturb {{ff 85 1.2} 60.0} mr_stress {{ss 85 1.32} 1.45} crossing {}}
+        set limits {area 256 retention 10 write 2 read 5 disturb 150 mr_stress 1.5}
+        list [dict get [::siret::search::Judge $figures 256.0 $limits] meets] \
+            [dict get [::siret::search::Judge $figures 256.01 $limits] meets]
+    } -result {1 0}
+
+    test search-12.2 {the overall reach of each row is the least of the nominal, sample and transient reaches, in either order} -body {
+        list [::siret::search::Merge {retention 2.0 disturb 1.5 read 3.0} {retention 1.2 disturb 1.8} {read 2.5}] \
+            [::siret::search::Merge {retention 1.2 disturb 1.8 read 2.5} {retention 2.0 disturb 1.5} {read 3.0}]
+    } -result {{retention 1.2 disturb 1.5 read 2.5} {retention 1.2 disturb 1.5 read 2.5}}
+
+    # Two VWWL_ON levels of one cell, from step tables that step SN by 40 and 60 mV at -1.2 V
+    # and by 30 and 45 mV at -1.0 V; the point's other capacitance equals the deck's, so the
+    # disturb is the larger step
+    test search-12.3 {two levels of one cell take their own figures} -body {
+        set grid {mw_w_um {0.30} mw_l_um {0.40} mr_w_um {0.30} mr_l_um {0.30} comb_finger_um {1.37} vwwl_on_v {-1.2 -1.0}}
+        set cell {0.30 0.40 0.30 0.30 1.37}
+        set wires {WWL 0.02e-15 WBL 0.1e-15 RWL 0.1e-15 RBL 0.2e-15 VDD 1.0e-15 ground 0.1e-15}
+        set tables [stepTables {tt 85 1.2} {{0 0 0} 0.040 {0 0 1} 0.060 {0 1 0} 0.030 {0 1 1} 0.045}]
+        set candidates [::siret::search::evaluate $grid $tables {reads {} times {}} [dict create $cell [dict create wires $wires]] \
+            [dict create wires $wires] [dict create wires $wires] {supply 1.2} \
+            {area 256 retention 10 write 2 read 5 disturb 150 mr_stress 1.6} [dict create $cell 230.0] [dict create $cell 1.37]]
+        lmap candidate $candidates {
+            list [dict get $candidate point vwwl_on_v] [format %.1f [lindex [dict get $candidate worst disturb] 1]]
+        }
+    } -result {{-1.2 60.0} {-1.0 45.0}}
 
     # The cells of the least and the most SN wiring, which the read decks bracket
     test search-11.1 {the least and the most SN wiring of the grid's cells, in either order} -body {
@@ -218,7 +255,7 @@ namespace eval ::searchTest {
     proc tableText {result} {
         variable work
         set file [file join $work table predicted.md]
-        ::siret::search::write_table $file test.target test $result {area 256 retention 10 write 2 read 5 disturb 150 mr_stress 1.5}
+        ::siret::predicted::write_table $file test.target test $result {area 256 retention 10 write 2 read 5 disturb 150 mr_stress 1.5}
         ::siret::spice::slurp $file table
     }
 
@@ -264,6 +301,36 @@ namespace eval ::searchTest {
         string match "*| MW 0.30/0.40 um, MR 0.30/0.30 um, SN finger 1.18 um, VWWL_ON -1.2 V | 240.00 | 2.200 | mr_stress 1.4860 V at ss, 85 C, 1.32 V |*" \
             [tableText $result]
     } -result 1
+
+    # A candidate that missed disturb on its own wiring, so its retention was not worked out
+    proc unworked {} {
+        set figures {retention {} write {{ss -40 1.2} 0.6} read {{ss 85 1.2} 0.4} disturb {{ff 85 1.2} 160.0}
+            mr_stress {{ss 85 1.32} 1.45} crossing {}}
+        set judged [::siret::search::Judge $figures 240.0 {area 256 retention 10 write 2 read 5 disturb 150 mr_stress 1.5}]
+        set candidate [dict merge [dict get [fakeResult] chosen] $judged [dict create samples {} confirmed {}]]
+        dict replace $candidate completed 0 meets_all 0 overall [dict get $judged least] \
+            overall_binding [dict get $judged binding] all_reaches [dict get $judged reaches]
+    }
+
+    test search-10.6 {a candidate without retention that missed disturb on its own wiring is listed with its disturb} -body {
+        set result [fakeResult]
+        dict set result missed [list [unworked]]
+        string match "*| MW 0.30/0.40 um, MR 0.30/0.30 um, SN finger 1.18 um, VWWL_ON -1.2 V | 240.00 | 2.200 | disturb 160 mV at ff, 85 C, 1.2 V |*" \
+            [tableText $result]
+    } -result 1
+
+    test search-10.7 {a kept point without retention, and one at MW's minimum length, give their table} -body {
+        set result [fakeResult]
+        set kept [unworked]
+        dict set kept point mw_l_um 0.60
+        dict set result chosen $kept
+        dict set result missed [list $kept]
+        dict set result minimum [unworked]
+        set text [tableText $result]
+        list [string match "*| retention | | | not worked out | | | | | |*" $text] \
+            [string match "*| disturb | at most 150 mV | 120 mV | 160 mV | ff, 85 C, 1.2 V | not sampled |  |  | 0.750 |*" $text] \
+            [string match "*With MW at the kit's minimum length of 0.40 um the point misses another row, so its retention was not worked out.*" $text]
+    } -result {1 1 1}
 
     test search-10.2 {the table gives the margins of the rows the search held} -setup {
         set saved $::siret::rows::rows

@@ -126,6 +126,68 @@ def test_nearest_line_hides_the_one_behind_it(tmp_path, order):
     assert "C" not in found
 
 
+def test_metal1_line_fringes_up_onto_a_wider_metal2_plate(tmp_path):
+    # Metal1 line 10 x 0.2 um under the middle of a Metal2 plate 4.2 um wide: the plate takes the
+    # line's area, and each long edge of the line fringes up onto the 2 um of plate beside it
+    gds = write_gds(tmp_path / "under.gds", [("Metal1", 0, 0, 10, 0.2, "L"), ("Metal2", 0, -2, 10, 2.2, "P")])
+    found = capacitance.couplings(gds, "t", ["L", "P"])
+    overlap = kit_value("defaultoverlap", "allm2", "metal2", "allm1", "metal1")
+    upward = kit_value("defaultsideoverlap", "allm1", "metal1", "allm2", "metal2")
+    plate = overlap * 2 + upward * 2 * 10 * share(capacitance.REACH / overlap, 2.0)
+    assert found["L"]["P"] == pytest.approx(plate / 1000, rel=0.02)
+    assert found["P"]["L"] == pytest.approx(plate / 1000, rel=0.02)
+
+
+def test_metal2_hides_the_metal1_under_it_from_the_fringe(tmp_path):
+    # below the lower edge of Metal3 line A, Metal2 B lies from 0.2 to 1.2 um out and Metal1 C
+    # from 0.2 to 5 um out, under B
+    gds = write_gds(tmp_path / "stack.gds", [("Metal3", 0, 0, 10, 0.2, "A"), ("Metal2", 0, -1.2, 10, -0.2, "B"),
+                                             ("Metal1", 0, -5, 10, -0.2, "C")])
+    found = capacitance.couplings(gds, "t", ["A"])["A"]
+
+    def fringe(side, overlap, near, far):
+        reach = capacitance.REACH / overlap
+        return side * 10 * (share(reach, far) - share(reach, near)) / 1000
+
+    over2 = kit_value("defaultoverlap", "allm3", "metal3", "allm2", "metal2")
+    over1 = kit_value("defaultoverlap", "allm3", "metal3", "allm1", "metal1")
+    down2 = kit_value("defaultsideoverlap", "allm3", "metal3", "allm2", "metal2")
+    down1 = kit_value("defaultsideoverlap", "allm3", "metal3", "allm1", "metal1")
+    up2 = kit_value("defaultsideoverlap", "allm2", "metal2", "allm3", "metal3")
+    up1 = kit_value("defaultsideoverlap", "allm1", "metal1", "allm3", "metal3")
+
+    # A's edge reaches C only beyond B, and the upper edges of B and C fringe up onto A
+    to_b = fringe(down2, over2, 0.2, 1.2) + fringe(up2, over2, 0.2, 0.4)
+    to_c = fringe(down1, over1, 1.2, 5.0) + fringe(up1, over1, 0.2, 0.4)
+    assert found["C"] == pytest.approx(to_c, rel=0.02)
+    assert found["B"] == pytest.approx(to_b, rel=0.02)
+
+
+def test_line_near_the_edge_of_the_halo_still_couples(tmp_path):
+    # two Metal3 lines 10 x 0.2 um, 7.5 um apart
+    halo = next(float(text.split()[1]) for text in open(RULES) if text.split()[:1] == ["sidehalo"])
+    assert 7.5 < halo
+    gds = write_gds(tmp_path / "far.gds", [("Metal3", 0, 0, 10, 0.2, "A"), ("Metal3", 0, 7.7, 10, 7.9, "B")])
+    found = capacitance.couplings(gds, "t", ["A"])["A"]
+    sidewall, offset = kit_value("defaultsidewall", "allm3", "metal3")
+    assert found.get("B", 0.0) == pytest.approx(sidewall * 10 / (7.5 + offset) / 1000, rel=0.02)
+
+
+def test_tap_ties_the_well_to_its_net(tmp_path):
+    # n-well 10 x 10 um with an n+ tap wired to VDD in one corner, and a Metal1 plate 5 x 5 um over
+    # the well away from the tap, whose edges fringe onto 1 um of well on two sides and 4 um on two
+    gds = write_gds(tmp_path / "well.gds", [("NWell", 0, 0, 10, 10, None), ("Activ", 1, 1, 2, 2, None),
+                                            ("Cont", 1.42, 1.42, 1.58, 1.58, None), ("Metal1", 1, 1, 2, 2, "VDD"),
+                                            ("Metal1", 4, 4, 9, 9, "P")])
+    found = capacitance.couplings(gds, "t", ["P"])["P"]
+    overlap = kit_value("defaultoverlap", "allm1", "metal1", "nwell", "well")
+    fringe = kit_value("defaultsideoverlap", "allm1", "metal1", "nwell", "well")
+    reach = capacitance.REACH / overlap
+    well = overlap * 25 + fringe * 5 * (2 * share(reach, 1.0) + 2 * share(reach, 4.0))
+    assert sorted(found) == ["VDD", "substrate"]
+    assert found["VDD"] == pytest.approx(well / 1000, rel=0.02)
+
+
 @pytest.mark.parametrize("values, first", [({"X": 0.2, "Y": 0.1}, "X"), ({"X": 0.1, "Y": 0.2}, "Y")])
 def test_table_lists_largest_first(values, first):
     lines = tables.format_table("A", values).splitlines()
@@ -310,6 +372,13 @@ def test_garbled_report_line_fails(tmp_path):
     path = tmp_path / "report.md"
     path.write_text("| sn to | fF |\n|---|---|\n| VDD | 1.2x |\n| total | 1.2 |\n")
     with pytest.raises(tables.TableError, match=r"report\.md:3: expected"):
+        tables.read_table(str(path), "sn")
+
+
+def test_report_total_off_its_rows_fails(tmp_path):
+    path = tmp_path / "report.md"
+    path.write_text("| sn to | fF |\n|---|---|\n| VDD | 1.0000 |\n| RBL | 0.2000 |\n| total | 1.3000 |\n")
+    with pytest.raises(tables.TableError, match=r"report\.md:5: the couplings of sn add up to 1\.2000 fF, not 1\.3000"):
         tables.read_table(str(path), "sn")
 
 

@@ -37,6 +37,15 @@ def test_order_does_not_depend_on_the_file(tmp_path):
     assert max(table, key=table.get) == "A"
 
 
+def test_capacitor_from_a_net_to_itself_is_skipped(capsys):
+    path = case("magic_caps_self.spice")
+    table = magic_caps.couplings(magic_caps.read(path), "sn", path)
+    assert "sn" not in table
+    assert table == pytest.approx({"VDD": 1.0, "A": 0.2})
+    magic_caps.main(["magic_caps.py", path, "sn"])
+    assert "| total | 1.2000 |" in capsys.readouterr().out.splitlines()
+
+
 @pytest.mark.parametrize("text, value", [("1e-15", 1e-15), ("0.3f", 0.3e-15), ("2p", 2e-12), ("4.5e-17", 4.5e-17)])
 def test_values(text, value):
     assert magic_caps.farads(text, "f") == pytest.approx(value)

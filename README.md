@@ -21,7 +21,7 @@ The machine needs Tcl 8.6 with tcltest, Python 3 with venv, GNU make, the IHP SG
 |---|---|
 | `targets/` | target files, one key and value a line |
 | `sizes/` | device sizes and levels of each target, written by the sizing search and read by every view |
-| `siret/` | the Tcl package: target reader, schematic writer and netlist check, the bench writer and its deck check, the equation core (coupling, leakage, retention, prediction), the sizing search in nine packages (see the sizing search in `doc/gc2t_85c.md`), the Fowler-Nordheim recomputation of Figure 7 and the count of the pattern test |
+| `siret/` | the Tcl package: target reader, schematic writer and netlist check, the bench writer and its deck check, the equation core (coupling, leakage, retention, prediction), the sizing search in ten packages (see the sizing search in `doc/gc2t_85c.md`), the Fowler-Nordheim recomputation of Figure 7 and the count of the pattern test |
 | `layout/` | KLayout generators of the bit cell and the array, the cells of the sizing search, and the area of a grid of sizes |
 | `extract/` | our klayout.db wiring capacitance extractor, its report and comparison with Magic, and the reader of Magic's extracted netlists |
 | `cells/` | generated schematics, symbols and netlists, committed |

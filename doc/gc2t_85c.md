@@ -294,11 +294,11 @@ The best point at each MW length, from the same run. Every longer MW misses the 
 
 ### A target of 100 us
 
-`tests/cases/target_retention_100.target` asks for 100 us at 85 C with the same supply and column, and `tests/search.test` sizes it on the layout and limits of gc2t_85c. On the wiring of the committed cell, before the comb dimension and the mr_stress gate, it chose MW 0.40/0.52 um with MR 0.30/0.13 um and 223 us at ff. With the gate, only two points of the grid meet every row, both MW 0.50/0.40 um with MR 0.40/0.30 um and the 1.49 um finger, with 102 us at ff against the 150 us bar, and on their own wiring both miss the gate (1.4870 V and 1.4880 V at ff and 85 C). The search therefore writes no sizes file for the 100 us target (run of 2026-12-22). search-7.1 keeps its expectation, a longer MW holding 150 us nominally, and stands as a listed miss that prints what the search found in every CI run. Holding 100 us would take more SN capacitance than the grid's longest finger gives, which the grid does not hold.
+`tests/cases/target_retention_100.target` asks for 100 us at 85 C with the same supply and column, and `tests/search.test` sizes it on the layout and limits of gc2t_85c. On the wiring of the committed cell, before the comb dimension and the mr_stress gate, it chose MW 0.40/0.52 um with MR 0.30/0.13 um and 223 us at ff. With the gate, only two points of the grid meet every row, both MW 0.50/0.40 um with MR 0.40/0.30 um and the 1.49 um finger, with 102 us at ff against the 150 us bar, and on their own wiring both miss the gate (1.4870 V and 1.4880 V at ff and 85 C). The search therefore writes no sizes file for the 100 us target. Run again on 2026-12-22 with the mended table writer (`tclsh siret/siret.tcl size tests/cases/target_retention_100.target -design gc2t_85c`), it stops with its own message, that no point meets every row with its samples and transients, and writes `build/target_retention_100/predicted.md`. The table keeps MW 0.50/0.40 um, MR 0.40/0.30 um, the 1.49 um finger and VWWL_ON -1.1 V, with 102.1 us at ff and 85 C (reach 0.680) and mr_stress at 1.4870 V against the 1.4851 V bar, and lists both points as missed on their own wiring. search-7.1 keeps its expectation, a longer MW holding 150 us nominally, and stands as a listed miss that prints what the search found in every CI run. It takes only that stop, with the table written, as the miss, and fails on any other error. Holding 100 us would take more SN capacitance than the grid's longest finger gives, which the grid does not hold.
 
 ### Code of the search
 
-The search is nine Tcl packages in `siret/`, one concern each, and each has its tests in `tests/` under its own name. The tests of the samples run the tables of a one-point grid.
+The search is ten Tcl packages in `siret/`, one concern each, and each has its tests in `tests/` under its own name. The tests of the samples run the tables of a one-point grid.
 
 | Package | Holds |
 |---|---|
@@ -310,7 +310,8 @@ The search is nine Tcl packages in `siret/`, one concern each, and each has its 
 | `drawn.tcl` | the cells drawn and extracted for the search, kept by geometry, and the wiring between the reference cells |
 | `samples.tcl` | the mismatch decks and the worst of the 40 samples of a point |
 | `confirm.tcl` | the transient confirmation on the write bench |
-| `search.tcl` | the order of the points, the walk, the candidates' own decks, the sizes file and the predicted table |
+| `search.tcl` | the order of the points, the walk, the candidates' own decks and the sizes file |
+| `predicted.tcl` | the predicted table of a search |
 
 ### Limits of the search
 
