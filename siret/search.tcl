@@ -260,8 +260,9 @@ proc ::siret::search::drawn_point {candidate} {
 # reaches, the rest of the tries go to the largest nominal least reaches,
 # and of the candidates that ran their samples (of those that missed on
 # their own wiring where none did) the largest overall least reach is
-# kept, one that meets every limit first. Returns {chosen tried untried reached missed}, MISSED being the
-# completions that missed on their drawn wiring, in the order they came.
+# kept, one that meets every limit first. Returns {chosen tried untried
+# reached missed}, MISSED being the completions that missed on their
+# drawn wiring, in the order they came.
 proc ::siret::search::walk {candidates complete tries areaTries {misses Inf}} {
     set tried {}
     set count 0
@@ -389,13 +390,11 @@ proc ::siret::search::Complete {candidate grid target models limits sizes bench 
     dict set candidate modelled [dict create least [dict get $candidate least] wires [dict get $candidate wires]]
     set candidate [dict merge $candidate [Judge $figures [dict get $candidate area] $limits] \
         [dict create wires $wires report $report samples {} confirmed {} sample_reaches {} confirm_reaches {}]]
-    set reaches [dict get $candidate reaches]
-    set meets [dict get $candidate meets]
-    set value [dict get $candidate least]
-    set binding [dict get $candidate binding]
-    if {!$meets} {
-        return [dict replace $candidate completed 0 meets_all 0 overall $value overall_binding $binding all_reaches $reaches]
+    if {![dict get $candidate meets]} {
+        return [Unsampled $candidate]
     }
+    set reaches [dict get $candidate reaches]
+    set meets 1
 
     set samples [::siret::samples::samples $own $tables $target $models $wires $point [file join $folder samples] $workers]
     set worstSample [::siret::rows::worst_sample $samples]
@@ -421,6 +420,13 @@ proc ::siret::search::Complete {candidate grid target models limits sizes bench 
     dict set candidate all_reaches $all
     dict set candidate completed 1
     return $candidate
+}
+
+# A candidate that missed a row nominally on its own wiring: no samples,
+# and its nominal reaches stand as its overall ones
+proc ::siret::search::Unsampled {candidate} {
+    dict replace $candidate completed 0 meets_all 0 overall [dict get $candidate least] \
+        overall_binding [dict get $candidate binding] all_reaches [dict get $candidate reaches]
 }
 
 # The least reach of each row of REACHES and of each dict of reaches after it

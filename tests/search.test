@@ -205,11 +205,14 @@ namespace eval ::searchTest {
         list [expr {[dict get $chosen mw_l_um] > [dict get $committed mw_l_um]}] [expr {$retention >= 150}]
     } -match regexp -result {^(1 1|listed miss)$}
 
+    # Limits of the hand-made points and tables
+    variable limits {area 256 retention 10 write 2 read 5 disturb 150 mr_stress 1.5}
+
     # Judgement of a point's figures, the area row included
     test search-12.1 {figures that meet every row meet at the area row's 256 um2 and miss just past it} -body {
         set figures {retention {{ff 85 1.2} 70.0} write {{ss -40 1.2} 0.6} read {{ss 85 1.2} 0.45}
             disturb {{ff 85 1.2} 60.0} mr_stress {{ss 85 1.32} 1.45} crossing {}}
-        set limits {area 256 retention 10 write 2 read 5 disturb 150 mr_stress 1.5}
+        variable limits
         list [dict get [::siret::search::Judge $figures 256.0 $limits] meets] \
             [dict get [::siret::search::Judge $figures 256.01 $limits] meets]
     } -result {1 0}
@@ -254,8 +257,9 @@ namespace eval ::searchTest {
     # predicted.md in the words of the values the search used
     proc tableText {result} {
         variable work
+        variable limits
         set file [file join $work table predicted.md]
-        ::siret::predicted::write_table $file test.target test $result {area 256 retention 10 write 2 read 5 disturb 150 mr_stress 1.5}
+        ::siret::predicted::write_table $file test.target test $result $limits
         ::siret::spice::slurp $file table
     }
 
@@ -304,12 +308,11 @@ namespace eval ::searchTest {
 
     # A candidate that missed disturb on its own wiring, so its retention was not worked out
     proc unworked {} {
+        variable limits
         set figures {retention {} write {{ss -40 1.2} 0.6} read {{ss 85 1.2} 0.4} disturb {{ff 85 1.2} 160.0}
             mr_stress {{ss 85 1.32} 1.45} crossing {}}
-        set judged [::siret::search::Judge $figures 240.0 {area 256 retention 10 write 2 read 5 disturb 150 mr_stress 1.5}]
-        set candidate [dict merge [dict get [fakeResult] chosen] $judged [dict create samples {} confirmed {}]]
-        dict replace $candidate completed 0 meets_all 0 overall [dict get $judged least] \
-            overall_binding [dict get $judged binding] all_reaches [dict get $judged reaches]
+        ::siret::search::Unsampled [dict merge [dict get [fakeResult] chosen] [::siret::search::Judge $figures 240.0 $limits] \
+            {samples {} confirmed {}}]
     }
 
     test search-10.6 {a candidate without retention that missed disturb on its own wiring is listed with its disturb} -body {
