@@ -17,7 +17,8 @@ EXTRACT_SOURCES := extract/capacitance.py extract/tables.py extract/wiring.py
 SEARCH_SOURCES := $(foreach package,grid rows decks tables figures samples confirm drawn search predicted,siret/$(package).tcl) \
 	siret/target.tcl siret/siret.tcl layout/area.py layout/cells.py $(CORE_SOURCES) $(LAYOUT_SOURCES) $(EXTRACT_SOURCES)
 
-.PHONY: all views benches layout caps wiring predict size update-sizes signoff test update-views update-benches clean kit extremes
+.PHONY: all views benches layout caps wiring predict size update-sizes signoff test update-views update-benches clean kit extremes \
+	datasheet-source datasheet datasheet-check
 
 all: signoff
 
@@ -43,11 +44,50 @@ build/benches/$(NAME)_bit_write.sp: targets/$(NAME).target $(SIZES) build/cells/
 	tclsh siret/siret.tcl benches targets/$(NAME).target $(SIZES) -benches build/benches \
 		-cells build/cells -pictures build/pictures -build build/xschem/benches
 
-update-benches: benches
-	mkdir -p benches/$(NAME) doc/pictures
+update-benches: benches datasheet-source
+	mkdir -p benches/$(NAME)/cace doc/pictures cace
 	cp build/benches/$(NAME)_*.sp benches/
 	cp build/benches/$(NAME)/*.sch benches/$(NAME)/
+	cp build/benches/$(NAME)/cace/*.sch benches/$(NAME)/cace/
 	cp build/pictures/$(NAME)_*.svg doc/pictures/
+	cp build/cace/$(NAME).yaml cace/
+
+# CACE datasheet source, which signoff holds equal to cace/NAME.yaml; CACE runs the committed one
+datasheet-source: build/cace/$(NAME).yaml
+
+build/cace/$(NAME).yaml: targets/$(NAME).target $(SIZES) signoff/$(NAME).toml signoff/$(NAME).limits.toml \
+		cells/$(NAME)_bit.spice siret/datasheet.tcl $(BENCH_SOURCES)
+	tclsh siret/siret.tcl datasheet targets/$(NAME).target $(SIZES) signoff/$(NAME).toml $@
+
+# CACE runs the committed datasheet source and testbenches, so both must equal the ones just built.
+# CACE reads the cell from its netlist folder, which the two runs below share, so they take a lock;
+# CACE extracts no netlist of its own for simulation while the copy there is newer than the GDS.
+# $(call cace,RUNS,OPTIONS)
+CACE_NETLIST := build/cace/netlist/pex/$(NAME)_bit.spice
+cace = for built in build/benches/$(NAME)/cace/*.sch build/cace/$(NAME).yaml; do \
+		cmp -s $$built $${built\#build/} || { echo "$${built\#build/} differs from $$built: run make update-benches" >&2; exit 1; }; \
+	done && mkdir -p build/cace && flock build/cace/.lock sh -c '\
+	rm -rf $(1) build/cace/netlist && mkdir -p $(dir $(CACE_NETLIST)) && \
+	cp build/extracted/$(NAME)_bit.spice $(CACE_NETLIST) && \
+	PDK=$(PDK) timeout 3600 $(VENV)/bin/cace cace/$(NAME).yaml -s pex --no-progress-bar --max-runs 1 --run-path $(1) $(2)'
+
+# CACE over every row on the netlist that signoff extracts, and the datasheet view held to the
+# figures of the last make signoff within 2%; outside CI
+datasheet: benches datasheet-source layout | kit $(VENV)/.done
+	@test -f build/signoff/$(NAME)/spec/values.csv || \
+		{ echo "make datasheet holds CACE to the figures of make signoff: run that first" >&2; exit 1; }
+	signoff extract signoff/$(NAME).toml $(NAME)_bit
+	$(call cace,build/cace/runs)
+	tclsh siret/siret.tcl datasheet-view targets/$(NAME).target $(SIZES) signoff/$(NAME).toml build/cace/runs \
+		build/signoff/$(NAME)/spec/values.csv build/extracted/$(NAME)_bit.spice views/$(NAME)_datasheet.md 0.02
+
+# One CACE parameter, write at ss and at -40 C and 85 C, held to signoff sim at ss and -40 C within 2%
+datasheet-check: benches datasheet-source layout | kit $(VENV)/.done
+	signoff extract signoff/$(NAME).toml $(NAME)_bit
+	$(call cace,build/cace/check,-p write)
+	signoff sim signoff/$(NAME).toml write --corner ss --at temp=-40
+	tclsh siret/siret.tcl datasheet-compare targets/$(NAME).target $(SIZES) signoff/$(NAME).toml build/cace/check \
+		build/signoff/$(NAME).sim.write/spec/values.csv build/extracted/$(NAME)_bit.spice 0.02 write
 
 layout: build/gds/$(NAME)_bit.gds build/gds/$(NAME)_array8.gds
 
@@ -124,12 +164,13 @@ build/sizes/$(NAME).tcl: targets/$(NAME).target signoff/$(NAME).toml signoff/$(N
 update-sizes: size
 	cp build/sizes/$(NAME).tcl sizes/
 
-signoff: views benches layout caps wiring predict size
+signoff: views benches datasheet-source layout caps wiring predict size
 	signoff run signoff/$(NAME).toml
 
-$(VENV)/.done:
+# rebuilt when the pins below change
+$(VENV)/.done: Makefile
 	python3 -m venv $(VENV)
-	$(VENV)/bin/pip install -q pytest==8.3.4 klayout==0.30.8
+	$(VENV)/bin/pip install -q pytest==8.3.4 klayout==0.30.8 cace==2.13.0
 	touch $@
 
 test: $(VENV)/.done | kit

@@ -14,7 +14,8 @@ against the decks written before it, rows 49 to 60 the review of the search on d
 with the comb as a grid dimension, row 61 the failure that the first sign-off run of the
 cell it chose found, rows 62 to 71 a second reading of that change once it was built, and rows
 72 to 84 a test audit that changed one line of the extractor, the bench writer and the search
-at a time in copies of the tree. Every finding is kept here with the case that fails, how severe it is, what was done about
+at a time in copies of the tree, and rows 85 to 97 the review of the CACE datasheet's plan,
+given only the work item and the plan, part of which was already in the tree when it read it. Every finding is kept here with the case that fails, how severe it is, what was done about
 it, and the test or run that covers it. Where the covering part is not built yet, the row names the
 part that will bring it and the item in ``signoff/pending`` that stays open until then.
 
@@ -119,8 +120,10 @@ finding makes a row or a figure wrong, and a minor one affects a view or a claim
      - A datasheet that is CACE on one machine and ngspice scripts on another changes a
        committed view with the machine.
      - minor
-     - CACE 2.13.0 is the one form, installed by ``.ci/run``, and a CACE failure stops the build.
-     - The rebuilt check on the datasheet (``siret:views:datasheet``).
+     - CACE 2.13.0 is the one form, installed into the project's virtual environment by
+       ``make``, and a CACE failure stops ``make datasheet``.
+     - The ``[[rebuilt]]`` entries on ``cace/gc2t_85c.yaml`` and ``benches/gc2t_85c/cace/``,
+       and the ``make test`` case ``datasheet-check``.
    * - 10
      - A MOS capacitor large enough for the disturb row does not fit the area row: MC 0.6/0.3 um
        with its own contacts gives 327 um2 for the 8x8 array.
@@ -476,9 +479,11 @@ finding makes a row or a figure wrong, and a minor one affects a view or a claim
        its own extraction cannot be held to signoff within 2%.
      - major
      - The bench writer keeps each bench's sources, times and measurements in one table, from
-       which the datasheet will write a CACE form beside the signoff form. The CI comparison will
-       run CACE on the netlist that signoff extracts.
-     - Not built yet: the CACE datasheet, ``siret:views:datasheet`` in ``signoff/pending``.
+       which it writes a CACE form beside the signoff form. The CI comparison runs CACE on the
+       netlist that signoff extracts.
+     - benches-4.1 to 4.8 (the CACE form's circuit and control block are the signoff deck's),
+       and the ``make test`` case ``datasheet-check``, which holds CACE's write time at ss and
+       -40 C to ``signoff sim``'s within 2% (0.000% apart on 2026-12-22).
    * - 46
      - The extractor and the comb dimension may move the chosen point and change the lines that
        the fault patches match, after a datasheet built outside CI had described the old cell.
@@ -788,3 +793,96 @@ finding makes a row or a figure wrong, and a minor one affects a view or a claim
      - No fix needed. A total 0.1 fF off its rows stops the reader with the file and line, and a
        capacitor from ``sn`` to ``sn`` is left out of the net's table and total.
      - test_report_total_off_its_rows_fails and test_capacitor_from_a_net_to_itself_is_skipped.
+   * - 85
+     - CACE exits 0 when it refuses a datasheet (a missing ``description`` is only logged), so a
+       failed run could leave an old run folder to be read.
+     - major
+     - Each CACE run gets an emptied run folder, and the reader takes exactly one ``RUN_*`` folder
+       in it, so a refused datasheet leaves none and the reader stops.
+     - datasheet-3.4 (two run folders), and the Makefile's ``cace`` call.
+   * - 86
+     - A measure that fails leaves its figure out of ngspice's ``echo``, so the later columns shift
+       left. CACE reads columns by position, and one run of ``disturb`` could lose its ``dv_wwl``
+       and still pass.
+     - major
+     - The CACE form counts its figures before the echo and quits with exit 1 when one is missing,
+       which CACE reports as an error. The reader also refuses a results line with the wrong number
+       of columns.
+     - benches-4.14 (a CACE form in ngspice writes four columns, and none when a measure fails) and
+       datasheet-3.3.
+   * - 87
+     - ``make datasheet`` and the CI case run the committed forms and datasheet source, which only
+       ``make signoff`` held to fresh builds, so after new sizes they could simulate old benches on
+       the new cell.
+     - major
+     - Both targets build the benches and the datasheet source first and stop on the first
+       committed file that differs from its build.
+     - The Makefile's ``cace`` call; tried by hand with one extra line in the committed write form,
+       which stopped ``make datasheet-check``.
+   * - 88
+     - The sign-off column of the view could come from a sign-off run of another layout.
+     - major
+     - The comparison holds the netlist of sign-off's run, beside its ``values.csv``, byte for byte
+       to the netlist CACE ran.
+     - datasheet-4.7.
+   * - 89
+     - Only nominal write was compared with sign-off, so Monte Carlo, the 1.32 V supply of
+       ``mr_stress`` and the retention search could drift unseen; mismatch models left out would
+       give 40 equal samples that pass.
+     - major
+     - The view holds every CACE figure to sign-off's at each corner, temperature, supply and
+       sample that sign-off ran, writes the largest difference of each row, and fails past 2% after
+       writing.
+     - datasheet-4.1, 4.2, 6.1 and 6.2, and the view of ``make datasheet`` on 2026-12-22.
+   * - 90
+     - CACE extracts a netlist itself when its copy is missing or older than the GDS, and would
+       then simulate its own extraction while the view named signoff's.
+     - major
+     - Every CACE simulation's cell netlist is held byte for byte to ``build/extracted/``. CACE
+       still extracts a netlist of its own for LVS with Magic on each run, which no parameter uses.
+     - datasheet-4.4.
+   * - 91
+     - CACE's exit code is the last parameter's, so it cannot tell a missed row from a broken run,
+       and with ``fail: false`` it passes ``retention_100`` at 69 us.
+     - minor
+     - The view states each row's status from its own worst figure and limit (``stretch, missed``
+       for ``retention_100``). A missed hard row still stops ``make datasheet`` at CACE's exit,
+       before a view is written.
+     - datasheet-6.1; ``views/gc2t_85c_datasheet.md``.
+   * - 92
+     - A virtual environment built before CACE was pinned never gets it.
+     - minor
+     - The environment's stamp depends on the Makefile that pins its packages.
+     - None beyond ``.ci/run``, which always starts from a new environment.
+   * - 93
+     - A stalled simulation would hang ``make datasheet`` or CI, since CACE has no time limit.
+     - minor
+     - The CACE call runs under ``timeout 3600``; a time-out fails the target.
+     - None; no stalled case was made.
+   * - 94
+     - The CACE form's header copies sign-off's by hand: it loads only the MOS libraries and no
+       ``[spice]`` options, so options added to the configuration would make the two differ by less
+       than the 2% check.
+     - minor
+     - The datasheet writer refuses a configuration with ``[spice]`` settings. The other model
+       files hold no device that the benches use.
+     - datasheet-1.8.
+   * - 95
+     - The hold plot lasts 100 times the target retention, which a cell retaining longer than that
+       at ff and 85 C would outlast.
+     - minor
+     - The view stops when the retention at the plot's corner reaches the plotted hold.
+     - None; the 69.0 us at ff and 85 C is far below the 1 ms hold.
+   * - 96
+     - CACE labels the axes with a unit but plots the file's values, and draws a histogram's limit
+       only for a figure in its spec.
+     - minor
+     - The forms also write each figure as printed, which the plots use, and the histogram's figure
+       carries the limit with ``fail: false`` so that the line is drawn.
+     - test_limits_and_scaling, and the histogram of the 2026-12-22 run.
+   * - 97
+     - ``make datasheet`` and ``make datasheet-check`` both empty the netlist folder that CACE
+       reads, so two at once would break one.
+     - minor
+     - The two take a lock on ``build/cace/.lock`` around the copy and the CACE run.
+     - None.

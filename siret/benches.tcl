@@ -7,7 +7,7 @@ package require siret::target
 package provide siret::benches 0.1
 
 namespace eval ::siret::benches {
-    namespace export table testbench deck check_deck write
+    namespace export table testbench deck check_deck check_cace cace_forms figures results write
 
     variable generator siret/benches.tcl
 
@@ -35,6 +35,26 @@ namespace eval ::siret::benches {
 
     # The read row is stated on a 16-cell bitline, whatever the target's.
     variable readColumn 16
+
+    # Lines a CACE form of a bench puts ahead of the bench's own: the kit's
+    # MOS models of the corner, with or without mismatch, the seed, the
+    # temperature, the supply and the cell's netlist. The cells and the kit
+    # devices around them are all MOS, so the other model files are left out.
+    variable caceHeader {
+        {.lib CACE{PDK_ROOT}/CACE{PDK}/libs.tech/ngspice/models/cornerMOSlv.lib mos_CACE{corner}CACE{mismatch}}
+        {.lib CACE{PDK_ROOT}/CACE{PDK}/libs.tech/ngspice/models/cornerMOShv.lib mos_CACE{corner}CACE{mismatch}}
+        {.option seed=CACE{seed}}
+        {.temp CACE{temperature}}
+        {.param vdd=CACE{vdd}}
+        {.include CACE{DUT_path}}
+    }
+
+    # File in which a CACE form leaves its results
+    variable caceResults CACE{simpath}/CACE{filename}_CACE{N}.data
+
+    # Unit suffixes of the printed figures and their SI factors; CACE reads SI
+    # values and scales only what it shows
+    variable units {ns {1e-9 ns} us {1e-6 us} mv {1e-3 mV} fa {1e-15 fA} v {1 V}}
 
     # Benches
     # A column of "cells" takes the target's bitline_cells. Times are in ns,
@@ -108,6 +128,12 @@ namespace eval ::siret::benches {
                 {let t_write_ns = max(t_write1_ns, t_write0_ns)}
                 {let dv_wwl_mv = max(dv1_mv, dv0_mv)}
                 {print t_write1_ns t_write0_ns t_write_ns dv1_mv dv0_mv dv_wwl_mv}
+            }
+            waves {
+                wave {
+                    control {{tran 10p %stop%n 0 20p}}
+                    vectors {time_ns {time * 1e9} wwl v(wwl) wbl v(wbl) sn v(xdut.sn)}
+                }
             }
         }
         read {
@@ -208,6 +234,8 @@ namespace eval ::siret::benches {
                 release_end {$release - $data}
                 strobe {$assert / 2 + 5}
                 sense 1
+                peek 10
+                peek_stop {$written + $peek + $strobe + 10}
             }
             sources {
                 {Vwwl wwl {pulses vdd vwwl {$on $off} assert return}}
@@ -297,6 +325,24 @@ namespace eval ::siret::benches {
                 {  let t_ret_us = $pass * 1e6}
                 {end}
                 {print t_ret_us}
+            }
+            waves {
+                hold {
+                    control {
+                        {alterparam thold = %hold%}
+                        {reset}
+                        {tran 10p %hold_stop% 0 %hold_step%}
+                    }
+                    vectors {time_us {time * 1e6} sn1 v(xa0.sn) sn0 v(xb0.sn)}
+                }
+                read {
+                    control {
+                        {alterparam thold = %peek%e-9}
+                        {reset}
+                        {tran 10p %peek_stop%n 0 20p}
+                    }
+                    vectors {time_ns {time * 1e9} rwl v(rwl) rbl1 v(rbla) rbl0 v(rblb)}
+                }
             }
         }
         leakage {
@@ -604,6 +650,13 @@ proc ::siret::benches::table {values target} {
         set times [Times [dict get $spec times]]
         set filled [dict merge $settings $times [dict create column $column last [expr {$column - 1}]]]
 
+        # The hold of the plotted retention wave lasts 100 times the target's retention, with the
+        # step and spare time of the retention search
+        set hold [expr {100 * [dict get $target retention_us] * 1e-6}]
+        dict set filled hold [format %.6g $hold]
+        dict set filled hold_stop [format %.6g [expr {$hold * 1.001 + 20e-9}]]
+        dict set filled hold_step [format %.6g [expr {$hold / 200}]]
+
         # Sources, kit devices and cells
         set sources [list [list Vdd vdd {{vdd}}]]
         foreach line [Repeat [dict get $spec sources] $filled] {
@@ -636,6 +689,16 @@ proc ::siret::benches::table {values target} {
             }
         }
 
+        # Waves that the datasheet plots
+        set waves [dict create]
+        if {[dict exists $spec waves]} {
+            dict for {wave body} [dict get $spec waves] {
+                dict set waves $wave [dict create \
+                    control [lmap line [dict get $body control] {Fill $line $filled}] \
+                    vectors [dict get $body vectors]]
+            }
+        }
+
         set cell ${name}_[dict get $spec cell]
         dict set table $bench [dict create \
             cell $cell \
@@ -649,7 +712,8 @@ proc ::siret::benches::table {values target} {
             params $params \
             sized $taken \
             netlist [expr {[dict exists $spec netlist] ? [dict get $spec netlist] : {}}] \
-            control [lmap line [dict get $spec control] {Fill $line $filled}]]
+            control [lmap line [dict get $spec control] {Fill $line $filled}] \
+            waves $waves]
     }
     return $table
 }
@@ -673,12 +737,89 @@ proc ::siret::benches::Code {description} {
     join $lines \n
 }
 
-# Testbench schematic of one bench
+# Figures on the last print line of a bench's control block, each as
+# {printed name SI-factor unit}, the name being the printed one without its
+# unit suffix
+proc ::siret::benches::figures {description} {
+    variable units
+    set deck [dict get $description deck]
+    set prints [lsearch -all -inline -regexp [dict get $description control] {^\s*print\s}]
+    if {![llength $prints]} {
+        Fail TABLE $deck "no print line in the control block"
+    }
+    set figures {}
+    foreach printed [lrange [regexp -all -inline {\S+} [lindex $prints end]] 1 end] {
+        if {![regexp {^(.+)_([a-z]+)$} $printed -> name suffix] || ![dict exists $units $suffix]} {
+            Fail TABLE $deck "figure $printed ends in no unit of [join [dict keys $units] {, }]"
+        }
+        lappend figures [list $printed $name {*}[dict get $units $suffix]]
+    }
+    return $figures
+}
+
+# Columns of the results file of a bench's CACE form
+proc ::siret::benches::results {description} {
+    set figures [figures $description]
+    concat [lmap figure $figures {lindex $figure 1}] [lmap figure $figures {lindex $figure 0}]
+}
+
+# Code block of a bench's CACE form: the CACE lines ahead of the bench's
+# own, then its control block and the printed figures in SI written to
+# CACE's results file, or with WAVE that wave's run and vectors
+proc ::siret::benches::CaceCode {description {wave ""}} {
+    variable caceHeader
+    variable caceResults
+    set lines [lmap line [dict get $description about] {string cat "* " $line}]
+    lappend lines {*}$caceHeader {*}[dict get $description params] {*}[dict get $description netlist] .control
+    if {$wave eq ""} {
+        lappend lines {*}[dict get $description control] {} "* results for CACE, in SI units and then as printed"
+        set figures [figures $description]
+        foreach figure $figures {
+            lassign $figure printed name factor
+            lappend lines "let $name = $printed * $factor"
+        }
+        lappend lines {} "* A figure whose measure failed is no vector, and echo would leave its column out" \
+            "* and shift the others, so the run stops without results." "let measured = 0"
+        foreach figure $figures {
+            lappend lines "let measured = measured + ([lindex $figure 1] gt -1e30)"
+        }
+        lappend lines "if measured < [llength $figures]" \
+            "  echo \"error: [llength $figures] figures expected, [string cat {$&} measured] measured\"" "  quit 1" end
+        lappend lines "echo [join [lmap name [results $description] {string cat {$&} $name}]] > $caceResults"
+    } else {
+        set body [dict get $description waves $wave]
+        lappend lines {*}[dict get $body control] {} "* waves for CACE, one time column"
+        lappend lines "set wr_singlescale"
+        foreach {name expression} [dict get $body vectors] {
+            lappend lines "let $name = $expression"
+        }
+        lappend lines "wrdata $caceResults [dict keys [dict get $body vectors]]"
+    }
+    lappend lines .endc
+    join $lines \n
+}
+
+# CACE forms of a bench: the results form under its deck's short name and
+# one form a wave, under the short name and the wave's
+proc ::siret::benches::cace_forms {description short} {
+    set forms [dict create $short [CaceCode $description]]
+    foreach wave [dict keys [dict get $description waves]] {
+        dict set forms ${short}_$wave [CaceCode $description $wave]
+    }
+    return $forms
+}
+
+# Testbench schematic of one bench, with the signoff code block or CODE
 # The cells take the generated symbols, the devices the kit's and the
 # sources xschem's own. Every pin is labelled with its net.
-proc ::siret::benches::testbench {description source} {
+proc ::siret::benches::testbench {description source {code ""} {name ""}} {
     variable generator
-    set name [dict get $description deck]
+    if {$code eq ""} {
+        set code [Code $description]
+    }
+    if {$name eq ""} {
+        set name [dict get $description deck]
+    }
     set kind [lindex [split [dict get $description cell] _] end]
     set pins [::siret::xschem::pins $kind]
     set rotations {left {0 0} right {0 1} top {1 0} bottom {3 0}}
@@ -733,7 +874,7 @@ proc ::siret::benches::testbench {description source} {
     }
 
     # Parameters and measurements
-    append text "C {devices/code_shown.sym} -1500 -340 0 0 {name=bench only_toplevel=false value=\"[Quote [Code $description]]\"}\n"
+    append text "C {devices/code_shown.sym} -1500 -340 0 0 {name=bench only_toplevel=false value=\"[Quote $code]\"}\n"
     return $text
 }
 
@@ -843,6 +984,91 @@ proc ::siret::benches::check_deck {file cell values parameters} {
     return $instances
 }
 
+# Statements of a deck, outside its control block and in it, each as
+# {line text}
+proc ::siret::benches::Parts {file} {
+    variable generator
+    lassign [::siret::xschem::statements $file $generator] statements last
+    set circuit {}
+    set control {}
+    set inside 0
+    foreach statement $statements {
+        lassign $statement number words
+        set head [string tolower [lindex $words 0]]
+        if {$head eq ".control"} {
+            set inside 1
+        } elseif {$head eq ".endc"} {
+            set inside 0
+        } elseif {$inside} {
+            lappend control [list $number [join $words]]
+        } else {
+            lappend circuit [list $number [join $words]]
+        }
+    }
+    return [list $circuit $control $last]
+}
+
+# CACE form check
+# The netlist of a CACE form holds each CACE line once and otherwise the
+# signoff deck's circuit, statement for statement. A results form runs the
+# deck's control block and then writes CACE's results file with echo, a wave
+# form writes it with wrdata.
+proc ::siret::benches::check_cace {file deck wave} {
+    variable caceHeader
+    variable caceResults
+    lassign [Parts $deck] circuit control
+    lassign [Parts $file] caceCircuit caceControl last
+    set header [lmap line $caceHeader {join [regexp -all -inline {\S+} $line]}]
+
+    set seen {}
+    set kept {}
+    foreach statement $caceCircuit {
+        lassign $statement number text
+        if {$text in $header} {
+            if {$text in $seen} {
+                Fail CACE $file:$number "\"$text\" twice, expected once"
+            }
+            lappend seen $text
+        } else {
+            lappend kept $statement
+        }
+    }
+    foreach line $header {
+        if {$line ni $seen} {
+            Fail CACE $file:$last "no \"$line\""
+        }
+    }
+    Same $file $kept $deck $circuit
+
+    set end [lindex $caceControl end]
+    if {$wave eq ""} {
+        Same $file [lrange $caceControl 0 [llength $control]-1] $deck $control
+        set pattern "^echo .* > [string map {\{ \\\{ \} \\\} . \\.} $caceResults]\$"
+    } else {
+        set pattern "^wrdata [string map {\{ \\\{ \} \\\} . \\.} $caceResults] "
+    }
+    if {![regexp $pattern [lindex $end 1]]} {
+        Fail CACE $file:[expr {[llength $end] ? [lindex $end 0] : $last}] \
+            "control block ends in \"[lindex $end 1]\", expected the results written to $caceResults"
+    }
+    return [llength $kept]
+}
+
+# Statements of FILE held to those of DECK, one by one
+proc ::siret::benches::Same {file statements deck expected} {
+    foreach statement $statements wanted $expected {
+        lassign $statement number text
+        lassign $wanted line want
+        if {$text ne $want} {
+            if {$text eq ""} {
+                Fail CACE $file "ends where $deck:$line has \"$want\""
+            }
+            set where [expr {$want eq "" ? "$deck has no more" : "$deck:$line has \"$want\""}]
+            Fail CACE $file:$number "\"$text\" where $where"
+        }
+    }
+}
+
 # Testbenches, decks and pictures of a target's sized cell
 # Everything is built and checked in the build folder first and only then
 # copied out, so a failed run leaves the files already there.
@@ -891,6 +1117,22 @@ proc ::siret::benches::write {targetFile sizesFile args} {
         deck $raw $deck $description benches/$name/$short.sch
         check_deck $deck [dict get $description cell] $values [dict get $description sized]
         lappend files [list $name/$short.sch $schematic] [list $deckName.sp $deck]
+
+        # CACE forms of the bit-cell benches
+        if {[dict get $description cell] eq "${name}_bit"} {
+            dict for {form code} [cace_forms $description $short] {
+                set caceSchematic [file join $stage $name cace $form.sch]
+                file mkdir [file dirname $caceSchematic]
+                ::siret::xschem::spit $caceSchematic [testbench $description \
+                    "$shownSizes and $shownTarget" $code "${name}_$form CACE form"]
+                set raw [::siret::xschem::netlist [file join $build run cace_$form] $caceSchematic $cells \
+                    {set top_is_subckt 0; set lvs_netlist 0}]
+                set caceDeck [file join $build run cace_$form.sp]
+                deck $raw $caceDeck $description benches/$name/cace/$form.sch
+                check_cace $caceDeck $deck [expr {$form eq $short ? "" : [string range $form [string length $short]+1 end]}]
+                lappend files [list $name/cace/$form.sch $caceSchematic]
+            }
+        }
         if {[dict get $options -pictures] ne ""} {
             set picture [file join $stage pictures $deckName.svg]
             file mkdir [file dirname $picture]

@@ -23,6 +23,21 @@ namespace eval ::siret::cli {
             arguments {TARGET SIZES args}
             help "write the testbenches and their decks (-benches DIR, -cells DIR, -pictures DIR, -build DIR)"
         }
+        datasheet {
+            package siret::datasheet
+            arguments {TARGET SIZES CONFIG OUT}
+            help "write the CACE datasheet source of the sized cell to OUT"
+        }
+        datasheet-view {
+            package siret::datasheet
+            arguments {TARGET SIZES CONFIG RUNS VALUES EXTRACTED OUT TOLERANCE}
+            help "write the datasheet view OUT from the CACE run in RUNS, held to sign-off's values within TOLERANCE"
+        }
+        datasheet-compare {
+            package siret::datasheet
+            arguments {TARGET SIZES CONFIG RUNS VALUES EXTRACTED TOLERANCE ROW args}
+            help "hold the CACE figures of each ROW to sign-off's within TOLERANCE (a fraction)"
+        }
         predict {
             package siret::predict
             arguments TARGET
@@ -66,6 +81,39 @@ proc ::siret::cli::schematic {file cells} {
 proc ::siret::cli::benches {target sizes args} {
     foreach written [::siret::benches::write $target $sizes {*}$args] {
         puts $written
+    }
+}
+
+proc ::siret::cli::datasheet {target sizes config out} {
+    puts [::siret::datasheet::source $target $sizes $config $out]
+}
+
+proc ::siret::cli::datasheet-view {target sizes config runs values extracted out tolerance} {
+    if {![string is double -strict $tolerance] || $tolerance <= 0} {
+        return -code error -errorcode {SIRET DATASHEET USAGE} "datasheet-view: tolerance $tolerance is not a positive fraction"
+    }
+    puts [::siret::datasheet::view $target $sizes $config $runs $values $extracted $out $tolerance]
+}
+
+proc ::siret::cli::datasheet-compare {target sizes config runs values extracted tolerance args} {
+    if {![string is double -strict $tolerance] || $tolerance <= 0} {
+        return -code error -errorcode {SIRET DATASHEET USAGE} "datasheet-compare: tolerance $tolerance is not a positive fraction"
+    }
+    set plan [::siret::datasheet::plan $target $sizes $config]
+    set run [::siret::datasheet::Run $runs]
+    set failed {}
+    dict for {row figure} [::siret::datasheet::compare $plan $run $values $extracted $args] {
+        set difference [dict get $figure difference]
+        puts [format "%s: %d figures, CACE worst %s %s at %s, sign-off worst %s %s at %s, largest difference %.3f%% at %s" \
+            $row [dict get $figure count] [dict get $figure cace] [dict get $figure unit] [dict get $figure cace_at] \
+            [dict get $figure signoff] [dict get $figure unit] [dict get $figure signoff_at] \
+            [expr {100 * $difference}] [dict get $figure difference_at]]
+        if {$difference > $tolerance} {
+            lappend failed $row
+        }
+    }
+    if {[llength $failed]} {
+        return -code error -errorcode {SIRET DATASHEET DIFFERENCE} "CACE differs from sign-off by more than [expr {100 * $tolerance}]% in [join $failed {, }]"
     }
 }
 

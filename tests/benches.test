@@ -236,13 +236,12 @@ namespace eval ::benchesTest {
     # Writer
     test benches-3.1 {a 16-cell target: the files, each deck checked, and the committed ones} -body {
         set folder [written wide [file join $root targets gc2t_85c.target]]
-        set files [lsort [glob -tails -directory [file join $folder benches] * gc2t_85c/*]]
+        set files [lsort [glob -type f -tails -directory [file join $folder benches] * gc2t_85c/* gc2t_85c/cace/*]]
         set same [lmap file $files {
-            if {$file eq "gc2t_85c"} continue
             expr {[slurp [file join $folder benches $file]] eq [slurp [file join $root benches $file]]}
         }]
         list $files $same
-    } -result {{gc2t_85c gc2t_85c/array8_pattern.sch gc2t_85c/bit_leakage.sch gc2t_85c/bit_read.sch gc2t_85c/bit_retention.sch gc2t_85c/bit_write.sch gc2t_85c_array8_pattern.sp gc2t_85c_bit_leakage.sp gc2t_85c_bit_read.sp gc2t_85c_bit_retention.sp gc2t_85c_bit_write.sp} {1 1 1 1 1 1 1 1 1 1}}
+    } -result {{gc2t_85c/array8_pattern.sch gc2t_85c/bit_leakage.sch gc2t_85c/bit_read.sch gc2t_85c/bit_retention.sch gc2t_85c/bit_write.sch gc2t_85c/cace/bit_leakage.sch gc2t_85c/cace/bit_read.sch gc2t_85c/cace/bit_retention.sch gc2t_85c/cace/bit_retention_hold.sch gc2t_85c/cace/bit_retention_read.sch gc2t_85c/cace/bit_write.sch gc2t_85c/cace/bit_write_wave.sch gc2t_85c_array8_pattern.sp gc2t_85c_bit_leakage.sp gc2t_85c_bit_read.sp gc2t_85c_bit_retention.sp gc2t_85c_bit_write.sp} {1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1}}
 
     test benches-3.2 {a 16-cell target: 16 cells on every bitline} -body {
         set folder [file join [written wide [file join $root targets gc2t_85c.target]] benches]
@@ -298,6 +297,114 @@ namespace eval ::benchesTest {
     test benches-3.10 {an unknown option} -body {
         outcome ::siret::benches::write [file join $root targets gc2t_85c.target] $sizesFile -out x
     } -result {USAGE {benches: unknown option "-out", expected -benches, -cells, -pictures, -build}}
+
+    # CACE forms
+
+    proc caceCase {name {wave ""}} {
+        outcome ::siret::benches::check_cace [case $name.spice] [case bench_deck_good.spice] $wave
+    }
+
+    test benches-4.1 {a CACE form of the deck} -body {
+        list [caceCase cace_form_good] [caceCase cace_form_wave wave]
+    } -result {{ok 7} {ok 7}}
+
+    test benches-4.2 {a CACE form without the cell's netlist} -body {
+        caceCase cace_form_no_include
+    } -result {CACE {cace_form_no_include.spice:25: no ".include CACE{DUT_path}"}}
+
+    test benches-4.3 {a CACE form that sets the temperature twice} -body {
+        caceCase cace_form_temp_twice
+    } -result {CACE {cace_form_temp_twice.spice:15: ".temp CACE{temperature}" twice, expected once}}
+
+    test benches-4.4 {a CACE form whose write wordline moves 1 ns later} -body {
+        caceCase cace_form_other_source
+    } -result {CACE {cace_form_other_source.spice:6: "Vwwl wwl 0 pwl(0 {vdd} 2n {vdd} 1.25n {vwwl} 7n {vwwl} 8.25n {vdd})" where bench_deck_good.spice:6 has "Vwwl wwl 0 pwl(0 {vdd} 1n {vdd} 1.25n {vwwl} 7n {vwwl} 8.25n {vdd})"}}
+
+    test benches-4.5 {a CACE form with a capacitor more} -body {
+        caceCase cace_form_extra_device
+    } -result {CACE {cace_form_extra_device.spice:6: "Cx wwl 0 1f" where bench_deck_good.spice:6 has "Vwwl wwl 0 pwl(0 {vdd} 1n {vdd} 1.25n {vwwl} 7n {vwwl} 8.25n {vdd})"}}
+
+    test benches-4.6 {a CACE form that writes no results} -body {
+        caceCase cace_form_no_results
+    } -result {CACE {cace_form_no_results.spice:21: control block ends in "let t_max = tmax * 1", expected the results written to CACE{simpath}/CACE{filename}_CACE{N}.data}}
+
+    test benches-4.7 {a CACE form that runs twice as long} -body {
+        caceCase cace_form_other_control
+    } -result {CACE {cace_form_other_control.spice:18: "tran 10p 64n 0 20p" where bench_deck_good.spice:12 has "tran 10p 32n 0 20p"}}
+
+    test benches-4.8 {a wave form held as a results form, and a results form as a wave form} -body {
+        list [caceCase cace_form_wave] [caceCase cace_form_good wave]
+    } -result {{CACE {cace_form_wave.spice:19: "set wr_singlescale" where bench_deck_good.spice:13 has "let tmax = 1e-7 / 200"}} {CACE {cace_form_good.spice:22: control block ends in "echo $&t_max > CACE{simpath}/CACE{filename}_CACE{N}.data", expected the results written to CACE{simpath}/CACE{filename}_CACE{N}.data}}}
+
+    test benches-4.9 {SI factors and units of the printed figures, one bench each} -body {
+        set table [::siret::benches::table $sizes $wide]
+        lmap bench {write read retention leakage} {
+            lindex [::siret::benches::figures [dict get $table $bench]] end
+        }
+    } -result {{dv_wwl_mv dv_wwl 1e-3 mV} {v_mr_gate_v v_mr_gate 1 V} {t_ret_us t_ret 1e-6 us} {i_hold_fa i_hold 1e-15 fA}}
+
+    test benches-4.10 {a printed figure with no unit, and a bench that prints nothing} -body {
+        list [outcome ::siret::benches::figures {deck d control {{print margin}}}] \
+            [outcome ::siret::benches::figures {deck d control {{op}}}]
+    } -result {{TABLE {d: figure margin ends in no unit of ns, us, mv, fa, v}} {TABLE {d: no print line in the control block}}}
+
+    test benches-4.11 {the write bench's CACE results: SI first, then as printed} -body {
+        set code [dict get [::siret::benches::cace_forms [dict get [::siret::benches::table $sizes $wide] write] bit_write] bit_write]
+        set lines [split $code \n]
+        list [lindex $lines 2] [lsearch -inline $lines "let t_write = *"] [lsearch -inline $lines "echo *"]
+    } -result {{.lib CACE{PDK_ROOT}/CACE{PDK}/libs.tech/ngspice/models/cornerMOSlv.lib mos_CACE{corner}CACE{mismatch}} {let t_write = t_write_ns * 1e-9} {echo $&t_write1 $&t_write0 $&t_write $&dv1 $&dv0 $&dv_wwl $&t_write1_ns $&t_write0_ns $&t_write_ns $&dv1_mv $&dv0_mv $&dv_wwl_mv > CACE{simpath}/CACE{filename}_CACE{N}.data}}
+
+    test benches-4.12 {the plotted hold lasts 100 times the target's retention} -body {
+        set target [dict replace $wide retention_us 50]
+        lmap check [list $wide $target] {
+            lindex [dict get [::siret::benches::table $sizes $check] retention waves hold control] 0
+        }
+    } -result {{alterparam thold = 0.001} {alterparam thold = 0.005}}
+
+    test benches-4.13 {the forms of each bench: the results form and one a wave} -body {
+        set table [::siret::benches::table $sizes $wide]
+        lmap bench {write read retention leakage} {
+            dict keys [::siret::benches::cace_forms [dict get $table $bench] $bench]
+        }
+    } -result {{write write_wave} read {retention retention_hold retention_read} leakage}
+
+    # CACE's placeholders in a form's code, filled for a run of ngspice alone
+    proc caceRun {name description} {
+        variable scratch
+        set folder [file join $scratch cace_$name]
+        file delete -force $folder
+        file mkdir $folder
+        set lines [list "* $name"]
+        foreach line [split [::siret::benches::CaceCode $description] \n] {
+            if {![string match {*CACE\{corner\}*} $line] && ![string match {.include CACE*} $line]} {
+                lappend lines [string map [list CACE{seed} 1 CACE{temperature} 27 CACE{vdd} 1.2 \
+                    CACE{simpath} $folder CACE{filename} run CACE{N} 0] $line]
+            }
+        }
+        set deck [file join $folder run.sp]
+        set channel [open $deck w]
+        puts $channel [join [linsert $lines 1 {V1 a 0 pwl(0 0 1n 1)} {R1 a 0 1k}] \n]
+        puts $channel .end
+        close $channel
+        set status [catch {exec ngspice -b $deck > [file join $folder run.log] 2>@1}]
+        set data [file join $folder run_0.data]
+        list $status [expr {[file exists $data] ? [string trim [slurp $data]] : "no results"}]
+    }
+
+    test benches-4.14 {a CACE form in ngspice: its results, and none when a measure fails} -body {
+        set control {
+            {tran 10p 2n}
+            {meas tran t_half when v(a)=0.5 rise=1}
+            {meas tran t_top when v(a)=LEVEL rise=1}
+            {let t_half_ns = t_half * 1e9}
+            {let t_top_ns = t_top * 1e9}
+            {print t_half_ns t_top_ns}
+        }
+        set description [dict create deck d about {} params {} netlist {} waves {}]
+        lmap level {0.9 5} {
+            caceRun level$level [dict replace $description control [string map [list LEVEL $level] $control]]
+        }
+    } -result {{0 {5E-10 9E-10 0.5 0.9}} {1 {no results}}}
 
     file delete -force $scratch
     cleanupTests

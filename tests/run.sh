@@ -93,6 +93,16 @@ for target in "$@"; do
         "0:SIGNOFF PASS"*|"0:SIGNOFF OPEN"*) passed=$((passed + 1)) ;;
         *) echo "$target: sign-off failed (exit $status)"; failed=$((failed + 1)) ;;
     esac
+
+    echo "== $target: CACE's write at ss and -40 C on the extracted cell, held to signoff sim within 2%"
+    if make --no-print-directory NAME="$target" datasheet-check > "build/test/${target}_cace.txt" 2>&1; then
+        grep "^write:" "build/test/${target}_cace.txt"
+        passed=$((passed + 1))
+    else
+        cat "build/test/${target}_cace.txt"
+        echo "$target: CACE did not run, or its write time differs from signoff sim's"
+        failed=$((failed + 1))
+    fi
 done
 
 echo "$passed passed, $failed failed"

@@ -4,7 +4,7 @@ SIRET sizes gain-cell eDRAM bit cells on IHP SG13G2 from a small target file and
 
 ## Set-up
 
-The machine needs Tcl 8.6 with tcltest, Python 3 with venv, GNU make, the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`, and KLayout, xschem, ngspice, Magic and Netgen on the PATH. It also needs the sign-off command `signoff`, which runs the kit's DRC deck, LVS, extraction and the specification's rows. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the list of open items in `signoff/pending`.
+The machine needs Tcl 8.6 with tcltest, Python 3 with venv, GNU make, the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`, and KLayout, xschem, ngspice, Magic and Netgen on the PATH. `make` installs pytest, the klayout module and CACE 2.13.0 into `build/venv`. It also needs the sign-off command `signoff`, which runs the kit's DRC deck, LVS, extraction and the specification's rows. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the list of open items in `signoff/pending`.
 
     make          # views, layouts and sign-off of the default target gc2t_85c
     make test     # unit tests, then every target built from source and signed off
@@ -15,17 +15,30 @@ The machine needs Tcl 8.6 with tcltest, Python 3 with venv, GNU make, the IHP SG
 
 `make NAME=gc2t_85c predict` runs the equation core on the committed sizes (`tclsh siret/siret.tcl predict targets/gc2t_85c.target`). It predicts the couplings, disturb step, leakage and retention at each corner into `build/gc2t_85c/core.md` and `predicted.txt`, and sign-off holds that prediction against the retention bench. `make NAME=gc2t_85c layout` builds only the layouts into `build/gds/`, with a pitch that the generator derives from the sizes and the kit's rules. `klayout -zz -r layout/area.py -rd sizes=sizes/gc2t_85c.tcl -rd grid=FILE` gives that pitch and the 8x8 array's area for a list of MW and MR sizes without drawing them, and `make extremes` draws the four corners of the sizing grid for their DRC and LVS runs. While working on a bench, `signoff sim signoff/gc2t_85c.toml read --corner tt` runs one bench on the extracted cell and prints what it measures. After a change of sizes or of the schematic writer, `make update-views` copies the views just built over the committed ones in `cells/`, and sign-off holds the two equal. `make NAME=gc2t_85c benches` writes the xschem testbenches of every bench (`tclsh siret/siret.tcl benches targets/gc2t_85c.target sizes/gc2t_85c.tcl`), netlists them into the decks that sign-off runs and draws them as SVG, all in `build/`, and `make update-benches` copies them over `benches/` and `doc/pictures/`, which sign-off also holds equal.
 
+## Datasheet
+
+The datasheet of a cell is a CACE datasheet, `cace/NAME.yaml`, written by `siret/datasheet.tcl` from the target, the sizes and the specification's rows. Each of its parameters is a row that a bench measures (retention, write, read, disturb, leakage, their Monte Carlo rows and `mr_stress`), with the row's limit, corners, temperatures and samples, and it runs the CACE form of that bench's testbench in `benches/NAME/cace/` through CACE's ngspice tool. The bench writer draws each CACE form beside the signoff form from the same bench table, and checks that its netlist is the signoff deck's plus CACE's model, supply and netlist lines and its results file. Sign-off holds both the forms and `cace/NAME.yaml` equal to the ones just built.
+
+    make NAME=gc2t_85c signoff       # first: the figures the datasheet is held to
+    make NAME=gc2t_85c datasheet     # CACE over every row, then views/gc2t_85c_datasheet.md
+
+`make datasheet` runs CACE on the netlist that `signoff extract` writes, the one sign-off simulates, and writes `views/NAME_datasheet.md` with CACE's figures beside sign-off's at every corner, temperature, supply and sample, and its plots in `views/NAME_datasheet/`. It fails when CACE fails or leaves a result out, and after writing the view when a figure differs from sign-off's by more than 2%. It takes about a minute on 8 cores and runs outside CI. In CI, `make datasheet-check` runs CACE's write parameter and holds its write time at ss and -40 C to `signoff sim`'s within 2%.
+
+![Write of 1 and then 0 at ss and -40 C: WWL, WBL and SN](views/gc2t_85c_datasheet/wave_write.png)
+
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | `targets/` | target files, one key and value a line |
 | `sizes/` | device sizes and levels of each target, written by the sizing search and read by every view |
-| `siret/` | the Tcl package: target reader, schematic writer and netlist check, the bench writer and its deck check, the equation core (coupling, leakage, retention, prediction), the sizing search in ten packages (see the sizing search in `doc/gc2t_85c.md`), the Fowler-Nordheim recomputation of Figure 7 and the count of the pattern test |
+| `siret/` | the Tcl package: target reader, schematic writer and netlist check, the bench writer and its deck and CACE-form checks, the CACE datasheet writer and its comparison with sign-off, the equation core (coupling, leakage, retention, prediction), the sizing search in ten packages (see the sizing search in `doc/gc2t_85c.md`), the Fowler-Nordheim recomputation of Figure 7 and the count of the pattern test |
 | `layout/` | KLayout generators of the bit cell and the array, the cells of the sizing search, and the area of a grid of sizes |
 | `extract/` | our klayout.db wiring capacitance extractor, its report and comparison with Magic, and the reader of Magic's extracted netlists |
 | `cells/` | generated schematics, symbols and netlists, committed |
-| `benches/` | xschem testbenches of each target (`benches/NAME/`) and the ngspice decks netlisted from them, which signoff runs on the extracted cell and array; generated, committed |
+| `benches/` | xschem testbenches of each target (`benches/NAME/`) and the ngspice decks netlisted from them, which signoff runs on the extracted cell and array, and the CACE forms of the bit-cell testbenches (`benches/NAME/cace/`); generated, committed |
+| `cace/` | the CACE datasheet of each target (generated, committed) and the ngspice start-up file of its runs |
+| `views/` | the datasheet view of each target and its plots, from a named `make datasheet` run |
 | `signoff/` | sign-off configuration, the locked limits and the open items |
 | `tests/` | tcltest and pytest suites, their inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `doc/` | design notes, the design-review table, reports of named runs and the generated pictures of the testbenches (`doc/pictures/`) |

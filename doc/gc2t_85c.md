@@ -207,6 +207,14 @@ From the sign-off run of `make` on 2026-12-22 (`signoff run signoff/gc2t_85c.tom
 
 Every binding row is met at every corner. With -1.2 V of underdrive the write is slowest at -40 C and keeps three times its row, and the stored-0 step keeps 90 mV from its row. Retention is the closest of the margin rows at ff, seven times its limit, and misses the 100 us stretch row there. The shorter finger took 0.11 fF of wiring off SN against the first layout's 1.49 um finger (sign-off run of 2026-12-22 on that layout: retention 74.0 us, disturb 55.5 mV, write 0.633 ns), for 10.2 um2 of array. mr_stress is the row with the least room, 19 mV.
 
+## Datasheet
+
+The datasheet in `views/gc2t_85c_datasheet.md` comes from CACE 2.13.0 running `cace/gc2t_85c.yaml`, which `siret/datasheet.tcl` writes from the target, the sizes and the rows of `signoff/gc2t_85c.toml` and the limits it includes. Every row that a bench measures becomes a CACE parameter of the same name with the row's limit, its corners (or all five), its temperatures and its supply. A Monte Carlo row runs at tt, or at its own corners, with the kit's `_mismatch` model sections and seeds 1 to 40, the seeds that sign-off gives its samples. The writer stops with the file and line on a row or key it does not know, on a row whose bench has no testbench with a CACE form, and on `[spice]` settings, which the CACE forms would not carry. The area, prediction and pattern rows come from the layout, the sizing model and the array, so the datasheet gives their sign-off figures.
+
+A CACE form is the signoff testbench with six more lines ahead of its code block (the kit's MOS models at `CACE{corner}`, the seed, `.temp`, `.param vdd` and `.include CACE{DUT_path}`) and, after its control block, the printed figures written to CACE's results file in SI units and then as printed. The other model files of the kit are left out, because the cells and the kit devices of the benches are all MOS. A figure whose measure failed would drop out of that line and shift the others, so the form counts its figures first and quits with an error when one is missing. The bench writer netlists each CACE form and holds its circuit and control block, statement for statement, to the signoff deck. Three wave forms run the write bench's transient and the retention bench with a 10 ns hold and with a hold of 100 times the target retention, for the plots.
+
+`make datasheet` copies the netlist that `signoff extract` writes into CACE's netlist folder as its parasitic netlist, newer than the GDS, so CACE simulates it without extracting one of its own. The view holds every CACE simulation's netlist, and the netlist of the sign-off run it is compared with, byte for byte to that file. In the run `RUN_2026-12-22_22-34-05` of `make datasheet`, after the sign-off run of `make signoff` on the same day, CACE ran 330 simulations in 84 s on 8 cores. Of the 327 figures that sign-off also printed (every row at every corner, temperature, supply and sample), the retention, write and read figures are equal to the last digit, and the disturb, leakage and `mr_stress` figures differ by 3 parts in a million at most, because CACE's results file holds five significant digits where sign-off prints more.
+
 ## Sizing search
 
 `tclsh siret/siret.tcl size targets/gc2t_85c.target` walks a fixed grid of 6480 points and writes `sizes/gc2t_85c.tcl` and the predicted table `build/gc2t_85c/predicted.md`. CI runs it as `make size`, and sign-off's rebuilt check holds the committed sizes file equal to the one it writes.
