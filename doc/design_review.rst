@@ -871,8 +871,9 @@ finding makes a row or a figure wrong, and a minor one affects a view or a claim
      - The hold plot lasts 100 times the target retention, which a cell retaining longer than that
        at ff and 85 C would outlast.
      - minor
-     - The view stops when the retention at the plot's corner reaches the plotted hold.
-     - None; the 69.0 us at ff and 85 C is far below the 1 ms hold.
+     - The view stops when the retention at the plot's corner reaches the plotted hold, and when
+       no retention was run at that corner.
+     - datasheet-6.3 (1000 us and 999 us against a 1 ms hold) and datasheet-6.4.
    * - 96
      - CACE labels the axes with a unit but plots the file's values, and draws a histogram's limit
        only for a figure in its spec.

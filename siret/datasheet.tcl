@@ -79,25 +79,6 @@ proc ::siret::datasheet::Fail {kind where message} {
     return -code error -errorcode [list SIRET DATASHEET $kind] "$where: $message"
 }
 
-proc ::siret::datasheet::Slurp {file what} {
-    if {[catch {
-        set channel [open $file r]
-        try {
-            fconfigure $channel -encoding utf-8
-            set text [read $channel]
-        } finally {
-            close $channel
-        }
-    } message options]} {
-        set code [dict get $options -errorcode]
-        if {[lindex $code 0] eq "POSIX"} {
-            set message [lindex $code 2]
-        }
-        Fail READ $file "cannot read the $what ($message)"
-    }
-    return $text
-}
-
 # Sign-off configuration
 # Reads the [[corner]], [[spec]] and [[bench]] tables of FILE and of the
 # file it includes, each table as a dict of its keys and "located", the file
@@ -112,7 +93,7 @@ proc ::siret::datasheet::rows {file} {
         set kind ""
         set current {}
         set number 0
-        foreach line [concat [split [Slurp $source "sign-off configuration"] \n] {{[[end]]}}] {
+        foreach line [concat [split [::siret::xschem::slurp $source "sign-off configuration"] \n] {{[[end]]}}] {
             incr number
             set line [string trim $line]
             if {$line eq "" || [string index $line 0] eq "#"} {
@@ -440,7 +421,7 @@ proc ::siret::datasheet::Unit {name} {
 
 # Port order of the bit cell from its committed netlist
 proc ::siret::datasheet::Ports {netlist cell} {
-    foreach line [split [Slurp $netlist "bit-cell netlist"] \n] {
+    foreach line [split [::siret::xschem::slurp $netlist "bit-cell netlist"] \n] {
         if {[regexp -nocase "^\\.subckt\\s+$cell\\s+(.*)\$" $line -> ports]} {
             return [regexp -all -inline {\S+} $ports]
         }
@@ -573,7 +554,7 @@ proc ::siret::datasheet::Run {runs} {
 proc ::siret::datasheet::Conditions {file} {
     set conditions [dict create]
     set number 0
-    foreach line [split [Slurp $file "CACE conditions"] \n] {
+    foreach line [split [::siret::xschem::slurp $file "CACE conditions"] \n] {
         incr number
         if {[string trim $line] eq ""} {
             continue
@@ -611,7 +592,7 @@ proc ::siret::datasheet::results {run parameter template variables} {
             }
             set rows {}
             set number 0
-            foreach line [split [Slurp $data "CACE results"] \n] {
+            foreach line [split [::siret::xschem::slurp $data "CACE results"] \n] {
                 incr number
                 set words [regexp -all -inline {\S+} $line]
                 if {![llength $words]} {
@@ -650,7 +631,7 @@ proc ::siret::datasheet::results {run parameter template variables} {
 proc ::siret::datasheet::Signoff {file} {
     set figures {}
     set number 0
-    foreach line [split [Slurp $file "sign-off values"] \n] {
+    foreach line [split [::siret::xschem::slurp $file "sign-off values"] \n] {
         incr number
         if {$number == 1} {
             if {$line ne "row,where,value,unit,netlist"} {
@@ -716,7 +697,7 @@ proc ::siret::datasheet::Match {simulations place temp vdd} {
 
 # Every CACE simulation ran on EXTRACTED, byte for byte
 proc ::siret::datasheet::Netlists {simulations extracted} {
-    set want [Slurp $extracted "extracted netlist"]
+    set want [::siret::xschem::slurp $extracted "extracted netlist"]
     set checked {}
     foreach simulation $simulations {
         set conditions [dict get $simulation conditions]
@@ -727,7 +708,7 @@ proc ::siret::datasheet::Netlists {simulations extracted} {
         if {$path in $checked} {
             continue
         }
-        if {[Slurp $path "CACE's netlist of the cell"] ne $want} {
+        if {[::siret::xschem::slurp $path "CACE's netlist of the cell"] ne $want} {
             Fail NETLIST $path "CACE simulated this netlist, which differs from $extracted"
         }
         lappend checked $path
@@ -746,7 +727,7 @@ proc ::siret::datasheet::compare {plan run values extracted rows} {
 
     # Sign-off's run simulated the same netlist
     set netlist [file join [file dirname [file dirname $values]] netlists [dict get $plan cell].spice]
-    if {[Slurp $netlist "sign-off's netlist of the cell"] ne [Slurp $extracted "extracted netlist"]} {
+    if {[::siret::xschem::slurp $netlist "sign-off's netlist of the cell"] ne [::siret::xschem::slurp $extracted "extracted netlist"]} {
         Fail NETLIST $netlist "sign-off simulated this netlist, which differs from $extracted"
     }
     set compared [dict create]
@@ -858,16 +839,23 @@ proc ::siret::datasheet::view {targetFile sizesFile config runs values extracted
     # The plotted hold must outlast the retention at its corner
     if {[dict exists $parameters wave_hold] && [dict exists $parameters retention]} {
         set hold [expr {100 * [dict get $plan target retention_us]}]
-        set wave [dict get $parameters wave_hold conditions]
+        set corner [lindex [dict get $parameters wave_hold conditions corner] 0]
+        set temperature [lindex [dict get $parameters wave_hold conditions temperature] 0]
+        set found 0
         foreach simulation [results $run retention [dict get $parameters retention template] \
                 [dict get $parameters retention variables]] {
             set conditions [dict get $simulation conditions]
-            if {[dict get $conditions corner] eq [lindex [dict get $wave corner] 0]
-                    && [dict get $conditions temperature] == [lindex [dict get $wave temperature] 0]
-                    && [dict get $simulation values t_ret_us] >= $hold} {
-                Fail PLOT [dict get $simulation at] "retention [dict get $simulation values t_ret_us] us at\
-                    [dict get $conditions corner], past the plotted hold of $hold us"
+            if {[dict get $conditions corner] ne $corner || [dict get $conditions temperature] != $temperature} {
+                continue
             }
+            incr found
+            if {[dict get $simulation values t_ret_us] >= $hold} {
+                Fail PLOT [dict get $simulation at] "retention [dict get $simulation values t_ret_us] us at\
+                    $corner, past the plotted hold of $hold us"
+            }
+        }
+        if {!$found} {
+            Fail PLOT $run "no retention at $corner and $temperature C to hold the plotted hold of $hold us against"
         }
     }
 

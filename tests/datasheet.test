@@ -128,7 +128,7 @@ namespace eval ::datasheetTest {
 
     test datasheet-1.7 {a missing configuration} -body {
         outcome planOf datasheet_absent
-    } -result {READ {datasheet_absent.toml: cannot read the sign-off configuration (no such file or directory)}}
+    } -result {READ {datasheet_absent.toml:0: cannot read sign-off configuration (no such file or directory)}}
 
     # Parameters
 
@@ -169,7 +169,7 @@ namespace eval ::datasheetTest {
     test datasheet-2.8 {the datasheet source of the project: first line, limits and seeds} -body {
         set out [file join $scratch source gc2t_85c.yaml]
         ::siret::datasheet::source $target $sizes [file join $root signoff gc2t_85c.toml] $out
-        set lines [split [::siret::datasheet::Slurp $out yaml] \n]
+        set lines [split [::siret::xschem::slurp $out yaml] \n]
         set stretch [lsearch $lines "  retention_100:"]
         list [string match "# Written by tclsh siret/siret.tcl datasheet from *" [lindex $lines 0]] \
             [lrange $lines $stretch+6 $stretch+9] [llength [lsearch -all $lines "        collate: seed"]]
@@ -178,7 +178,7 @@ namespace eval ::datasheetTest {
     test datasheet-2.9 {the committed source equals the one written from the committed files} -body {
         set out [file join $scratch committed gc2t_85c.yaml]
         ::siret::datasheet::source $target $sizes [file join $root signoff gc2t_85c.toml] $out
-        expr {[::siret::datasheet::Slurp $out yaml] eq [::siret::datasheet::Slurp [file join $root cace gc2t_85c.yaml] yaml]}
+        expr {[::siret::xschem::slurp $out yaml] eq [::siret::xschem::slurp [file join $root cace gc2t_85c.yaml] yaml]}
     } -result 1
 
     # A CACE run
@@ -305,7 +305,7 @@ namespace eval ::datasheetTest {
 
     # A CACE run of the case configuration: write at ss, -40 C and 85 C, three
     # retention samples and the four plots, with sign-off's values SCALE times CACE's
-    proc fakeView {name scale} {
+    proc fakeView {name scale {config datasheet_good} {retention {}}} {
         variable scratch
         variable extracted
         variable target
@@ -313,6 +313,14 @@ namespace eval ::datasheetTest {
         set runs [fakeRun $name {{ss -40 "" 1 0.6} {ss 85 "" 1 0.5}}]
         set run [file join $runs RUN_2026-01-01_00-00-00]
         set lines [list "write,ss temp=-40.0,[expr {0.6 * $scale}],ns,layout" "write,ss temp=85.0,0.5,ns,layout"]
+        set index 0
+        foreach {corner value} $retention {
+            set folder [file join $run parameters retention run_$index]
+            spit [file join $folder conditions.yaml] "DUT_path: $extracted\ncorner: $corner\nmismatch: ''\nseed: '1'\ntemperature: '85'\nvdd: '1.2'\n"
+            spit [file join $folder bit_retention_$index.data] "[expr {$value * 1e-6}] $value\n"
+            lappend lines "retention,$corner,$value,us,layout"
+            incr index
+        }
         foreach value {300 200 400} seed {1 2 3} {
             set folder [file join $run parameters retention_mc run_0 run_[expr {$seed - 1}]]
             spit [file join $folder conditions.yaml] "DUT_path: $extracted\ncorner: tt\nmismatch: _mismatch\nseed: '$seed'\ntemperature: '85'\nvdd: '1.2'\n"
@@ -326,8 +334,11 @@ namespace eval ::datasheetTest {
         }
         set values [fakeValues $name $lines]
         set out [file join $scratch $name views gc2t_85c_datasheet.md]
-        set result [outcome ::siret::datasheet::view $target $sizes [case datasheet_good.toml] $runs $values $extracted $out 0.02]
-        list $result [split [::siret::datasheet::Slurp $out view] \n] [lsort [glob -tails -directory [file rootname $out] *]]
+        set result [outcome ::siret::datasheet::view $target $sizes [case $config.toml] $runs $values $extracted $out 0.02]
+        if {![file exists $out]} {
+            return [list $result]
+        }
+        list $result [split [::siret::xschem::slurp $out view] \n] [lsort [glob -tails -directory [file rootname $out] *]]
     }
 
     test datasheet-6.1 {a view: the rows CACE ran, the others and the plots} -body {
@@ -340,6 +351,16 @@ namespace eval ::datasheetTest {
         lassign [fakeView over 1.03] result lines
         list $result [lsearch -inline -all $lines {| write *}]
     } -result {{DIFFERENCE {SCRATCH/over/views/gc2t_85c_datasheet.md: CACE differs from sign-off by more than 2.0% in write}} {{| write | at most 2 ns | 0.6 ns | ss temp=-40.0 | 0.618 ns | ss temp=-40.0 | 2.913% at ss temp=-40.0 | 2 | met |}}}
+
+    test datasheet-6.3 {a retention at ff past the plotted hold of 1 ms, and one just short of it} -body {
+        set past [fakeView past 1.0 datasheet_retention {tt 500 ss 2000 ff 1000}]
+        set short [fakeView short 1.0 datasheet_retention {tt 500 ss 2000 ff 999}]
+        list [lindex $past 0] [lindex $short 0 0]
+    } -result {{PLOT {SCRATCH/past/RUN_2026-01-01_00-00-00/parameters/retention/run_2/bit_retention_2.data: retention 1000 us at ff, past the plotted hold of 1000 us}} ok}
+
+    test datasheet-6.4 {no retention at the plotted hold's corner} -body {
+        lindex [fakeView absent 1.0 datasheet_retention {tt 500 ss 2000}] 0
+    } -result {PLOT {SCRATCH/absent/RUN_2026-01-01_00-00-00: no retention at ff and 85 C to hold the plotted hold of 1000 us against}}
 
     file delete -force $scratch
     cleanupTests
