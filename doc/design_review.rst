@@ -817,8 +817,8 @@ finding makes a row or a figure wrong, and a minor one affects a view or a claim
      - major
      - Both targets build the benches and the datasheet source first and stop on the first
        committed file that differs from its build.
-     - The Makefile's ``cace`` call; tried by hand with one extra line in the committed write form,
-       which stopped ``make datasheet-check``.
+     - The Makefile's ``cace`` call. A run of ``make datasheet-check`` on 2026-12-22 with one line
+       appended to the committed write form stopped with the name of that file.
    * - 88
      - The sign-off column of the view could come from a sign-off run of another layout.
      - major
@@ -860,8 +860,8 @@ finding makes a row or a figure wrong, and a minor one affects a view or a claim
      - The CACE call runs under ``timeout 3600``; a time-out fails the target.
      - None; no stalled case was made.
    * - 94
-     - The CACE form's header copies sign-off's by hand: it loads only the MOS libraries and no
-       ``[spice]`` options, so options added to the configuration would make the two differ by less
+     - The CACE form's header is written apart from sign-off's: it loads only the MOS libraries
+       and no ``[spice]`` options, so options added to the configuration would make the two differ by less
        than the 2% check.
      - minor
      - The datasheet writer refuses a configuration with ``[spice]`` settings. The other model

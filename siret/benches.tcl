@@ -1043,11 +1043,11 @@ proc ::siret::benches::check_cace {file deck wave} {
     set end [lindex $caceControl end]
     if {$wave eq ""} {
         Same $file [lrange $caceControl 0 [llength $control]-1] $deck $control
-        set pattern "^echo .* > [string map {\{ \\\{ \} \\\} . \\.} $caceResults]\$"
+        set pattern "echo * > $caceResults"
     } else {
-        set pattern "^wrdata [string map {\{ \\\{ \} \\\} . \\.} $caceResults] "
+        set pattern "wrdata $caceResults *"
     }
-    if {![regexp $pattern [lindex $end 1]]} {
+    if {![string match $pattern [lindex $end 1]]} {
         Fail CACE $file:[expr {[llength $end] ? [lindex $end 0] : $last}] \
             "control block ends in \"[lindex $end 1]\", expected the results written to $caceResults"
     }

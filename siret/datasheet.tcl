@@ -3,6 +3,7 @@
 
 package require Tcl 8.6
 package require siret::benches
+package require siret::rows
 package require siret::target
 package require siret::xschem
 package provide siret::datasheet 0.1
@@ -80,16 +81,13 @@ proc ::siret::datasheet::Fail {kind where message} {
 }
 
 # Sign-off configuration
-# Reads the [[corner]], [[spec]] and [[bench]] tables of FILE and of the
-# file it includes, each table as a dict of its keys and "located", the file
-# and line where it starts. Other tables are passed over.
+# Reads the [[corner]], [[spec]] and [[bench]] tables of the file FILE
+# includes and then of FILE, each table as a dict of its keys and "located",
+# the file and line where it starts. Other tables are passed over.
 proc ::siret::datasheet::rows {file} {
     variable keys
-    set files [list $file]
-    set found [dict create]
-    for {set index 0} {$index < [llength $files]} {incr index} {
-        set source [lindex $files $index]
-        set tables [dict create corner {} spec {} bench {}]
+    set tables [dict create corner {} spec {} bench {}]
+    foreach source [::siret::rows::Sources $file] {
         set kind ""
         set current {}
         set number 0
@@ -118,10 +116,6 @@ proc ::siret::datasheet::rows {file} {
                 }
                 continue
             }
-            if {$kind eq "" && $key eq "include" && $index == 0} {
-                lappend files [Value $source:$number $text string]
-                continue
-            }
             if {$kind eq ""} {
                 continue
             }
@@ -129,15 +123,6 @@ proc ::siret::datasheet::rows {file} {
                 Fail KEY $source:$number "key $key in a \[\[$kind\]\] table, which the datasheet writer does not know"
             }
             dict set current $key [Value $source:$number $text [Kind $key]]
-        }
-        dict set found $source $tables
-    }
-
-    # The included file's tables first
-    set tables [dict create corner {} spec {} bench {}]
-    foreach source [lreverse $files] {
-        dict for {kind entries} [dict get $found $source] {
-            dict lappend tables $kind {*}$entries
         }
     }
     return $tables

@@ -106,6 +106,17 @@ namespace eval ::datasheetTest {
         list [lindex $names 0] [lindex $names end] [llength [dict get $tables corner]]
     } -result {retention mr_stress 5}
 
+    test datasheet-1.9 {the included limits found from another working folder} -body {
+        set here [pwd]
+        cd [file join $root build]
+        try {
+            set tables [::siret::datasheet::rows [file join $root signoff gc2t_85c.toml]]
+        } finally {
+            cd $here
+        }
+        llength [dict get $tables spec]
+    } -result 16
+
     test datasheet-1.3 {a row the writer does not know} -body {
         outcome planOf datasheet_unknown_row
     } -result {ROW {datasheet_unknown_row.toml:45: row noise, which the datasheet writer does not know}}
@@ -128,7 +139,7 @@ namespace eval ::datasheetTest {
 
     test datasheet-1.7 {a missing configuration} -body {
         outcome planOf datasheet_absent
-    } -result {READ {datasheet_absent.toml:0: cannot read sign-off configuration (no such file or directory)}}
+    } -result {MISSING {datasheet_absent.toml: cannot read the limits file}}
 
     # Parameters
 
