@@ -483,7 +483,8 @@ finding makes a row or a figure wrong, and a minor one affects a view or a claim
        netlist that signoff extracts.
      - benches-4.1 to 4.8 (the CACE form's circuit and control block are the signoff deck's),
        and the ``make test`` case ``datasheet-check``, which holds CACE's write time at ss and
-       -40 C to ``signoff sim``'s within 2% (0.000% apart on 2026-12-22).
+       -40 C to ``signoff sim``'s within 2% (0.60747 ns on both sides in the clean-clone
+       ``.ci/run`` of fe53c37 on 2026-12-22).
    * - 46
      - The extractor and the comb dimension may move the chosen point and change the lines that
        the fault patches match, after a datasheet built outside CI had described the old cell.

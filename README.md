@@ -22,7 +22,7 @@ The datasheet of a cell is a CACE datasheet, `cace/NAME.yaml`, written by `siret
     make NAME=gc2t_85c signoff       # first: the figures the datasheet is held to
     make NAME=gc2t_85c datasheet     # CACE over every row, then views/gc2t_85c_datasheet.md
 
-`make datasheet` runs CACE on the netlist that `signoff extract` writes, the one sign-off simulates, and writes `views/NAME_datasheet.md` with CACE's figures beside sign-off's at every corner, temperature, supply and sample, and its plots in `views/NAME_datasheet/`. It fails when CACE fails or leaves a result out, and after writing the view when a figure differs from sign-off's by more than 2%. It takes about a minute on 8 cores and runs outside CI. In CI, `make datasheet-check` runs CACE's write parameter and holds its write time at ss and -40 C to `signoff sim`'s within 2%.
+`make datasheet` runs CACE on the netlist that `signoff extract` writes, the one sign-off simulates, and writes `views/NAME_datasheet.md` with CACE's figures beside sign-off's at every corner, temperature, supply and sample, and its plots in `views/NAME_datasheet/`. It fails when CACE fails or leaves a result out, and after writing the view when a figure differs from sign-off's by more than 2%. CACE took 84 s on 8 cores in the run `RUN_2026-12-22_22-34-05` that wrote the committed view, and the target runs outside CI. In CI, `make datasheet-check` runs CACE's write parameter and holds its write time at ss and -40 C to `signoff sim`'s within 2%.
 
 ![Write of 1 and then 0 at ss and -40 C: WWL, WBL and SN](views/gc2t_85c_datasheet/wave_write.png)
 
