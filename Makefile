@@ -25,15 +25,25 @@ all: signoff
 kit:
 	@test -n "$(PDK_ROOT)" && test -d "$(PDK_ROOT)/$(PDK)" || { echo "PDK_ROOT must point at a folder holding $(PDK)" >&2; exit 1; }
 
-# schematics, symbols and netlists, written to build/cells and compared with cells/ by signoff
-views: build/cells/$(NAME)_bit.spice
+# schematics, symbols and netlists, written to build/cells and compared with cells/ by signoff, and
+# the array's LEF and Verilog, written to build/views and compared with views/
+views: build/cells/$(NAME)_bit.spice build/views/$(NAME)_array8.lef build/views/$(NAME)_array8.v
 
 build/cells/$(NAME)_bit.spice: $(SIZES) $(VIEW_SOURCES) | kit
 	tclsh siret/siret.tcl schematic $(SIZES) build/cells
 
+build/views/$(NAME)_array8.lef: build/gds/$(NAME)_array8.gds build/cells/$(NAME)_bit.spice layout/lef.py $(LAYOUT_SOURCES) \
+		| $(VENV)/.done
+	$(PYTHON) layout/lef.py $< build/cells/$(NAME)_array8.spice $@
+
+build/views/$(NAME)_array8.v: targets/$(NAME).target $(SIZES) siret/views.tcl siret/target.tcl siret/siret.tcl \
+		siret/pkgIndex.tcl $(VIEW_SOURCES) | kit
+	tclsh siret/siret.tcl verilog targets/$(NAME).target $(SIZES) $@
+
 # copy the views just built over the committed ones, after a change of sizes or writer
 update-views: views
 	cp build/cells/$(NAME)_* cells/
+	cp build/views/$(NAME)_array8.lef build/views/$(NAME)_array8.v views/
 
 # testbenches, the decks netlisted from them and their pictures, written to build/ and compared
 # with benches/ and doc/pictures/ by signoff

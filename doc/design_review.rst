@@ -14,8 +14,10 @@ against the decks written before it, rows 49 to 60 the review of the search on d
 with the comb as a grid dimension, row 61 the failure that the first sign-off run of the
 cell it chose found, rows 62 to 71 a second reading of that change once it was built, and rows
 72 to 84 a test audit that changed one line of the extractor, the bench writer and the search
-at a time in copies of the tree, and rows 85 to 97 the review of the CACE datasheet's plan,
-given only the work item and the plan, part of which was already in the tree when it read it. Every finding is kept here with the case that fails, how severe it is, what was done about
+at a time in copies of the tree, rows 85 to 97 the review of the CACE datasheet's plan,
+given only the work item and the plan, part of which was already in the tree when it read it, and rows
+98 to 111 the review of the LEF and Verilog views of the array, given the work item and the views as
+built, with one fault that OpenROAD showed while the views were written (row 110). Every finding is kept here with the case that fails, how severe it is, what was done about
 it, and the test or run that covers it. Where the covering part is not built yet, the row names the
 part that will bring it and the item in ``signoff/pending`` that stays open until then.
 
@@ -888,3 +890,106 @@ finding makes a row or a figure wrong, and a minor one affects a view or a claim
      - minor
      - The two take a lock on ``build/cace/.lock`` around the copy and the CACE run.
      - None.
+   * - 98
+     - OpenROAD warns (DRT-0419) that no routing track passes through the centre of 24 pins of the
+       array, every RWL, WBL and RBL, and the work item asks the OpenROAD case to fail on any warning
+       about the block. The pins are the array's own lines at the 1.24 um by 2.52 um cell pitch,
+       which is no multiple of the 0.42 um and 0.48 um track pitches, so no placement puts them all
+       on tracks.
+     - blocker
+     - None in this layout. A column pitch on the 0.24 um grid (1.44 um) makes the array 12.22 um by
+       21.08 um, 257.6 um2, over the 256 um2 area row. The OpenROAD case prints the warnings of these
+       24 pins as a listed miss and fails on any other pin's, and ``siret:views:lef`` stays in
+       ``signoff/pending`` on this item alone.
+     - ``tests/openroad_lef.sh`` in ``make test``; ``signoff/pending``.
+   * - 99
+     - The OpenROAD case passed a LEF with a wrong direction, VDD as ground, a pin missing, an
+       obstruction over a pin and one outside the block.
+     - minor
+     - The case now holds the pins to the schematic's ports with the direction and use of each group,
+       and refuses an obstruction over a pin of its layer or outside the block. A pin ringed by
+       obstructions on its own layer and covered on the next still passes, because the router finds
+       access points on the pin itself.
+     - test_openroad_refuses_a_bad_block (eleven cases), test_openroad_refuses_a_missing_schematic.
+   * - 100
+     - Three of the five WWL contacts of each row lie inside the array, closed in by Metal1 and under
+       the Metal2 VDD band, and a router given them as ports would fail there.
+     - minor
+     - A piece of a pin is a port only when a straight corridor on its metal, as wide as the piece and
+       the layer's spacing on each side, reaches it from the block's edge. The other pieces are
+       obstructions, so WWL has a port on the array's left and right edges.
+     - test_write_word_line_ports_are_the_edge_contacts, test_piece_closed_in_by_its_layer_is_an_obstruction,
+       test_port_that_no_wire_reaches_fails.
+   * - 101
+     - The nine Metal5 VDD lines are 0.2 um wide, too narrow for a TopVia1 (0.62 um of Metal5), so a
+       supply grid above cannot drop vias onto them, and the inner lines sit 0.21 um from the RBLs on
+       both sides.
+     - minor
+     - None in this layout, since wider lines widen the column pitch. The README says that VDD is fed
+       at the ends of the Metal5 lines on the array's top and bottom edges.
+     - None; no supply grid is built over the array.
+   * - 102
+     - A negative RETENTION_US kept every bit forever.
+     - minor
+     - The model stops the simulation with the parameter's value when it is not positive.
+     - views-3.5 (-1 and 0).
+   * - 103
+     - At exactly the write's end plus the retention the bit still read its value, because the
+       timer's update lands after the reads of that time step.
+     - minor
+     - The timer lands 1 ps early.
+     - views-3.1, with a read at exactly the retention.
+   * - 104
+     - Writes and reads take no time in the model: a 1 ps WWL pulse writes the row, WBL changing with
+       WWL's rise keeps the old data, and a 1 ps RWL pulse reads.
+     - minor
+     - None. The model's comment and the README say so, and the write and read rows are signed off on
+       the extracted cell.
+     - None.
+   * - 105
+     - The stimulus reader dropped the exponent of a time such as 82e-9, which would move a row's read
+       with no error.
+     - minor
+     - The exponent is read.
+     - views-4.16.
+   * - 106
+     - A WWL falling to 0 V in the deck became a clean write, where MW would pass a 0 only in part.
+     - minor
+     - A WWL at 0 V is refused with its line.
+     - views-4.15.
+   * - 107
+     - Two unconnected shapes with the same label became one pin of two ports, which tells a router
+       they are joined inside the block.
+     - minor
+     - A port labelled on two nets is refused.
+     - test_port_labelled_on_two_nets_fails.
+   * - 108
+     - The model drives RBL to 0 whenever no row is read, where the array has no pre-discharge device of
+       its own.
+     - minor
+     - None; the periphery pre-discharges RBL before every read, and the model's comment and the
+       README say that it assumes so.
+     - None.
+   * - 109
+     - The README named a sign-off run that ran before the Verilog view existed and before the last
+       change of the LEF writer, put the worst retention beside the view table instead of in it, and
+       said that CACE reads the datasheet view.
+     - minor
+     - The views and fixtures name the sign-off run of ``make`` on 2026-12-23, which held both views
+       equal to the committed ones, and the README's table carries the retention.
+     - That run.
+   * - 110
+     - The first LEF gave each pin one PORT holding every piece, and the router warned (DRT-6000) that
+       a macro pin has more than one polygon.
+     - minor
+     - One PORT a piece.
+     - test_openroad_refuses_a_bad_block (``lef_two_pieces.lef``).
+   * - 111
+     - The stimulus reader takes only ``{vdd}``, ``0`` and ``{vwwl}`` as levels and f, p, n, u and m as
+       suffixes, ignores the pre-discharge source and the deck's measure windows, strobes every RWL
+       rise where the deck measures the first, and does not compare ``.param vwwl`` with the sizes.
+       The five corner logs hold the same bits, so their five cases are one comparison.
+     - minor
+     - None; the committed deck uses only what the reader takes, and anything else is refused with
+       its line.
+     - views-4.x cases.

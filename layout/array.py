@@ -3,7 +3,8 @@
 # Run as: klayout -zz -r layout/array.py -rd sizes=sizes/NAME.tcl -rd out=build/gds/NAME_array8.gds
 #
 # Odd columns are mirrored in x and odd rows in y, so that neighbours share the tap
-# edge, the WBL and RBL contacts, and merge their n-well, thick oxide and pSD.
+# edge, the WBL and RBL contacts, and merge their n-well, thick oxide and pSD. The array's
+# lower-left corner is at the origin, as its LEF view has it.
 
 import os
 import sys
@@ -22,10 +23,11 @@ COLUMNS = bitcell.ARRAY_COLUMNS
 def placement(geometry, row, column):
     """Transformation of the bit cell at row and column, in database units."""
     W, H = bitcell.nm(geometry.pitch_x), bitcell.nm(geometry.pitch_y)
+    left, bottom, _, _ = bitcell.core_box(geometry)
     mirror_x = column % 2 == 1
     mirror_y = row % 2 == 1
-    x = (column + 1) * W if mirror_x else column * W
-    y = (row + 1) * H if mirror_y else row * H
+    x = ((column + 1) * W if mirror_x else column * W) - bitcell.nm(left)
+    y = ((row + 1) * H if mirror_y else row * H) - bitcell.nm(bottom)
     if mirror_x and mirror_y:
         return pya.Trans(pya.Trans.R180, x, y)
     if mirror_x:
@@ -61,14 +63,19 @@ def build(sizes_path):
             layer, x, y = points[port]
             spot = placement(geometry, 0, column) * pya.Point(bitcell.nm(x), bitcell.nm(y))
             drawer.label(layer, f"{port}{column}", spot.x * dbu, spot.y * dbu)
-    layer, x, y = points["VDD"]
-    drawer.label(layer, "VDD", x, y)
+
+    # VDD on the Metal5 line of the left edge, the top metal of the array, for a supply grid above
+    _, x, y = points["VDD"]
+    spot = placement(geometry, 0, 0) * pya.Point(bitcell.nm(x), bitcell.nm(y))
+    drawer.label("Metal5", "VDD", spot.x * dbu, spot.y * dbu)
 
     # the sizing search takes its area from the geometry, so it must be the drawn one
-    drawn = top.dbbox().area()
+    drawn = top.dbbox()
     expected = bitcell.array_area(geometry, ROWS, COLUMNS)
-    if abs(drawn - expected) > 1e-6:
-        raise bitcell.LayoutError(f"{sizes_path}: the array was drawn with {drawn:.4f} um2, but its geometry gives {expected:.4f} um2")
+    if abs(drawn.area() - expected) > 1e-6:
+        raise bitcell.LayoutError(f"{sizes_path}: the array was drawn with {drawn.area():.4f} um2, but its geometry gives {expected:.4f} um2")
+    if drawn.left != 0 or drawn.bottom != 0:
+        raise bitcell.LayoutError(f"{sizes_path}: the array's lower-left corner was drawn at {drawn.p1}, not at the origin")
     return layout, top, geometry
 
 

@@ -936,6 +936,29 @@ proc ::siret::datasheet::view {targetFile sizesFile config runs values extracted
     }
     lappend lines ""
 
+    # Views of the array, with the least retention of every row that the retention bench measures
+    set retention {}
+    dict for {row figure} $compared {
+        set entry [dict get $parameters $row]
+        if {[dict get $entry figure] eq "t_ret_us"
+                && ($retention eq {} || [dict get $figure signoff] < [dict get $retention signoff])} {
+            set retention [dict merge $figure [dict create temperature [dict get $entry conditions temperature]]]
+        }
+    }
+    if {$retention eq {}} {
+        Fail SIGNOFF $values "no retention figure for the Verilog view's timer"
+    }
+    lappend lines "## Views of the 8x8 array" ""
+    lappend lines "| View | File | Read by |" "|---|---|---|" \
+        "| Layout | build/gds/${name}_array8.gds, built by `make layout` | KLayout |" \
+        "| Abstract | views/${name}_array8.lef | OpenROAD, with the kit's technology LEF |" \
+        "| Behavioural model | views/${name}_array8.v | Icarus Verilog, Yosys |" ""
+    lappend lines "In the behavioural model a bit reads X once RETENTION_US has passed since its write ended. The\
+        parameter defaults to the target's [dict get $plan target retention_us] us, the retention that the\
+        specification guarantees. The worst retention signed off is [Shown [dict get $retention signoff]]\
+        [dict get $retention unit] at [dict get $retention signoff_at] and [dict get $retention temperature] C,\
+        in the sign-off run written $signoffTime." ""
+
     lappend lines "## Plots" ""
     lappend lines "CACE draws every line of a plot in the default colours, blue, orange and green, in the order of\
         the axis label." ""

@@ -20,3 +20,4 @@ package ifneeded siret::search 0.1 [list source -encoding utf-8 [file join $dir 
 package ifneeded siret::predicted 0.1 [list source -encoding utf-8 [file join $dir predicted.tcl]]
 package ifneeded siret::drawn 0.1 [list source -encoding utf-8 [file join $dir drawn.tcl]]
 package ifneeded siret::datasheet 0.1 [list source -encoding utf-8 [file join $dir datasheet.tcl]]
+package ifneeded siret::views 0.1 [list source -encoding utf-8 [file join $dir views.tcl]]

@@ -58,6 +58,16 @@ namespace eval ::siret::cli {
             arguments {}
             help "print errors and margin_mv for the pattern run in SIGNOFF_DIR (a signoff post script)"
         }
+        verilog {
+            package siret::views
+            arguments {TARGET SIZES OUT}
+            help "write the behavioural Verilog of the sized array to OUT"
+        }
+        stimulus {
+            package siret::views
+            arguments {DECK OUT}
+            help "write the Verilog stimulus of the pattern deck DECK to OUT"
+        }
         figure7 {
             package siret::fowler
             arguments {}
@@ -250,6 +260,14 @@ proc ::siret::cli::pattern {} {
     set log [file join $env(SIGNOFF_DIR) run.log]
     set text [::siret::spice::slurp $log "pattern run log"]
     puts [join [::siret::pattern::report [::siret::pattern::count $text $log]] \n]
+}
+
+proc ::siret::cli::verilog {target sizes out} {
+    puts [::siret::views::verilog $target $sizes $out]
+}
+
+proc ::siret::cli::stimulus {deck out} {
+    puts [::siret::views::stimulus $deck $out]
 }
 
 proc ::siret::cli::figure7 {} {

@@ -373,6 +373,21 @@ namespace eval ::datasheetTest {
         lindex [fakeView absent 1.0 datasheet_retention {tt 500 ss 2000}] 0
     } -result {PLOT {SCRATCH/absent/RUN_2026-01-01_00-00-00: no retention at ff and 85 C to hold the plotted hold of 1000 us against}}
 
+    # the Verilog view's timer against the least retention of the corner rows and the samples (200 us at tt sample 2)
+    test datasheet-6.5 {least retention in the samples, then at a corner} -body {
+        set lines {}
+        foreach {name ff} {samples 900 corner 150} {
+            lassign [fakeView $name 1.0 datasheet_retention [list tt 500 ss 2000 ff $ff]] result view
+            set line [lsearch -inline -glob $view {In the behavioural model*}]
+            lappend lines [lindex $result 0] [regsub {written [0-9-]+ [0-9:]+ UTC} $line {written TIME}]
+        }
+        set lines
+    } -result {ok {In the behavioural model a bit reads X once RETENTION_US has passed since its write ended. The parameter defaults to the target's 10 us, the retention that the specification guarantees. The worst retention signed off is 200 us at tt sample 2 and 85 C, in the sign-off run written TIME.} ok {In the behavioural model a bit reads X once RETENTION_US has passed since its write ended. The parameter defaults to the target's 10 us, the retention that the specification guarantees. The worst retention signed off is 150 us at ff and 85 C, in the sign-off run written TIME.}}
+
+    test datasheet-6.6 {no retention row: the view's timer has nothing to be held against} -body {
+        lindex [fakeView none 1.0 datasheet_no_retention] 0
+    } -result {SIGNOFF {SCRATCH/none/spec/values.csv: no retention figure for the Verilog view's timer}}
+
     file delete -force $scratch
     cleanupTests
 }

@@ -94,6 +94,14 @@ for target in "$@"; do
         *) echo "$target: sign-off failed (exit $status)"; failed=$((failed + 1)) ;;
     esac
 
+    echo "== $target: the array's LEF read and placed in OpenROAD"
+    if sh tests/openroad_lef.sh "views/${target}_array8.lef" "${target}_array8" "cells/${target}_array8.spice" \
+            "build/test/${target}_openroad.log"; then
+        passed=$((passed + 1))
+    else
+        failed=$((failed + 1))
+    fi
+
     echo "== $target: CACE's write at ss and -40 C on the extracted cell, held to signoff sim within 2%"
     if make --no-print-directory NAME="$target" datasheet-check > "build/test/${target}_cace.txt" 2>&1; then
         grep "^write:" "build/test/${target}_cace.txt"

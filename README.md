@@ -4,7 +4,7 @@ SIRET sizes gain-cell eDRAM bit cells on IHP SG13G2 from a small target file and
 
 ## Set-up
 
-The machine needs Tcl 8.6 with tcltest, Python 3 with venv, GNU make, the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`, and KLayout, xschem, ngspice, Magic and Netgen on the PATH. `make` installs pytest, the klayout module and CACE 2.13.0 into `build/venv`. It also needs the sign-off command `signoff`, which runs the kit's DRC deck, LVS, extraction and the specification's rows. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the list of open items in `signoff/pending`.
+The machine needs Tcl 8.6 with tcltest, Python 3 with venv, GNU make, the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`, and KLayout, xschem, ngspice, Magic, Netgen, OpenROAD, Icarus Verilog and Yosys on the PATH. `make` installs pytest, the klayout module and CACE 2.13.0 into `build/venv`. It also needs the sign-off command `signoff`, which runs the kit's DRC deck, LVS, extraction and the specification's rows. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the list of open items in `signoff/pending`.
 
     make          # views, layouts and sign-off of the default target gc2t_85c
     make test     # unit tests, then every target built from source and signed off
@@ -22,9 +22,26 @@ The datasheet of a cell is a CACE datasheet, `cace/NAME.yaml`, written by `siret
     make NAME=gc2t_85c signoff       # first: the figures the datasheet is held to
     make NAME=gc2t_85c datasheet     # CACE over every row, then views/gc2t_85c_datasheet.md
 
-`make datasheet` runs CACE on the netlist that `signoff extract` writes, the one sign-off simulates, and writes `views/NAME_datasheet.md` with CACE's figures beside sign-off's at every corner, temperature, supply and sample, and its plots in `views/NAME_datasheet/`. It fails when CACE fails or leaves a result out, and after writing the view when a figure differs from sign-off's by more than 2%. CACE took 84 s on 8 cores in the run `RUN_2026-12-22_22-34-05` that wrote the committed view, and the target runs outside CI. In CI, `make datasheet-check` runs CACE's write parameter and holds its write time at ss and -40 C to `signoff sim`'s within 2%.
+`make datasheet` runs CACE on the netlist that `signoff extract` writes, the one sign-off simulates, and writes `views/NAME_datasheet.md` with CACE's figures beside sign-off's at every corner, temperature, supply and sample, and its plots in `views/NAME_datasheet/`. It fails when CACE fails or leaves a result out, and after writing the view when a figure differs from sign-off's by more than 2%. CACE took 78 s on 8 cores in the run `RUN_2026-12-22_23-41-19` that wrote the committed view, and the target runs outside CI. In CI, `make datasheet-check` runs CACE's write parameter and holds its write time at ss and -40 C to `signoff sim`'s within 2%.
 
 ![Write of 1 and then 0 at ss and -40 C: WWL, WBL and SN](views/gc2t_85c_datasheet/wave_write.png)
+
+## Views of the array
+
+The array is handed over as its layout, a LEF abstract, a behavioural Verilog model and the datasheet. The LEF and the Verilog are built by `make NAME=gc2t_85c views` into `build/views/`, copied over `views/` by `make update-views`, and held equal to the committed files by sign-off.
+
+| View | File | Written by | Read by | Retention |
+|---|---|---|---|---|
+| Layout | `build/gds/NAME_array8.gds` | `layout/array.py` (`make layout`) | KLayout | |
+| Abstract | `views/NAME_array8.lef` | `layout/lef.py` | OpenROAD, with the kit's technology LEF | |
+| Behavioural model | `views/NAME_array8.v` | `siret/views.tcl` | Icarus Verilog, Yosys | `RETENTION_US`, by default the target's 10 us; 68.97 us signed off at ff and 85 C |
+| Datasheet | `views/NAME_datasheet.md`, from CACE's run of `cace/NAME.yaml` | `siret/datasheet.tcl` (`make datasheet`) | a Markdown viewer | 68.97 us at ff and 85 C |
+
+The model's figure is the worst retention of gc2t_85c over the five corners and the 40 mismatch samples in the sign-off run of `make` on 2026-12-23 (values written at 00:38 UTC, verdict SIGNOFF OPEN on the two faults in `signoff/pending`). The datasheet's is that of the sign-off run it was compared with, written 2026-12-22 23:30 UTC, and the same.
+
+The array's lower-left corner is at the origin of its GDS. A LEF pin has the shapes of its net on the metal where the port is labelled, one PORT a piece that a straight wire on that metal can reach from the block's edge: WWL on the Metal1 contacts of the row's gate poly on the array's left and right edges, RWL on its Metal1 strap, WBL on Metal4, RBL on Metal5 and VDD on the nine Metal5 lines of the column edges. Every other shape of Metal1 to Metal5 is an obstruction. VDD is fed at the ends of its Metal5 lines on the array's top and bottom edges, because the lines are 0.2 um wide, too narrow for a TopVia1 from a grid above. Sign-off's `lef` check holds the abstract to the layout. `make test` reads it in OpenROAD with the kit's technology LEF, places it, holds its pins to the schematic's ports, and finds an access point on every signal pin (`tests/openroad_lef.sh`). OpenROAD warns that no routing track passes through the centre of the RWL, WBL and RBL pins, which lie at the cell pitch of 1.24 um by 2.52 um, no multiple of the track pitches. The case prints those 24 warnings as a listed miss, and `siret:views:lef` stays in `signoff/pending` on this item alone.
+
+In the Verilog model WWL is active low, RWL active high, RBL high when the read cell holds 0, and VDD is a port under `USE_POWER_PINS`. A bit reads X once `RETENTION_US` has passed since its write ended, until it is written again. The parameter defaults to the target's retention, which is what the specification guarantees. Two rows read at once, an RWL at X, a row read while it is written and a write from a WBL at X give X. Writes and reads take no time in the model, and RBL reads 0 between reads, as the periphery's pre-discharge holds it. The model runs the pattern test's 16 cycles from the pattern deck itself (`tclsh siret/siret.tcl stimulus`), and `tests/views.test` holds its 64 written and 64 read bits equal to those of the extracted array in the same sign-off run, at every corner (`tests/fixtures/gc2t_85c_pattern/`).
 
 ## Layout of the repository
 
@@ -32,13 +49,13 @@ The datasheet of a cell is a CACE datasheet, `cace/NAME.yaml`, written by `siret
 |---|---|
 | `targets/` | target files, one key and value a line |
 | `sizes/` | device sizes and levels of each target, written by the sizing search and read by every view |
-| `siret/` | the Tcl package: target reader, schematic writer and netlist check, the bench writer and its deck and CACE-form checks, the CACE datasheet writer and its comparison with sign-off, the equation core (coupling, leakage, retention, prediction), the sizing search in ten packages (see the sizing search in `doc/gc2t_85c.md`), the Fowler-Nordheim recomputation of Figure 7 and the count of the pattern test |
-| `layout/` | KLayout generators of the bit cell and the array, the cells of the sizing search, and the area of a grid of sizes |
+| `siret/` | the Tcl package: target reader, schematic writer and netlist check, the bench writer and its deck and CACE-form checks, the CACE datasheet writer and its comparison with sign-off, the behavioural Verilog writer, the equation core (coupling, leakage, retention, prediction), the sizing search in ten packages (see the sizing search in `doc/gc2t_85c.md`), the Fowler-Nordheim recomputation of Figure 7 and the count of the pattern test |
+| `layout/` | KLayout generators of the bit cell and the array, the cells of the sizing search, the area of a grid of sizes, and the LEF writer |
 | `extract/` | our klayout.db wiring capacitance extractor, its report and comparison with Magic, and the reader of Magic's extracted netlists |
 | `cells/` | generated schematics, symbols and netlists, committed |
 | `benches/` | xschem testbenches of each target (`benches/NAME/`) and the ngspice decks netlisted from them, which signoff runs on the extracted cell and array, and the CACE forms of the bit-cell testbenches (`benches/NAME/cace/`); generated, committed |
 | `cace/` | the CACE datasheet of each target (generated, committed) and the ngspice start-up file of its runs |
-| `views/` | the datasheet view of each target and its plots, from a named `make datasheet` run |
+| `views/` | the LEF and Verilog views of each array (generated, committed), and the datasheet view of each target with its plots, from a named `make datasheet` run |
 | `signoff/` | sign-off configuration, the locked limits and the open items |
 | `tests/` | tcltest and pytest suites, their inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `doc/` | design notes, the design-review table, reports of named runs and the generated pictures of the testbenches (`doc/pictures/`) |

@@ -213,7 +213,13 @@ The datasheet in `views/gc2t_85c_datasheet.md` comes from CACE 2.13.0 running `c
 
 A CACE form is the signoff testbench with six more lines ahead of its code block (the kit's MOS models at `CACE{corner}`, the seed, `.temp`, `.param vdd` and `.include CACE{DUT_path}`) and, after its control block, the printed figures written to CACE's results file in SI units and then as printed. The other model files of the kit are left out, because the cells and the kit devices of the benches are all MOS. A figure whose measure failed would drop out of that line and shift the others, so the form counts its figures first and quits with an error when one is missing. The bench writer netlists each CACE form and holds its circuit and control block, statement for statement, to the signoff deck. Three wave forms run the write bench's transient and the retention bench with a 10 ns hold and with a hold of 100 times the target retention, for the plots.
 
-`make datasheet` copies the netlist that `signoff extract` writes into CACE's netlist folder as its parasitic netlist, newer than the GDS, so CACE simulates it without extracting one of its own. The view holds every CACE simulation's netlist, and the netlist of the sign-off run it is compared with, byte for byte to that file. In the run `RUN_2026-12-22_22-34-05` of `make datasheet`, after the sign-off run of `make signoff` on the same day, CACE ran 330 simulations in 84 s on 8 cores. Of the 327 figures that sign-off also printed (every row at every corner, temperature, supply and sample), the retention, write and read figures are equal to the last digit, and the disturb, leakage and `mr_stress` figures differ by 3 parts in a million at most, because CACE's results file holds five significant digits where sign-off prints more.
+`make datasheet` copies the netlist that `signoff extract` writes into CACE's netlist folder as its parasitic netlist, newer than the GDS, so CACE simulates it without extracting one of its own. The view holds every CACE simulation's netlist, and the netlist of the sign-off run it is compared with, byte for byte to that file. In the run `RUN_2026-12-22_23-41-19` of `make datasheet`, which wrote the committed view after the sign-off run of `make` whose values were written at 23:30 UTC the same day, CACE ran 330 simulations in 78 s on 8 cores (the run `RUN_2026-12-22_22-34-05` before it, on the same netlist, took 84 s). Of the 327 figures that sign-off also printed (every row at every corner, temperature, supply and sample), the retention, write and read figures are equal to the last digit, and the disturb, leakage and `mr_stress` figures differ by 3 parts in a million at most, because CACE's results file holds five significant digits where sign-off prints more.
+
+## Views of the array
+
+The LEF and the Verilog model are described for their users in the README. Two choices in the layout come from them. The array is drawn with its lower-left corner at the origin, so that the LEF's ORIGIN and FOREIGN offsets are zero and a tool that ignores either still places the GDS where the abstract is. The array's VDD label moved from Metal2 to the Metal5 line of the left column edge, the top metal of the array, so that VDD's pin is on the metal a supply connection reaches. Neither moved a figure that we print: Magic's couplings (`doc/reports/gc2t_85c_sn.md`) and our extractor's (`doc/reports/gc2t_85c_wiring.md`) came out the same, and so did the worst figure of every row in the datasheet's table and the pattern test's least margin of 66.12 mV at tt, between the sign-off runs of 2026-12-22 before and after the change.
+
+The model keeps one timer a row, because a write always takes the whole row. Every change of a WWL counts up the row's generation, and a WWL returning to 1 schedules that generation to expire after the retention, so a rewrite leaves the old timer with nothing to clear. The OpenROAD case spends about 75 s in the router's pin access on one core, most of it on the 966 obstructions.
 
 ## Sizing search
 
@@ -370,7 +376,7 @@ The best fit is a = 327.2 V and b = 7.59e16 /s, and it still misses by 18.9% at 
 
 ## Planted faults
 
-Each fault is a patch in `tests/faults/` that signoff applies to a copy of the project before it rebuilds and reruns the check the fault must fail. All four entries of `signoff/gc2t_85c.toml` run in every sign-off run. The layout faults rebuild the layouts with `make layout`, and write_l_min also reruns `make predict`, so that the retention bench's post script reads a prediction of the patched sizes. Every patch applies to the generator with the 1.37 um finger. The figures are from the sign-off run of `make` on 2026-12-22.
+Each fault is a patch in `tests/faults/` that signoff applies to a copy of the project before it rebuilds and reruns the check the fault must fail. All six entries of `signoff/gc2t_85c.toml` run in every sign-off run. The layout faults rebuild the layouts with `make layout`, and write_l_min also reruns `make predict`, so that the retention bench's post script reads a prediction of the patched sizes. The LEF fault rebuilds the views with `make views`, and the Verilog fault runs the view's own tests. Every patch applies to the generator with the 1.37 um finger. The figures are from the sign-off run of `make` on 2026-12-22, and the two faults of the views were first caught in the sign-off run of `make` on 2026-12-23.
 
 | Fault | Patch | Must fail | Result |
 |---|---|---|---|
@@ -378,5 +384,7 @@ Each fault is a patch in `tests/faults/` that signoff applies to a copy of the p
 | sn_open_pattern | the same patch | spec:pattern | caught |
 | wwl_overlap | `wwl_overlap.patch`: a Metal1 plate on WWL, contacted on the WWL poly beside MW, runs 0.23 um down beside the SN Metal1 | spec:disturb | missed: 122.5 mV at ff and 85 C against the 150 mV row |
 | write_l_min | `write_l_min.patch`: MW's length set to the kit minimum (Gat.a4, 0.4 um) | spec:retention | missed: MW is already at 0.40 um, so the patch changes nothing |
+| lef_metal1_bare | `lef_metal1_bare.patch`: the LEF writer leaves Metal1 out of the obstructions | lef | caught |
+| verilog_retention_ns | `verilog_retention_ns.patch`: the Verilog writer takes the retention in ns, a thousand times short | `tclsh tests/all.tcl -file views.test`, which must print `views-3.1 FAILED` | caught |
 
 In the sign-off run of 2026-12-21 sn_open_pattern read 40 bits wrong at every corner, every stored 1 read as 0, with a least margin of -617 mV at tt. Its floating gate left the operating point solvable at every corner, so the pattern bench needed no shunt to ground. On the 1.49 um cell Magic extracted 0.0726 fF from WWL to SN with the wwl_overlap plate and 0.0147 fF without it, so the plate adds about 0.058 fF, about the large-signal C_WWL of a stored 0 at ff and 85 C (0.054 fF in `build/gc2t_85c/core.md`). The whole coupling is therefore doubled, and on the present cell the step of a stored 0 goes from 59.5 mV to 122.5 mV there (104.9 mV to 122.5 mV over the ten corner and temperature runs). The design review expected a step near 80 mV to reach the row. This cell steps 59.5 mV, so twice its coupling stays 27 mV inside the row, and the fault stands in `signoff/pending` with these figures. The design is not changed to make it bite. The cell with the 1.01 um finger, which failed mr_stress, did let the fault bite: in its sign-off run the disturb row failed under the patch.

@@ -1,4 +1,4 @@
-<!-- written by make datasheet with siret/datasheet.tcl from the CACE run RUN_2026-12-22_22-34-05 and the sign-off values build/signoff/gc2t_85c/spec/values.csv; do not edit -->
+<!-- written by make datasheet with siret/datasheet.tcl from the CACE run RUN_2026-12-22_23-41-19 and the sign-off values build/signoff/gc2t_85c/spec/values.csv; do not edit -->
 
 # gc2t_85c: datasheet of the 2T gain cell
 
@@ -21,7 +21,7 @@ VWWL_ON is -1.2 V, and SN holds a 1.37 um finger of a Metal2/Metal3 comb between
 
 ## Specification
 
-CACE 2.13.0 ran cace/gc2t_85c.yaml in its run RUN_2026-12-22_22-34-05 of `make datasheet`, with the testbenches in benches/gc2t_85c/cace/ on build/extracted/gc2t_85c_bit.spice, the netlist that `signoff extract` writes (Magic's extraction of the drawn cell with its wiring capacitance). Every CACE simulation read that netlist, byte for byte. The sign-off columns are from the sign-off run whose values are in build/signoff/gc2t_85c/spec/values.csv, written 2026-12-22 22:32 UTC. Each CACE figure is compared with sign-off's at every corner, temperature, supply and mismatch sample that sign-off ran, and the largest difference is shown.
+CACE 2.13.0 ran cace/gc2t_85c.yaml in its run RUN_2026-12-22_23-41-19 of `make datasheet`, with the testbenches in benches/gc2t_85c/cace/ on build/extracted/gc2t_85c_bit.spice, the netlist that `signoff extract` writes (Magic's extraction of the drawn cell with its wiring capacitance). Every CACE simulation read that netlist, byte for byte. The sign-off columns are from the sign-off run whose values are in build/signoff/gc2t_85c/spec/values.csv, written 2026-12-22 23:30 UTC. Each CACE figure is compared with sign-off's at every corner, temperature, supply and mismatch sample that sign-off ran, and the largest difference is shown.
 
 | Row | Limit | CACE worst | At | Sign-off worst | At | Largest difference | Compared | Status |
 |---|---|---|---|---|---|---|---|---|
@@ -46,6 +46,16 @@ CACE 2.13.0 ran cace/gc2t_85c.yaml in its run RUN_2026-12-22_22-34-05 of `make d
 | bitcell_area | at most 4 um2 | 9.056 um2 at the bounding box of gc2t_85c_bit | bounding box of the bit cell drawn alone |
 | prediction | at least 0.6667 and at most 1.5 | 1.009 at sf to 1.012 at ff | sizing model against the retention bench, worked out by the bench's post script |
 | pattern | at most 0 | 0 at tt | pattern test on the extracted 8x8 array, counted by the bench's post script |
+
+## Views of the 8x8 array
+
+| View | File | Read by |
+|---|---|---|
+| Layout | build/gds/gc2t_85c_array8.gds, built by `make layout` | KLayout |
+| Abstract | views/gc2t_85c_array8.lef | OpenROAD, with the kit's technology LEF |
+| Behavioural model | views/gc2t_85c_array8.v | Icarus Verilog, Yosys |
+
+In the behavioural model a bit reads X once RETENTION_US has passed since its write ended. The parameter defaults to the target's 10 us, the retention that the specification guarantees. The worst retention signed off is 68.97 us at ff and 85 C, in the sign-off run written 2026-12-22 23:30 UTC.
 
 ## Plots
 
