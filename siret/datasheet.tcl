@@ -520,9 +520,7 @@ proc ::siret::datasheet::source {targetFile sizesFile config out} {
             }
         }
     }
-    file mkdir [file dirname $out]
-    ::siret::xschem::spit $out.new [join $lines \n]
-    file rename -force $out.new $out
+    ::siret::xschem::replace $out [join $lines \n]
     return $out
 }
 
@@ -969,8 +967,7 @@ proc ::siret::datasheet::view {targetFile sizesFile config runs values extracted
     # Install
     file delete -force $folder
     file rename $stage $folder
-    ::siret::xschem::spit $out.new [join $lines \n]
-    file rename -force $out.new $out
+    ::siret::xschem::replace $out [join $lines \n]
     if {[llength $over]} {
         Fail DIFFERENCE $out "CACE differs from sign-off by more than [expr {100 * $tolerance}]% in [join $over {, }]"
     }

@@ -34,19 +34,6 @@ proc ::siret::views::Fail {kind where message} {
     return -code error -errorcode [list SIRET VIEWS $kind] "$where: $message"
 }
 
-# OUT through a temporary file, so a failed write leaves OUT as it was
-proc ::siret::views::Install {out text} {
-    file mkdir [file dirname $out]
-    try {
-        ::siret::xschem::spit $out.new $text
-        file rename -force $out.new $out
-    } on error {message options} {
-        file delete $out.new
-        return -options $options $message
-    }
-    return $out
-}
-
 # Line of KEY in a target file that the reader has taken
 proc ::siret::views::KeyLine {file key} {
     set number 0
@@ -190,7 +177,7 @@ proc ::siret::views::verilog {targetFile sizesFile out} {
         [::siret::xschem::shown $sizesFile]; do not edit\n"
     append text [Module [dict get $sizes cell]_array8 [dict get $target retention_us] $source \
         [::siret::xschem::array_ports]]
-    Install $out $text
+    ::siret::xschem::replace $out $text
 }
 
 # Deck statements as {line text}, continuations joined, comments left out
@@ -411,5 +398,5 @@ proc ::siret::views::stimulus {deck out} {
         append line " $action"
     }
     lappend lines $line "end"
-    Install $out [join $lines \n]\n
+    ::siret::xschem::replace $out [join $lines \n]\n
 }

@@ -4,7 +4,7 @@ package require Tcl 8.6
 package provide siret::xschem 0.1
 
 namespace eval ::siret::xschem {
-    namespace export sizes schematic check_netlist check_bit check_array array_ports slurp spit shown
+    namespace export sizes schematic check_netlist check_bit check_array array_ports slurp spit replace shown
     namespace export microns header label wire mos symbol pins netlist picture statements
 
     variable generator siret/xschem.tcl
@@ -68,6 +68,19 @@ proc ::siret::xschem::spit {file text} {
     } finally {
         close $channel
     }
+}
+
+# FILE written through a temporary file beside it, so that a failed write leaves FILE as it was
+proc ::siret::xschem::replace {file text} {
+    file mkdir [file dirname $file]
+    try {
+        spit $file.new $text
+        file rename -force $file.new $file
+    } on error {message options} {
+        file delete $file.new
+        return -options $options $message
+    }
+    return $file
 }
 
 # Path as written in generated files

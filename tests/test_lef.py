@@ -121,7 +121,7 @@ def test_every_port_is_a_pin_with_its_direction(array):
     assert kinds["VDD"] == ("INOUT", "POWER")
 
 
-def test_bit_lines_by_hand(array):
+def test_bit_lines_from_the_geometry(array):
     # RBL of column 3 (mirrored in x) is the Metal5 line at x_rbl, WBL of column 0 the Metal4 line at x_wbl,
     # each one piece from the bottom row to the top
     _, text = array

@@ -18,7 +18,7 @@ namespace eval ::viewsTest {
     variable target [file join $root targets gc2t_85c.target]
     variable sizes [file join $root sizes gc2t_85c.tcl]
     variable deck [file join $root benches gc2t_85c_array8_pattern.sp]
-    variable fixtures [file join $tests fixtures gc2t_85c_pattern]
+    variable fixture [file join $tests fixtures gc2t_85c_pattern_bits.txt]
     variable view [file join $work gc2t_85c_array8.v]
     variable stimulus [file join $work gc2t_85c_array8_pattern.vh]
     variable retention [dict get [::siret::target::read $target] retention_us]
@@ -123,22 +123,25 @@ namespace eval ::viewsTest {
     }
 
     # Rows of a pattern log as {row written read}, every line accounted for
-    proc rows {text file} {
+    # Rows of CORNER in the fixture's text (or the view's, as "view"), in order; every line is a
+    # comment or a row
+    proc rows {text file corner} {
         set rows {}
         set number 0
         foreach line [split $text \n] {
             incr number
-            if {$line eq ""} {
+            if {$line eq "" || [string index $line 0] eq "#"} {
                 continue
             }
-            if {[regexp {^row ([0-7]) written ([01x]{8}) read ([01x]{8})$} $line -> row written read]} {
-                lappend rows [list $row $written $read]
-            } elseif {![regexp {^(wrong bit at row [0-7] column [0-7]|least margin at row [0-7] column [0-7]|errors = [0-9]+|margin_mv = \S+)$} $line]} {
+            if {![regexp {^(tt|ss|ff|sf|fs|view) row ([0-7]) written ([01x]{8}) read ([01x]{8})$} $line -> at row written read]} {
                 return -code error "$file:$number: unparsed line \"$line\""
+            }
+            if {$at eq $corner} {
+                lappend rows [list $row $written $read]
             }
         }
         if {[lmap row $rows {lindex $row 0}] ne {0 1 2 3 4 5 6 7}} {
-            return -code error "$file: rows [lmap row $rows {lindex $row 0}], expected 0 to 7 in order"
+            return -code error "$file: rows [lmap row $rows {lindex $row 0}] at $corner, expected 0 to 7 in order"
         }
         return $rows
     }
@@ -150,17 +153,17 @@ namespace eval ::viewsTest {
         variable pattern
         if {![info exists pattern]} {
             ::siret::views::stimulus $deck $stimulus
-            set pattern [rows [simulate pattern array8_pattern_tb.v] array8_pattern_tb.v]
+            set printed [regsub -all -line {^row } [simulate pattern array8_pattern_tb.v] {view row }]
+            set pattern [rows $printed array8_pattern_tb.v view]
         }
         return $pattern
     }
 
-    # Rows of the view that differ from the log of CORNER
+    # Rows of the view that differ from the fixture's rows of CORNER
     proc differences {corner} {
-        variable fixtures
-        set log [file join $fixtures $corner.log]
+        variable fixture
         set differences {}
-        foreach simulated [pattern] logged [rows [slurp $log] $log] {
+        foreach simulated [pattern] logged [rows [slurp $fixture] $fixture $corner] {
             if {$simulated ne $logged} {
                 lappend differences "view \"$simulated\", $corner \"$logged\""
             }
@@ -273,7 +276,7 @@ namespace eval ::viewsTest {
         list [string map [list $work/ WORK/] $printed] [lindex [split [slurp $out] \n] 0]
     } -result {WORK/cli/pattern.vh {// Written by tclsh siret/siret.tcl stimulus from benches/gc2t_85c_array8_pattern.sp; do not edit}}
 
-    test views-4.2 {level changes at the middle of their segments, worked by hand} -body {
+    test views-4.2 {level changes at the middle of their segments, against the deck's own times} -body {
         # WWL0 falls from 2 to 2.25 ns and rises from 6 to 7.25 ns, and the data of
         # columns 2 to 7 change from 10 to 10.1 ns.
         set lines [split [slurp [::siret::views::stimulus $deck [file join $work hand.vh]]] \n]
@@ -347,9 +350,13 @@ namespace eval ::viewsTest {
         } -result {}
     }
 
-    test views-5.2 {a log with a line the check does not know is refused} -body {
-        outcome {rows "[slurp [file join $fixtures tt.log]]\nrow 8 written 00000000 read 00000000" LOG}
-    } -result {NONE {LOG:13: unparsed line "row 8 written 00000000 read 00000000"}}
+    test views-5.2 {a fixture line the check does not know is refused} -body {
+        outcome {rows "[slurp $fixture]\ntt row 8 written 00000000 read 00000000" FIXTURE tt}
+    } -result {NONE {FIXTURE:45: unparsed line "tt row 8 written 00000000 read 00000000"}}
+
+    test views-5.3 {a corner with a row left out is refused} -body {
+        outcome {rows [join [lsearch -all -inline -not [split [slurp $fixture] \n] {ff row 3 *}] \n] FIXTURE ff}
+    } -result {NONE {FIXTURE: rows 0 1 2 4 5 6 7 at ff, expected 0 to 7 in order}}
 
     cleanupTests
 }

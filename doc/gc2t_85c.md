@@ -219,7 +219,7 @@ A CACE form is the signoff testbench with six more lines ahead of its code block
 
 The LEF and the Verilog model are described for their users in the README. Two choices in the layout come from them. The array is drawn with its lower-left corner at the origin, so that the LEF's ORIGIN and FOREIGN offsets are zero and a tool that ignores either still places the GDS where the abstract is. The array's VDD label moved from Metal2 to the Metal5 line of the left column edge, the top metal of the array, so that VDD's pin is on the metal a supply connection reaches. Neither moved a figure that we print: Magic's couplings (`doc/reports/gc2t_85c_sn.md`) and our extractor's (`doc/reports/gc2t_85c_wiring.md`) came out the same, and so did the worst figure of every row in the datasheet's table and the pattern test's least margin of 66.12 mV at tt, between the sign-off runs of 2026-12-22 before and after the change.
 
-The model keeps one timer a row, because a write always takes the whole row. Every change of a WWL counts up the row's generation, and a WWL returning to 1 schedules that generation to expire after the retention, so a rewrite leaves the old timer with nothing to clear. The OpenROAD case spends about 75 s in the router's pin access on one core, most of it on the 966 obstructions.
+The model keeps one timer a row, because a write always takes the whole row. Every change of a WWL counts up the row's generation, and a WWL returning to 1 schedules that generation to expire after the retention, so a rewrite leaves the old timer with nothing to clear. The OpenROAD case took 76 s on one core when `tests/openroad_lef.sh` was run on the committed LEF on 2026-12-23, nearly all of it in the router's pin access.
 
 ## Sizing search
 
