@@ -17,7 +17,10 @@ cell it chose found, rows 62 to 71 a second reading of that change once it was b
 at a time in copies of the tree, rows 85 to 97 the review of the CACE datasheet's plan,
 given only the work item and the plan, part of which was already in the tree when it read it, and rows
 98 to 111 the review of the LEF and Verilog views of the array, given the work item and the views as
-built, with one fault that OpenROAD showed while the views were written (row 110). Every finding is kept here with the case that fails, how severe it is, what was done about
+built, with one fault that OpenROAD showed while the views were written (row 110), and rows 112
+to 123 the repairs of a test audit of the datasheet, the views, the LEF writer and its OpenROAD case,
+the predicted table and the CACE form check, which changed one line of product code at a time in
+copies of the tree. Every finding is kept here with the case that fails, how severe it is, what was done about
 it, and the test or run that covers it. Where the covering part is not built yet, the row names the
 part that will bring it and the item in ``signoff/pending`` that stays open until then.
 
@@ -993,3 +996,129 @@ finding makes a row or a figure wrong, and a minor one affects a view or a claim
      - None; the committed deck uses only what the reader takes, and anything else is refused with
        its line.
      - views-4.x cases.
+   * - 112
+     - The CACE results reader refused only the words nan, inf, -inf and +inf, so a results line
+       holding ``-nan`` was read and then stopped the comparison with Tcl's "can't use non-numeric
+       floating-point value", and ``1e999`` was read as a figure. The reader of sign-off's
+       ``values.csv`` took both as well.
+     - major
+     - Both readers take a figure only as a finite decimal number, as a double, and refuse anything
+       else with the file and line.
+     - datasheet-3.5 (``-nan``, ``1e999``, ``NaN``, ``0x10``, and 150 read as 150.0), datasheet-4.8.
+   * - 113
+     - Figures were compared on their text, so a CACE figure of 150 against a sign-off figure of 100
+       gave ``abs(150 - 100) / abs(100)`` in integer arithmetic, 0, and a 50% difference was shown as
+       0%. The same fault made the 2% boundary case of the plan ill-posed (finding 35 of the review of
+       this plan).
+     - serious
+     - Every figure is read as a double.
+     - datasheet-6.7 (150 against 100 fails the view, 102 against 100 is shown as 2.000%).
+   * - 114
+     - datasheet-1.9 changed into ``build/``, which only an earlier test file creates, so
+       ``datasheet.test`` run alone on a fresh clone had one failure.
+     - minor
+     - The test makes the folder it changes into. Every test file was then run alone on a fresh clone
+       of the commit, with ``build/`` removed before each; ``drawn.test``, ``search.test``,
+       ``target.test`` and the pytest files need the venv of ``make build/venv/.done`` and were run
+       with only that in ``build/``.
+     - datasheet-1.9; the run of each test file alone.
+   * - 115
+     - In every fixture of the datasheet's comparison, CACE's worst and sign-off's worst fell at the same
+       place, so a worst of either side picked on the other side's column passed.
+     - major
+     - None needed in the code; fixtures where the two worsts fall at different places.
+     - datasheet-4.9 (a greatest row, write, in both orders), datasheet-4.10 (a least row,
+       retention_mc, in both orders).
+   * - 116
+     - A match of sign-off's figure to CACE's simulation that ignored the supply, or that let a nominal
+       figure match a mismatch run, passed every test.
+     - major
+     - None needed in the code; cases that catch both.
+     - datasheet-4.11 (two runs at 1.2 V and 1.32 V), datasheet-4.12 (a nominal run and a mismatch
+       run at one corner), each in both orders of CACE's folders.
+   * - 117
+     - Eight rules of the datasheet had no case that could fail: a figure exactly at its limit (``<=`` in
+       place of ``<`` passed), the word stretch in a stretch row's status, a sign-off figure of 0
+       against a CACE figure that is not, the 2% tolerance at its boundary, the temperature of the
+       plotted hold's check, the least figure of a row with only a minimum, a number followed by
+       other text, and text left unread in a row's ``at``. A difference without bound was printed as
+       ``inf%``.
+     - minor
+     - Cases for each, the 2% boundary held at 51.0 and 51.005 against 50, which binary floating point
+       represents exactly (finding 35 of the review of this plan). A difference without bound is
+       shown as "no bound", and the unread text of an ``at`` is quoted without its comma.
+     - datasheet-7.1, datasheet-7.2, datasheet-4.13, datasheet-6.9, datasheet-6.8, datasheet-6.10,
+       datasheet-6.11, datasheet-1.10.
+   * - 118
+     - With ``USE_POWER_PINS``, removing the power term from the model's write passed every test,
+       because a write while VDD was at 0 showed at the ports only where WWL rose in the step that
+       VDD returned, and there Icarus stored the bit-line data. A timer 0.5 ns early also passed,
+       because the check nearest before the retention was 1 ns out.
+     - minor
+     - A row whose WWL was low while VDD was down takes nothing until WWL is back at 1 with VDD up,
+       whichever of the two changes the simulator sees first. The view was written again and the
+       ``verilog_retention_ns`` patch moved to the writer's new lines. The bench reads a row 0.1 ns
+       before its retention.
+     - views-3.1 to 3.3 (the checks "row 0 written with VDD at 0", "row 0 written through a drop of
+       VDD" and "row 1, 0.1 ns under the retention").
+   * - 119
+     - The stimulus reader's ``m`` and ``f`` suffixes had no case, so a scale of 1e3 for ``m`` passed,
+       and no case held the refusal of a ``.param vwwl`` of 0 V.
+     - minor
+     - None needed in the code; a case for each.
+     - views-4.17, views-4.18, views-4.19.
+   * - 120
+     - Setting the LEF writer's corridor spacing to 0, or leaving it out of any side of the four
+       corridor boxes, gave exactly the committed LEF of the array. No case held a corner off the
+       origin in one coordinate, a database unit other than 1 nm, a parameter port, a shape that is
+       not a rectangle, or the order of a pin's ports. ``PARAMS:`` was reported as an unknown port,
+       a word on a continuation line was reported at the ``.subckt`` line, and a shape that is not
+       Manhattan was reported with no file, pin or metal.
+     - minor
+     - Hand-drawn cases for each side of each corridor on Metal1 and one on Metal3, at the spacing and
+       10 nm inside it. ``PARAMS:`` is refused as parameters, each word is reported at its own line,
+       and the shape error names the GDS, the pin or OBS and the metal. The array's LEF is unchanged.
+     - test_metal_within_spacing_of_the_corridor_closes_it,
+       test_metal_at_spacing_from_the_corridor_leaves_it_open,
+       test_corner_off_the_origin_in_one_coordinate_fails,
+       test_database_unit_other_than_a_nanometre_fails,
+       test_parameter_or_unknown_word_fails_at_its_line, test_l_shaped_pieces_are_written_as_rectangles,
+       test_shape_that_is_not_manhattan_fails, test_pins_ports_and_rectangles_are_written_in_order.
+   * - 121
+     - Removing the OpenROAD case's access-point check (``#macroNoAp``) or its exit-status check passed,
+       and the garbled-LEF case accepted any failure line. A pin with a single unreachable port makes
+       OpenROAD stop with DRT-0073, which the log check already catches, so only a pin with one good
+       port and one too narrow for any access point leaves the count as the one sign.
+     - major
+     - A LEF with such a pin, a block whose ORIGIN moves a pin outside its size, a garbled LEF that must
+       be reported at its line, and an ``openroad`` on PATH that runs the real one and then exits 139
+       or drops the count. The count's message now says that it counts pin ports. The check that the
+       placed block covers its own size is still reached by no case, because the pin check stops
+       every block moved by its ORIGIN first.
+     - test_openroad_refuses_a_pin_port_with_no_access_point,
+       test_openroad_refuses_a_block_moved_outside_its_size_by_its_origin,
+       test_openroad_names_the_line_of_a_garbled_lef,
+       test_openroad_refuses_a_failing_exit_after_a_clean_log,
+       test_openroad_refuses_a_log_with_no_access_point_count, test_openroad_refuses_a_bad_block
+       (``lef_garbled.lef`` at its line).
+   * - 122
+     - The predicted table's retention and disturb bars (limit times margin), its write and read bars
+       (limit over margin) and the MW-length table's area per bit could each be inverted with no
+       failing test, and nothing held a reach of exactly 1, the count of missed candidates exactly at
+       the walk's stop, or a figure that never crosses.
+     - minor
+     - None needed in the code; hand results of a 64-bit array of 200 um2 with the project's margins
+       and with other margins, and the search's own gate and walk at a reach of exactly 1.
+     - predicted-1.1 to 4.2, search-2.19, search-2.20, search-12.4.
+   * - 123
+     - The CACE form check passed a results form that ran more statements after the signoff deck's
+       control block, such as a second ``tran``, and a form that wrote a file other than CACE's results
+       file before its last line, or redirected its last echo twice. Its "ends where" error named no
+       line, and no case reached it or "has no more".
+     - minor
+     - After the deck's control block a results form holds only ``let``, ``if``, ``end``, ``echo`` and
+       ``quit``; only its last statement writes a file, and that file is CACE's results file. "ends
+       where" names the form's line. Still open: a ``let`` after the control block can set a figure,
+       and a wave form's control block is held to nothing, because the check is given the deck and
+       not the bench's wave entry.
+     - benches-4.15 to 4.20, and benches-3.1, in which the writer checks every form it writes.

@@ -47,19 +47,21 @@ def ports(schematic, cell):
         words = text.split()
         if len(words) < 2 or words[0].lower() != ".subckt" or words[1] != cell:
             continue
-        names = words[2:]
-        for more in lines[number:]:
+        names = [(name, number) for name in words[2:]]
+        for line, more in enumerate(lines[number:], number + 1):
             if not more.startswith("+"):
                 break
-            names += more[1:].split()
+            names += [(name, line) for name in more[1:].split()]
         if not names:
             raise LefError(f"{schematic}:{number}: .subckt {cell} has no ports")
-        for name in names:
+        for name, line in names:
+            if name.lower() == "params:":
+                raise LefError(f"{schematic}:{line}: .subckt {cell} has parameters ({name}) among its ports")
             if "=" in name:
-                raise LefError(f"{schematic}:{number}: .subckt {cell} has a parameter {name} among its ports")
+                raise LefError(f"{schematic}:{line}: .subckt {cell} has a parameter {name} among its ports")
             if group(name) not in PORTS:
-                raise LefError(f"{schematic}:{number}: port {name} is none of {', '.join(PORTS)}")
-        return names
+                raise LefError(f"{schematic}:{line}: port {name} is none of {', '.join(PORTS)}")
+        return [name for name, _ in names]
     raise LefError(f"{schematic}: no .subckt {cell}")
 
 
@@ -182,12 +184,12 @@ def pieces(region):
     return sorted(found, key=lambda piece: (piece.bbox().bottom, piece.bbox().left))
 
 
-def rectangles(region):
+def rectangles(region, where):
     boxes = []
     for polygon in region.each():
         for piece in polygon.decompose_trapezoids(db.Polygon.TD_htrapezoids):
             if not piece.is_box():
-                raise LefError(f"a shape at {piece.bbox()} is not Manhattan")
+                raise LefError(f"{where} has a shape at {piece.bbox()} that is not Manhattan")
             boxes.append(piece.bbox())
     return sorted(boxes, key=lambda b: (b.bottom, b.left, b.top, b.right))
 
@@ -204,12 +206,13 @@ def lef(gds, schematic, shown):
         for metal in METALS:
             for piece in pieces(pins[port].get(metal, db.Region())):
                 lines += ["    PORT", f"      LAYER {metal} ;"]
-                lines += [f"        RECT {um(b.left)} {um(b.bottom)} {um(b.right)} {um(b.top)} ;" for b in rectangles(piece)]
+                lines += [f"        RECT {um(b.left)} {um(b.bottom)} {um(b.right)} {um(b.top)} ;"
+                          for b in rectangles(piece, f"{gds}: pin {port} on {metal}")]
                 lines.append("    END")
         lines.append(f"  END {port}")
     lines.append("  OBS")
     for metal in METALS:
-        boxes = rectangles(obstructions[metal])
+        boxes = rectangles(obstructions[metal], f"{gds}: OBS on {metal}")
         if boxes:
             lines.append(f"    LAYER {metal} ;")
             lines += [f"      RECT {um(b.left)} {um(b.bottom)} {um(b.right)} {um(b.top)} ;" for b in boxes]

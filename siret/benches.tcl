@@ -1011,8 +1011,9 @@ proc ::siret::benches::Parts {file} {
 # CACE form check
 # The netlist of a CACE form holds each CACE line once and otherwise the
 # signoff deck's circuit, statement for statement. A results form runs the
-# deck's control block and then writes CACE's results file with echo, a wave
-# form writes it with wrdata.
+# deck's control block, works out its figures and then writes CACE's results
+# file with echo, a wave form writes it with wrdata. No other statement
+# writes a file.
 proc ::siret::benches::check_cace {file deck wave} {
     variable caceHeader
     variable caceResults
@@ -1038,30 +1039,52 @@ proc ::siret::benches::check_cace {file deck wave} {
             Fail CACE $file:$last "no \"$line\""
         }
     }
-    Same $file $kept $deck $circuit
+    Same $file $kept $deck $circuit $last
 
     set end [lindex $caceControl end]
     if {$wave eq ""} {
-        Same $file [lrange $caceControl 0 [llength $control]-1] $deck $control
+        Same $file [lrange $caceControl 0 [llength $control]-1] $deck $control $last
+        foreach statement [lrange $caceControl [llength $control] end-1] {
+            lassign $statement number text
+            if {[string tolower [lindex [split $text] 0]] ni {let if end echo quit}} {
+                Fail CACE $file:$number "\"$text\" after the control block of $deck, expected\
+                    only let, if, end, echo and quit"
+            }
+        }
         set pattern "echo * > $caceResults"
+        set redirects 1
     } else {
         set pattern "wrdata $caceResults *"
+        set redirects 0
     }
-    if {![string match $pattern [lindex $end 1]]} {
+
+    # One file written
+    # ngspice takes a > anywhere in a command, even in an expression, as a
+    # redirection.
+    foreach statement [lrange $caceControl 0 end-1] {
+        lassign $statement number text
+        if {[string tolower [lindex [split $text] 0]] in {wrdata write} || [string first > $text] >= 0} {
+            Fail CACE $file:$number "\"$text\" writes a file, expected only the last statement\
+                to write, to $caceResults"
+        }
+    }
+    if {![string match $pattern [lindex $end 1]] || [regexp -all > [lindex $end 1]] != $redirects} {
         Fail CACE $file:[expr {[llength $end] ? [lindex $end 0] : $last}] \
             "control block ends in \"[lindex $end 1]\", expected the results written to $caceResults"
     }
     return [llength $kept]
 }
 
-# Statements of FILE held to those of DECK, one by one
-proc ::siret::benches::Same {file statements deck expected} {
+# Statements of FILE held to those of DECK, one by one; LAST is the line
+# that FILE ends on
+proc ::siret::benches::Same {file statements deck expected last} {
     foreach statement $statements wanted $expected {
         lassign $statement number text
         lassign $wanted line want
         if {$text ne $want} {
             if {$text eq ""} {
-                Fail CACE $file "ends where $deck:$line has \"$want\""
+                set end [expr {[llength $statements] ? [lindex $statements end 0] : $last}]
+                Fail CACE $file:$end "ends where $deck:$line has \"$want\""
             }
             set where [expr {$want eq "" ? "$deck has no more" : "$deck:$line has \"$want\""}]
             Fail CACE $file:$number "\"$text\" where $where"

@@ -196,7 +196,7 @@ proc ::siret::datasheet::Value {where text kind} {
                 }
             }
             if {[regsub -all {([A-Za-z_]+)\s*=\s*(\[[^\]]*\]|[^,\s]+)} $inner {} rest] && [string trim $rest " ,"] ne ""} {
-                Fail VALUE $where "unread text \"[string trim $rest]\" in at"
+                Fail VALUE $where "unread text \"[string trim $rest " ,"]\" in at"
             }
             return $at
         }
@@ -551,6 +551,17 @@ proc ::siret::datasheet::Conditions {file} {
     return $conditions
 }
 
+# A figure as a double; anything but a finite decimal number is an error
+# Both readers hand their figures to arithmetic, where a whole number would
+# divide as an integer.
+proc ::siret::datasheet::Finite {kind where word} {
+    if {![regexp {^[+-]?([0-9]+(\.[0-9]*)?|\.[0-9]+)([eE][+-]?[0-9]+)?$} $word]
+            || [set value [expr {double($word)}]] in {Inf -Inf}} {
+        Fail $kind $where "\"$word\" is not a finite number"
+    }
+    return $value
+}
+
 # Results of one CACE parameter
 # Every simulation folder of the parameter in RUN, with its conditions and
 # the columns of its results file named by VARIABLES. A missing, empty or
@@ -584,12 +595,7 @@ proc ::siret::datasheet::results {run parameter template variables} {
                 if {[llength $words] != [llength $variables]} {
                     Fail RESULTS $data:$number "[llength $words] values, expected [llength $variables] ([join $variables {, }])"
                 }
-                foreach word $words {
-                    if {![string is double -strict $word] || [string tolower $word] in {nan inf -inf +inf}} {
-                        Fail RESULTS $data:$number "\"$word\" is not a number"
-                    }
-                }
-                lappend rows $words
+                lappend rows [lmap word $words {Finite RESULTS $data:$number $word}]
             }
             if {![llength $rows]} {
                 Fail RESULTS $data "empty results file"
@@ -630,9 +636,7 @@ proc ::siret::datasheet::Signoff {file} {
             Fail SIGNOFF $file:$number "expected 5 fields, found [llength $fields]"
         }
         lassign $fields row where value unit netlist
-        if {![string is double -strict $value]} {
-            Fail SIGNOFF $file:$number "value \"$value\" is not a number"
-        }
+        set value [Finite SIGNOFF $file:$number $value]
         set place [dict create text $where]
         set words [regexp -all -inline {\S+} $where]
         if {[regexp {^[a-z]{2}$} [lindex $words 0]]} {
@@ -775,6 +779,15 @@ proc ::siret::datasheet::Shown {value} {
     return [format %.4g $value]
 }
 
+# Relative difference as the datasheet shows it; a figure of 0 against one
+# that is not 0 differs without bound
+proc ::siret::datasheet::Percent {difference} {
+    if {$difference == Inf} {
+        return "no bound"
+    }
+    return [format %.3f%% [expr {100 * $difference}]]
+}
+
 proc ::siret::datasheet::Limit {limits unit} {
     set parts {}
     foreach {key value} $limits {
@@ -833,7 +846,7 @@ proc ::siret::datasheet::view {targetFile sizesFile config runs values extracted
             }
             incr found
             if {[dict get $simulation values t_ret_us] >= $hold} {
-                Fail PLOT [dict get $simulation at] "retention [dict get $simulation values t_ret_us] us at\
+                Fail PLOT [dict get $simulation at] "retention [Shown [dict get $simulation values t_ret_us]] us at\
                     $corner, past the plotted hold of $hold us"
             }
         }
@@ -896,7 +909,7 @@ proc ::siret::datasheet::view {targetFile sizesFile config runs values extracted
         set unit [dict get $figure unit]
         lappend lines "| $row | [Limit [dict get $entry limits] $unit] | [Shown [dict get $figure cace]] $unit\
             | [dict get $figure cace_at] | [Shown [dict get $figure signoff]] $unit | [dict get $figure signoff_at]\
-            | [format %.3f [expr {100 * [dict get $figure difference]}]]% at [dict get $figure difference_at]\
+            | [Percent [dict get $figure difference]] at [dict get $figure difference_at]\
             | [dict get $figure count] | [Status [dict get $figure cace] [dict get $entry limits] [dict get $entry stretch]] |"
         if {[dict get $figure difference] > $tolerance} {
             lappend over $row

@@ -114,10 +114,10 @@ proc ::siret::cli::datasheet-compare {target sizes config runs values extracted 
     set failed {}
     dict for {row figure} [::siret::datasheet::compare $plan $run $values $extracted $args] {
         set difference [dict get $figure difference]
-        puts [format "%s: %d figures, CACE worst %s %s at %s, sign-off worst %s %s at %s, largest difference %.3f%% at %s" \
+        puts [format "%s: %d figures, CACE worst %s %s at %s, sign-off worst %s %s at %s, largest difference %s at %s" \
             $row [dict get $figure count] [dict get $figure cace] [dict get $figure unit] [dict get $figure cace_at] \
             [dict get $figure signoff] [dict get $figure unit] [dict get $figure signoff_at] \
-            [expr {100 * $difference}] [dict get $figure difference_at]]
+            [::siret::datasheet::Percent $difference] [dict get $figure difference_at]]
         if {$difference > $tolerance} {
             lappend failed $row
         }

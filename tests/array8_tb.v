@@ -117,6 +117,7 @@ module array8_tb;
         check_row_at(ended[0] + retention - 1, "row 0, 1 ns under the retention", 0, pattern[0]);
         check_row_at(ended[0] + retention, "row 0, at the retention", 0, 8'bx);
         check_row_at(ended[0] + retention + 1, "row 0, 1 ns over the retention", 0, 8'bx);
+        check_row_at(ended[1] + retention - 0.1, "row 1, 0.1 ns under the retention", 1, pattern[1]);
         check_row_at(first_ended + retention + 1, "row 2 after its first write expired", 2, ~pattern[2]);
         check_row_at(ended[2] + retention - 1, "row 2, 1 ns under its new retention", 2, ~pattern[2]);
         check_row_at(ended[2] + retention + 1, "row 2, 1 ns over its new retention", 2, 8'bx);
@@ -164,6 +165,23 @@ module array8_tb;
         #1 check_row("row 0 after VDD at 0", 0, 8'bx);
         write(0, pattern[0]);
         check_row("row 0 rewritten after VDD at 0", 0, pattern[0]);
+
+        // Writes with VDD at 0
+        // The first ends with WWL0 rising in the step that VDD returns, as a wordline
+        // driven from VDD does at power-up.
+        supply = 1'b0;
+        wbl = ~pattern[0];
+        #1 wwl[0] = 1'b0;
+        #2 {supply, wwl[0]} = 2'b11;
+        #1 check_row("row 0 written with VDD at 0", 0, 8'bx);
+        wbl = ~pattern[0];
+        #1 wwl[0] = 1'b0;
+        #1 supply = 1'b0;
+        #1 supply = 1'b1;
+        #1 wwl[0] = 1'b1;
+        #1 check_row("row 0 written through a drop of VDD", 0, 8'bx);
+        write(0, pattern[0]);
+        check_row("row 0 rewritten after the drop of VDD", 0, pattern[0]);
 `endif
 
         $display("checks %0d failures %0d", checks, failures);

@@ -406,6 +406,30 @@ namespace eval ::benchesTest {
         }
     } -result {{0 {5E-10 9E-10 0.5 0.9}} {1 {no results}}}
 
+    test benches-4.15 {a CACE form with a device after the deck's .end} -body {
+        caceCase cace_form_device_after_end
+    } -result {CACE {cace_form_device_after_end.spice:27: "Cx wwl 0 1f" where bench_deck_good.spice has no more}}
+
+    test benches-4.16 {a CACE form without the deck's .end, and one whose control block stops early} -body {
+        list [caceCase cace_form_no_end] [caceCase cace_form_short_control]
+    } -result {{CACE {cace_form_no_end.spice:16: ends where bench_deck_good.spice:18 has ".end"}} {CACE {cace_form_short_control.spice:19: ends where bench_deck_good.spice:14 has "print tmax"}}}
+
+    test benches-4.17 {a results form that runs the bench again after the deck's control block} -body {
+        caceCase cace_form_control_after
+    } -result {CACE {cace_form_control_after.spice:21: "tran 10p 64n 0 20p" after the control block of bench_deck_good.spice, expected only let, if, end, echo and quit}}
+
+    test benches-4.18 {a results form that also echoes to a file of its own, and a wave form that also writes one} -body {
+        list [caceCase cace_form_echo_other] [caceCase cace_form_wrdata_other wave]
+    } -result {{CACE {cace_form_echo_other.spice:22: "echo $&t_max > t_max.data" writes a file, expected only the last statement to write, to CACE{simpath}/CACE{filename}_CACE{N}.data}} {CACE {cace_form_wrdata_other.spice:21: "wrdata waves.data time_ns" writes a file, expected only the last statement to write, to CACE{simpath}/CACE{filename}_CACE{N}.data}}}
+
+    test benches-4.19 {a results form and a wave form whose last line writes a file of their own} -body {
+        list [caceCase cace_form_echo_last_other] [caceCase cace_form_wrdata_last_other wave]
+    } -result {{CACE {cace_form_echo_last_other.spice:22: control block ends in "echo $&t_max > t_max.data", expected the results written to CACE{simpath}/CACE{filename}_CACE{N}.data}} {CACE {cace_form_wrdata_last_other.spice:21: control block ends in "wrdata waves.data time_ns", expected the results written to CACE{simpath}/CACE{filename}_CACE{N}.data}}}
+
+    test benches-4.20 {a results form whose echo writes a file of its own and then CACE's} -body {
+        caceCase cace_form_echo_two_files
+    } -result {CACE {cace_form_echo_two_files.spice:22: control block ends in "echo $&t_max > t_max.data > CACE{simpath}/CACE{filename}_CACE{N}.data", expected the results written to CACE{simpath}/CACE{filename}_CACE{N}.data}}
+
     file delete -force $scratch
     cleanupTests
 }

@@ -28,7 +28,8 @@ off=$(grep -Ec "$centre" "$log")
 unreached=$(sed -n 's/^#macroNoAp *= *\([0-9][0-9]*\)$/\1/p' "$log")
 if [ $status -ne 0 ] || [ -z "$placed" ] || [ -n "$complaints" ] || [ "$unreached" != 0 ]; then
     [ -n "$complaints" ] && echo "$complaints" | sort | uniq -c | head -n 20
-    [ -n "$unreached" ] && [ "$unreached" != 0 ] && echo "$unreached pins have no access point"
+    [ -n "$placed" ] && [ -z "$unreached" ] && echo "pin access printed no #macroNoAp count"
+    [ -n "$unreached" ] && [ "$unreached" != 0 ] && echo "pin ports with no access point: $unreached (#macroNoAp)"
     echo "$lef: OpenROAD did not read and place $macro cleanly (exit $status); see $log"
     exit 1
 fi

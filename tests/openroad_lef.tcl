@@ -107,7 +107,8 @@ foreach mterm [$master getMTerms] {
     set term [$inst findITerm $name]
     set bounds [$term getBBox]
     if {[$bounds xMin] < [$box xMin] || [$bounds yMin] < [$box yMin] || [$bounds xMax] > [$box xMax] || [$bounds yMax] > [$box yMax]} {
-        fail "pin $name reaches outside the block"
+        set relative [lmap edge {xMin yMin xMax yMax} {expr {[$bounds $edge] - $margin}}]
+        fail "pin $name reaches outside the block: $relative against 0 0 $width $height"
     }
     switch [$mterm getSigType] {
         POWER - GROUND {

@@ -131,6 +131,15 @@ namespace eval ::searchTest {
             {1 {meets_all 0 overall 0.4} 2 {meets_all 0 overall 0.7} 3 {meets_all 0 overall 0.6}} 2
     } -result {2 2 0 0}
 
+    # Reaches of exactly 1
+    test search-2.19 {a candidate whose nominal least reach is exactly 1 is tried first} -body {
+        walked [list [point 1 230.0 1.0] [point 2 240.0 2.0]] {1 {meets_all 1 overall 1.5} 2 {meets_all 1 overall 1.5}}
+    } -result {1 1 0 1}
+
+    test search-2.20 {a completion whose overall reach is exactly 1 reaches, and the walk stops there} -body {
+        walked [list [point 1 230.0 2.0] [point 2 240.0 2.0]] {1 {meets_all 1 overall 1.0} 2 {meets_all 1 overall 1.5}}
+    } -result {1 1 0 1}
+
     # The size command and the grid it is given
     test search-6.3 {an unknown option of the size command stops it before any run} -body {
         variable root
@@ -237,6 +246,16 @@ namespace eval ::searchTest {
             list [dict get $candidate point vwwl_on_v] [format %.1f [lindex [dict get $candidate worst disturb] 1]]
         }
     } -result {{-1.2 60.0} {-1.0 45.0}}
+
+    test search-12.4 {an mr_stress exactly at its margin's bar meets, just past it misses} -body {
+        variable limits
+        set figures {retention {{ff 85 1.2} 70.0} write {{ss -40 1.2} 0.6} read {{ss 85 1.2} 0.45}
+            disturb {{ff 85 1.2} 60.0} mr_stress {} crossing {}}
+        lmap stress [list [expr {1.5 / 1.01}] 1.4852] {
+            dict set figures mr_stress [list {ss 85 1.32} $stress]
+            dict get [::siret::search::Judge $figures 240.0 $limits] meets
+        }
+    } -result {1 0}
 
     # The cells of the least and the most SN wiring, which the read decks bracket
     test search-11.1 {the least and the most SN wiring of the grid's cells, in either order} -body {

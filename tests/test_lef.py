@@ -183,10 +183,10 @@ def test_written_twice_the_same(array):
 
 # bad input, on small cells drawn here
 
-def write_gds(path, shapes, labels, name="gc2t_85c_array8", top_cells=1):
+def write_gds(path, shapes, labels, name="gc2t_85c_array8", top_cells=1, dbu=0.001):
     """A cell of metal boxes (layer, x0, y0, x1, y1) in um, with pin labels (text, layer, x, y)."""
     layout = db.Layout()
-    layout.dbu = 0.001
+    layout.dbu = dbu
     for index in range(top_cells):
         top = layout.create_cell(name if index == 0 else f"{name}_{index}")
         for layer, x0, y0, x1, y1 in shapes:
@@ -304,6 +304,174 @@ def test_failed_run_keeps_the_last_view(tmp_path):
     assert out.read_text() == "last view\n"
 
 
+# the corridor from a piece to the block's edge
+
+# WWL0's pad in the middle of a 10 um block, walled in except towards the left edge, with a neighbour
+# below that corridor; the case is turned and mirrored about the middle for the other corridors and sides
+PAD = (4.5, 4.9, 5.5, 5.1)
+WALLS = [(4, 4, 6.2, 4.2), (4, 5.8, 6.2, 6), (6, 4.2, 6.2, 5.8), (0, 0, 0.1, 0.1), (9.9, 9.9, 10, 10)]
+TURNS = {
+    ("left", "below"): db.DTrans(0, False), ("left", "above"): db.DTrans(0, True),
+    ("right", "below"): db.DTrans(2, True), ("right", "above"): db.DTrans(2, False),
+    ("down", "left"): db.DTrans(1, True), ("down", "right"): db.DTrans(1, False),
+    ("up", "left"): db.DTrans(3, False), ("up", "right"): db.DTrans(3, True),
+}
+# M1_b and Mn_b of the kit, in um
+SPACE = {"Metal1": 0.18, "Metal3": 0.21}
+
+
+def corridor_case(tmp_path, metal, corridor, side, gap):
+    """GDS and schematic of the pad open towards one edge, with other metal GAP um beside that corridor,
+    and the pad's box in nm."""
+    turn = db.DTrans(db.DVector(5, 5)) * TURNS[corridor, side] * db.DTrans(db.DVector(-5, -5))
+    neighbour = (1, PAD[1] - gap - 0.3, 3, PAD[1] - gap)
+    boxes = [turn * db.DBox(*corners) for corners in [PAD, neighbour] + WALLS]
+    gds = write_gds(tmp_path / "c.gds", [(metal, b.left, b.bottom, b.right, b.top) for b in boxes],
+                    [("WWL0", metal, 5, 5)])
+    return gds, schematic(tmp_path / "c.spice", ["WWL0"]), boxes[0].to_itype(0.001)
+
+
+CORRIDORS = [("Metal1", corridor, side) for corridor, side in TURNS] + [("Metal3", "left", "below")]
+
+
+@pytest.mark.parametrize("metal, corridor, side", CORRIDORS)
+def test_metal_within_spacing_of_the_corridor_closes_it(tmp_path, metal, corridor, side):
+    gds, spice, _ = corridor_case(tmp_path, metal, corridor, side, round(SPACE[metal] - 0.01, 3))
+    with pytest.raises(lef.LefError, match=rf"no piece of WWL0 on {metal} can be reached from the edge"):
+        lef.lef(gds, spice, "c.gds")
+
+
+@pytest.mark.parametrize("metal, corridor, side", CORRIDORS)
+def test_metal_at_spacing_from_the_corridor_leaves_it_open(tmp_path, metal, corridor, side):
+    gds, spice, pad = corridor_case(tmp_path, metal, corridor, side, SPACE[metal])
+    _, pins, _ = parse(lef.lef(gds, spice, "c.gds"))
+    assert pins["WWL0"] == [(metal, [pad])]
+
+
+# the block's frame and the schematic's line
+
+@pytest.mark.parametrize("x0, y0, corner", [(1, 0, "1000,0"), (0, 1, "0,1000"), (-1, 0, "-1000,0"), (0, -1, "0,-1000")],
+                         ids=["right", "up", "left", "down"])
+def test_corner_off_the_origin_in_one_coordinate_fails(tmp_path, x0, y0, corner):
+    gds = write_gds(tmp_path / "c.gds", [("Metal1", x0, y0, 5, y0 + 0.2)], [("WWL0", "Metal1", 2, y0 + 0.1)])
+    with pytest.raises(lef.LefError, match=rf"c\.gds: the lower-left corner of gc2t_85c_array8 is at {corner} nm"):
+        lef.lef(gds, schematic(tmp_path / "c.spice", ["WWL0"]), "c.gds")
+
+
+@pytest.mark.parametrize("dbu", [0.0005, 0.005])
+def test_database_unit_other_than_a_nanometre_fails(tmp_path, dbu):
+    gds = write_gds(tmp_path / "c.gds", [("Metal1", 0, 0, 5, 0.2)], [("WWL0", "Metal1", 1, 0.1)], dbu=dbu)
+    with pytest.raises(lef.LefError, match=rf"c\.gds: database unit {dbu} um, expected 0\.001"):
+        lef.lef(gds, schematic(tmp_path / "c.spice", ["WWL0"]), "c.gds")
+
+
+@pytest.mark.parametrize("subckt, says", [
+    ("WWL0 w=1", r"c\.spice:2: \.subckt gc2t_85c_array8 has a parameter w=1 among its ports"),
+    ("WWL0 PARAMS: w=1", r"c\.spice:2: \.subckt gc2t_85c_array8 has parameters \(PARAMS:\) among its ports"),
+    ("WWL0\n+ params: w=1", r"c\.spice:3: \.subckt gc2t_85c_array8 has parameters \(params:\) among its ports"),
+    ("WWL0\n+ RBL0\n+ w=1", r"c\.spice:4: \.subckt gc2t_85c_array8 has a parameter w=1 among its ports"),
+    ("WWL0\n+ CLK", r"c\.spice:3: port CLK is none of WWL, RWL, WBL, RBL, VDD"),
+], ids=["parameter", "params-keyword", "params-keyword-continued", "parameter-continued", "unknown-port-continued"])
+def test_parameter_or_unknown_word_fails_at_its_line(tmp_path, subckt, says):
+    gds = write_gds(tmp_path / "c.gds", [("Metal1", 0, 0, 5, 0.2)], [("WWL0", "Metal1", 1, 0.1)])
+    (tmp_path / "c.spice").write_text(f"* test cell\n.subckt gc2t_85c_array8 {subckt}\n.ends\n")
+    with pytest.raises(lef.LefError, match=says):
+        lef.lef(gds, str(tmp_path / "c.spice"), "c.gds")
+
+
+# shapes other than rectangles
+
+def polygon_gds(path, polygons, labels):
+    """A cell of metal polygons (layer, [(x, y), ...]) in um, with pin labels (text, layer, x, y)."""
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell("gc2t_85c_array8")
+    for layer, points in polygons:
+        top.shapes(layout.layer(*kit.LAYERS[layer])).insert(db.DPolygon([db.DPoint(x, y) for x, y in points]))
+    for text, layer, x, y in labels:
+        top.shapes(layout.layer(kit.LAYERS[layer][0], kit.PIN)).insert(db.DText(text, x, y))
+    layout.write(str(path))
+    return str(path)
+
+
+def test_l_shaped_pieces_are_written_as_rectangles(tmp_path):
+    ell = [(0, 0), (5, 0), (5, 0.2), (0.4, 0.2), (0.4, 2), (0, 2)]
+    gds = polygon_gds(tmp_path / "c.gds", [("Metal1", ell), ("Metal2", [(x + 1, y + 1) for x, y in ell])],
+                      [("WWL0", "Metal1", 1, 0.1)])
+    _, pins, obstructions = parse(lef.lef(gds, schematic(tmp_path / "c.spice", ["WWL0"]), "c.gds"))
+    assert pins["WWL0"] == [("Metal1", [db.Box(0, 0, 400, 2000), db.Box(400, 0, 5000, 200)])]
+    assert obstructions == {"Metal2": [db.Box(1000, 1000, 1400, 3000), db.Box(1400, 1000, 6000, 1200)]}
+
+
+@pytest.mark.parametrize("bevelled, says", [
+    ("Metal1", r"c\.gds: pin WWL0 on Metal1 has a shape at \(0,200;300,400\) that is not Manhattan"),
+    ("Metal2", r"c\.gds: OBS on Metal2 has a shape at \(0,200;300,400\) that is not Manhattan"),
+], ids=["pin", "obstruction"])
+def test_shape_that_is_not_manhattan_fails(tmp_path, bevelled, says):
+    bevel = [(0, 0), (5, 0), (5, 0.2), (0.3, 0.2), (0.1, 0.4), (0, 0.4)]
+    bar = [(0, 1), (5, 1), (5, 1.2), (0, 1.2)]
+    polygons = [("Metal1", bevel if bevelled == "Metal1" else bar), ("Metal2", bevel if bevelled == "Metal2" else bar)]
+    gds = polygon_gds(tmp_path / "c.gds", polygons, [("WWL0", "Metal1", 1, 0.1 if bevelled == "Metal1" else 1.1)])
+    with pytest.raises(lef.LefError, match=says):
+        lef.lef(gds, schematic(tmp_path / "c.spice", ["WWL0"]), "c.gds")
+
+
+# the order of what is written
+
+ORDERED = """\
+  PIN WWL0
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 5.5 3.8 6 4 ;
+    END
+  END WWL0
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 0 1 1 ;
+    END
+    PORT
+      LAYER Metal1 ;
+        RECT 4 0 5 0.3 ;
+    END
+    PORT
+      LAYER Metal1 ;
+        RECT 0 3 1 3.3 ;
+    END
+    PORT
+      LAYER Metal2 ;
+        RECT 0.3 0 0.7 3.3 ;
+        RECT 0.7 0 4.7 0.3 ;
+    END
+  END VDD
+  OBS
+    LAYER Metal1 ;
+      RECT 2 2 3 2.2 ;
+    LAYER Metal3 ;
+      RECT 2 1 6 1.2 ;
+      RECT 1 3 3 3.5 ;
+  END
+END gc2t_85c_array8
+"""
+
+
+def test_pins_ports_and_rectangles_are_written_in_order(tmp_path):
+    # VDD is labelled on Metal1 and Metal2, and its three Metal1 pads are joined by a Metal2 L. KLayout
+    # gives merged pieces by their top edges, so the pad at the origin is drawn taller than the one at x 4 um.
+    pads = [("Metal1", 0, 3, 1, 3.3), ("Metal1", 4, 0, 5, 0.3), ("Metal1", 0, 0, 1, 1)]
+    vias = [("Via1", 0.4, 3.05, 0.6, 3.25), ("Via1", 4.4, 0.05, 4.6, 0.25), ("Via1", 0.4, 0.05, 0.6, 0.25)]
+    strap = [("Metal2", 0.3, 0, 0.7, 3.3), ("Metal2", 0.7, 0, 4.7, 0.3)]
+    others = [("Metal1", 2, 2, 3, 2.2), ("Metal3", 2, 1, 6, 1.2), ("Metal1", 5.5, 3.8, 6, 4), ("Metal3", 1, 3, 3, 3.5)]
+    gds = write_gds(tmp_path / "c.gds", pads + vias + strap + others,
+                    [("VDD", "Metal1", 0.5, 3.15), ("VDD", "Metal2", 2, 0.15), ("WWL0", "Metal1", 5.8, 3.9)])
+    text = lef.lef(gds, schematic(tmp_path / "c.spice", ["WWL0", "VDD"]), "c.gds")
+    assert text.endswith("  SYMMETRY X Y ;\n" + ORDERED + "\nEND LIBRARY\n")
+
+
 # OpenROAD's read of a LEF
 
 def openroad(tmp_path, lef_file, schematic="lef_case.spice"):
@@ -319,7 +487,7 @@ def test_openroad_places_a_good_block(tmp_path):
 
 
 @pytest.mark.parametrize("name, schematic, says", [
-    ("lef_garbled.lef", "lef_case.spice", "did not read and place lef_case"),
+    ("lef_garbled.lef", "lef_case.spice", "lef_garbled.lef at line 22, on token USE."),
     ("lef_core.lef", "lef_case.spice", "lef_case is a CORE, not a BLOCK"),
     ("lef_two_pieces.lef", "lef_case.spice", "DRT-6000"),
     ("lef_outside.lef", "lef_case.spice", "pin WBL0 reaches outside the block"),

@@ -247,15 +247,15 @@ namespace eval ::viewsTest {
 
     test views-3.1 {the bench passes with the view's default retention at the target's figure} -body {
         simulate bench array8_tb.v -DEXPECTED_US=$retention
-    } -result {checks 20 failures 0}
+    } -result {checks 21 failures 0}
 
-    test views-3.2 {the bench passes with the power pin, and VDD at 0 loses the bits} -body {
+    test views-3.2 {the bench passes with the power pin, VDD at 0 loses the bits and a write with VDD at 0 stores nothing} -body {
         simulate bench_power array8_tb.v -DUSE_POWER_PINS -DEXPECTED_US=$retention
-    } -result {checks 23 failures 0}
+    } -result {checks 27 failures 0}
 
     test views-3.3 {the retention is a parameter that an instance sets} -body {
         simulate bench_override array8_tb.v -DOVERRIDE_US=0.5 -DEXPECTED_US=0.5
-    } -result {checks 20 failures 0}
+    } -result {checks 21 failures 0}
 
     test views-3.5 {a retention that is not positive stops the simulation with the parameter named} -body {
         lmap value {-1 0} {
@@ -266,7 +266,7 @@ namespace eval ::viewsTest {
 
     test views-3.4 {the bench fails a view held 10 ns short of the expected retention} -body {
         lindex [split [simulate bench_short array8_tb.v -DEXPECTED_US=[expr {$retention + 0.01}]] \n] end
-    } -result {checks 20 failures 2}
+    } -result {checks 21 failures 3}
 
     # Stimulus
 
@@ -326,9 +326,21 @@ namespace eval ::viewsTest {
         lmap text {2.25n 82e-9 1e3p 0.5u 2 .5n 1.5e1n} {::siret::views::Time $text}
     } -result {2.25 82.0 1.0 500.0 2000000000.0 0.5 15.0}
 
+    test views-4.17 {a time in milliseconds, with m or M, which SPICE reads as milli} -body {
+        lmap text {1m 0.25M 3e-3m} {::siret::views::Time $text}
+    } -result {1000000.0 250000.0 3000.0}
+
+    test views-4.18 {a time in femtoseconds} -body {
+        lmap text {500f 2F} {::siret::views::Time $text}
+    } -result {0.0005 2e-6}
+
     test views-4.11 {the write wordline level with no .param vwwl fails} -body {
         outcome {::siret::views::stimulus [case views_no_vwwl.sp] $stimulus}
     } -result {{SIRET VIEWS LEVEL} {views_no_vwwl.sp:10: level {vwwl} with no .param vwwl in the deck}}
+
+    test views-4.19 {a .param vwwl of 0 V, no underdrive, fails at its line} -body {
+        outcome {::siret::views::stimulus [case views_vwwl_zero.sp] $stimulus}
+    } -result {{SIRET VIEWS LEVEL} {views_vwwl_zero.sp:2: vwwl=0, expected a negative level in V}}
 
     test views-4.12 {a source of a ninth row fails} -body {
         outcome {::siret::views::stimulus [case views_row8.sp] $stimulus}

@@ -3,10 +3,11 @@
 
 // Behavioural model of the 8x8 gain-cell array, for logic simulation with the
 // ports of its layout. A row takes the write bit lines while its write wordline is low,
-// and each bit then holds for RETENTION_US after the write ends and reads X from then on
-// until it is written again. A read puts the inverse of each bit of the one selected row
-// on the read bit lines, and whatever the cells would not settle reads X. Writes and reads
-// take no time here, and RBL reads 0 between reads, as the periphery's pre-discharge holds it.
+// unless VDD has been down since the wordline was last high, and each bit then holds for
+// RETENTION_US after the write ends and reads X from then on until it is written again.
+// A read puts the inverse of each bit of the one selected row on the read bit lines, and
+// whatever the cells would not settle reads X. Writes and reads take no time here, and RBL
+// reads 0 between reads, as the periphery's pre-discharge holds it.
 module gc2t_85c_array8 #(
     parameter real RETENTION_US = 10  // retention_us of targets/gc2t_85c.target
 ) (
@@ -58,12 +59,21 @@ module gc2t_85c_array8 #(
                     expired <= #(RETENTION_US * 1000.0 - 0.001) generation;
             end
 
-            // The XOR with 0 stores a Z on WBL as X.
-            always @(wwl[r], wbl, power, expired)
-                if (power === 1'b1 && wwl[r] === 1'b0)
+            // A row open while VDD was down takes nothing until its WWL has been back at 1
+            // with VDD up, so VDD returning in the step that WWL rises leaves the row X,
+            // whichever of the two this block sees first. The XOR with 0 stores a Z on WBL
+            // as X.
+            reg unpowered = 1'b0;
+            always @(wwl[r], wbl, power, expired) begin
+                if (power !== 1'b1)
+                    unpowered = 1'b1;
+                else if (wwl[r] === 1'b1)
+                    unpowered = 1'b0;
+                if (wwl[r] === 1'b0 && !unpowered)
                     bits[8*r +: 8] = wbl ^ 8'b0;
                 else if (power !== 1'b1 || wwl[r] !== 1'b1 || expired == generation)
                     bits[8*r +: 8] = 8'bx;
+            end
         end
     endgenerate
 
