@@ -1003,8 +1003,10 @@ finding makes a row or a figure wrong, and a minor one affects a view or a claim
        ``values.csv`` took both as well.
      - major
      - Both readers take a figure only as a finite decimal number, as a double, and refuse anything
-       else with the file and line.
-     - datasheet-3.5 (``-nan``, ``1e999``, ``NaN``, ``0x10``, and 150 read as 150.0), datasheet-4.8.
+       else with the file and line. A figure with a leading zero is read as decimal, where Tcl's
+       ``expr`` would take ``012`` as octal ten and stop on ``09``.
+     - datasheet-3.5 (``-nan``, ``1e999``, ``NaN``, ``0x10``, 150 read as 150.0 and ``012`` as 12.0),
+       datasheet-4.8.
    * - 113
      - Figures were compared on their text, so a CACE figure of 150 against a sign-off figure of 100
        gave ``abs(150 - 100) / abs(100)`` in integer arithmetic, 0, and a 50% difference was shown as

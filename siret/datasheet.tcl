@@ -553,10 +553,10 @@ proc ::siret::datasheet::Conditions {file} {
 
 # A figure as a double; anything but a finite decimal number is an error
 # Both readers hand their figures to arithmetic, where a whole number would
-# divide as an integer.
+# divide as an integer. scan reads 012 as twelve, where expr takes it as octal.
 proc ::siret::datasheet::Finite {kind where word} {
     if {![regexp {^[+-]?([0-9]+(\.[0-9]*)?|\.[0-9]+)([eE][+-]?[0-9]+)?$} $word]
-            || [set value [expr {double($word)}]] in {Inf -Inf}} {
+            || [scan $word %g value] != 1 || $value in {Inf -Inf}} {
         Fail $kind $where "\"$word\" is not a finite number"
     }
     return $value

@@ -237,19 +237,19 @@ namespace eval ::datasheetTest {
         outcome ::siret::datasheet::Run $runs
     } -result {RUN {SCRATCH/two: expected one CACE run folder RUN_*, found 2}}
 
-    test datasheet-3.5 {results that are not finite numbers, and a whole number read as a real} -body {
+    test datasheet-3.5 {results that are not finite numbers, and whole numbers read as reals, 012 as twelve} -body {
         set runs [fakeRun finite {{ss -40 "" 1 0.6}}]
         set data [file join $runs RUN_2026-01-01_00-00-00 parameters write run_00 bit_write_0.data]
         set variables [dict get [planOf datasheet_good] parameters write variables]
         set found {}
-        foreach word {-nan 1e999 NaN 0x10 150} {
+        foreach word {-nan 1e999 NaN 0x10 150 012} {
             spit $data "1e-10 1 1 1 1 1 1 1 $word 1 1 1\n"
             set result [outcome ::siret::datasheet::results [::siret::datasheet::Run $runs] write bit_write.sch $variables]
             lappend found [expr {[lindex $result 0] eq "ok" ? [dict get [lindex $result 1 0] values t_write_ns]
                 : [lindex $result 1]}]
         }
         string map [list SCRATCH/finite/RUN_2026-01-01_00-00-00/parameters/write/run_00/bit_write_0.data DATA] $found
-    } -result {{DATA:1: "-nan" is not a finite number} {DATA:1: "1e999" is not a finite number} {DATA:1: "NaN" is not a finite number} {DATA:1: "0x10" is not a finite number} 150.0}
+    } -result {{DATA:1: "-nan" is not a finite number} {DATA:1: "1e999" is not a finite number} {DATA:1: "NaN" is not a finite number} {DATA:1: "0x10" is not a finite number} 150.0 12.0}
 
     # Against sign-off
 
