@@ -555,7 +555,7 @@ proc ::siret::datasheet::Conditions {file} {
 # Both readers hand their figures to arithmetic, where a whole number would
 # divide as an integer. scan reads 012 as twelve, where expr takes it as octal.
 proc ::siret::datasheet::Finite {kind where word} {
-    if {![regexp {^[+-]?([0-9]+(\.[0-9]*)?|\.[0-9]+)([eE][+-]?[0-9]+)?$} $word]
+    if {![regexp $::siret::xschem::decimalPattern $word]
             || [scan $word %g value] != 1 || $value in {Inf -Inf}} {
         Fail $kind $where "\"$word\" is not a finite number"
     }
@@ -643,7 +643,7 @@ proc ::siret::datasheet::Signoff {file} {
             dict set place corner [lindex $words 0]
             for {set index 1} {$index < [llength $words]} {incr index} {
                 set word [lindex $words $index]
-                if {[regexp {^(temp|vdd)=(\S+)$} $word -> key level] && [string is double -strict $level]} {
+                if {[regexp {^(temp|vdd)=(\S+)$} $word -> key level] && [regexp $::siret::xschem::decimalPattern $level]} {
                     dict set place $key $level
                 } elseif {$word eq "sample" && [string is integer -strict [lindex $words $index+1]]} {
                     dict set place sample [lindex $words [incr index]]

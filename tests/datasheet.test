@@ -294,14 +294,15 @@ namespace eval ::datasheetTest {
         compareCase $runs [fakeValues other {{write,ss temp=-40.0,0.6,ns,layout}}]
     } -result {NETLIST {magic_caps_self.spice: CACE simulated this netlist, which differs from magic_caps_bit.spice}}
 
-    test datasheet-4.5 {sign-off values with another header, and with a place it cannot read} -body {
+    test datasheet-4.5 {sign-off values with another header, and with places it cannot read} -body {
         set runs [fakeRun header {{ss -40 "" 1 0.6}}]
         set values [fakeValues header {}]
         spit $values "row,value\nwrite,0.6\n"
         set first [compareCase $runs $values]
         set second [compareCase $runs [fakeValues place {{write,ss temp=-40.0 load=1p,0.6,ns,layout}}]]
-        list $first $second
-    } -result {{SIGNOFF {SCRATCH/header/spec/values.csv:1: expected the header row,where,value,unit,netlist, found "row,value"}} {SIGNOFF {SCRATCH/place/spec/values.csv:2: unread "load=1p" in "ss temp=-40.0 load=1p"}}}
+        set third [compareCase $runs [fakeValues level {{write,ss temp=nan,0.6,ns,layout}}]]
+        list $first $second $third
+    } -result {{SIGNOFF {SCRATCH/header/spec/values.csv:1: expected the header row,where,value,unit,netlist, found "row,value"}} {SIGNOFF {SCRATCH/place/spec/values.csv:2: unread "load=1p" in "ss temp=-40.0 load=1p"}} {SIGNOFF {SCRATCH/level/spec/values.csv:2: unread "temp=nan" in "ss temp=nan"}}}
 
     test datasheet-4.7 {a sign-off run of another netlist} -body {
         set runs [fakeRun stale {{ss -40 "" 1 0.6}}]
