@@ -20,8 +20,9 @@ given only the work item and the plan, part of which was already in the tree whe
 built, with one fault that OpenROAD showed while the views were written (row 110), and rows 112
 to 123 the repairs of a test audit of the datasheet, the views, the LEF writer and its OpenROAD case,
 the predicted table and the CACE form check, which changed one line of product code at a time in
-copies of the tree. Every finding is kept here with the case that fails, how severe it is, what was done about
-it, and the test or run that covers it. Where the covering part is not built yet, the row names the
+copies of the tree, and row 124 a fault of the behavioural model's read. Every finding is kept
+here with the case that fails, how severe it is, what was done about it, and the test or run that
+covers it. Where the covering part is not built yet, the row names the
 part that will bring it and the item in ``signoff/pending`` that stays open until then.
 
 Severity follows the review: a blocker stops the design from meeting the specification, a major
@@ -221,7 +222,8 @@ finding makes a row or a figure wrong, and a minor one affects a view or a claim
      - minor
      - The ports table of ``doc/gc2t_85c.md`` requires WBL to be held still while its column is
        read, and the pattern bench holds every WBL at VDD through the reads.
-     - No test checks a controller against the rule yet.
+     - views-3.6, in which the behavioural model reads X on a column whose WBL moves during a
+       read, so a controller that breaks the rule reads X in logic simulation.
    * - 20
      - The lowest pitch now follows MR's width, because the RBL line sits beside the device
        column. With MR at 0.40 um the cell needs 1.29 um, so a sizing search that took the pitch
@@ -1124,3 +1126,9 @@ finding makes a row or a figure wrong, and a minor one affects a view or a claim
        and a wave form's control block is held to nothing, because the check is given the deck and
        not the bench's wave entry.
      - benches-4.15 to 4.20, and benches-3.1, in which the writer checks every form it writes.
+   * - 124
+     - The behavioural model read clean data on a column whose WBL moved during a read, although
+       the WBL step couples into that column's RBL (row 19).
+     - minor
+     - Such a column reads X until its RWL falls.
+     - views-3.6.

@@ -87,8 +87,9 @@ proc ::siret::views::Module {name retention source ports} {
 // unless VDD has been down since the wordline was last high, and each bit then holds for
 // RETENTION_US after the write ends and reads X from then on until it is written again.
 // A read puts the inverse of each bit of the one selected row on the read bit lines, and
-// whatever the cells would not settle reads X. Writes and reads take no time here, and RBL
-// reads 0 between reads, as the periphery's pre-discharge holds it.
+// whatever the cells would not settle reads X, as does a column whose write bit line moves
+// or is not driven during the read. Writes and reads take no time here, and RBL reads 0
+// between reads, as the periphery's pre-discharge holds it.
 module @NAME@ #(
     parameter real RETENTION_US = @RETENTION@  // retention_us of @SOURCE@
 ) (
@@ -155,8 +156,38 @@ module @NAME@ #(
         end
     endgenerate
 
+    // Columns disturbed during each row's read, row r in moved[@COLUMNS@*r +: @COLUMNS@]
+    // A WBL step couples into the RBL of its own column, so a column whose WBL changes while
+    // a row is read stays X until that row's RWL falls. WBL as it was in the step before,
+    // kept in settled, lets a change in the step that RWL rises count, whichever of the two
+    // this model sees first.
+    reg [@BITTOP@:0] moved = @BITS@'b0;
+    reg [@COLUMNTOP@:0] settled;
+    integer j, k;
+    always @(wbl) begin
+        for (j = 0; j < @ROWS@; j = j + 1)
+            if (rwl[j] !== 1'b0)
+                for (k = 0; k < @COLUMNS@; k = k + 1)
+                    if (wbl[k] !== settled[k])
+                        moved[@COLUMNS@*j + k] = 1'b1;
+        settled <= wbl;
+    end
+
+    generate
+        for (r = 0; r < @ROWS@; r = r + 1) begin : read
+            integer column;
+            always @(rwl[r])
+                if (rwl[r] === 1'b0)
+                    moved[@COLUMNS@*r +: @COLUMNS@] = @COLUMNS@'b0;
+                else
+                    for (column = 0; column < @COLUMNS@; column = column + 1)
+                        if (wbl[column] !== settled[column])
+                            moved[@COLUMNS@*r + column] = 1'b1;
+        end
+    endgenerate
+
     // Read
-    integer i, selected;
+    integer i, c, selected;
     always @* begin
         rbl = @COLUMNS@'b0;
         selected = 0;
@@ -164,6 +195,9 @@ module @NAME@ #(
             if (rwl[i] === 1'b1) begin
                 selected = selected + 1;
                 rbl = wwl[i] === 1'b1 ? ~bits[@COLUMNS@*i +: @COLUMNS@] : @COLUMNS@'bx;
+                for (c = 0; c < @COLUMNS@; c = c + 1)
+                    if (moved[@COLUMNS@*i + c] || ^wbl[c] === 1'bx)
+                        rbl[c] = 1'bx;
             end
         if (selected > 1 || ^rwl === 1'bx || power !== 1'b1)
             rbl = @COLUMNS@'bx;

@@ -268,6 +268,19 @@ namespace eval ::viewsTest {
         lindex [split [simulate bench_short array8_tb.v -DEXPECTED_US=[expr {$retention + 0.01}]] \n] end
     } -result {checks 21 failures 3}
 
+    test views-3.6 {a column whose WBL moves while its row is read reads X until RWL falls, and the rest keep their data} -body {
+        simulate wbl_read array8_wbl_read_tb.v
+    } -result {rising, row 5 written: x1x11x1x
+row 0 again, WBL still: 01011010
+row 5: 00000000
+rising, no write: x1x11x1x
+row 0 again after the rise with no write: 01011010
+falling: 0x0xx0x0
+rising with RWL, RWL first: x1x11x1x
+rising with RWL, WBL first: x1x11x1x
+WBL1 to Z, WBL6 at X: 0x0110x0
+row 0 last, WBL still: 01011010}
+
     # Stimulus
 
     test views-4.1 {the command writes the stimulus of the deck and names itself first} -body {

@@ -6,8 +6,9 @@
 // unless VDD has been down since the wordline was last high, and each bit then holds for
 // RETENTION_US after the write ends and reads X from then on until it is written again.
 // A read puts the inverse of each bit of the one selected row on the read bit lines, and
-// whatever the cells would not settle reads X. Writes and reads take no time here, and RBL
-// reads 0 between reads, as the periphery's pre-discharge holds it.
+// whatever the cells would not settle reads X, as does a column whose write bit line moves
+// or is not driven during the read. Writes and reads take no time here, and RBL reads 0
+// between reads, as the periphery's pre-discharge holds it.
 module gc2t_85c_array8 #(
     parameter real RETENTION_US = 10  // retention_us of targets/gc2t_85c.target
 ) (
@@ -77,8 +78,38 @@ module gc2t_85c_array8 #(
         end
     endgenerate
 
+    // Columns disturbed during each row's read, row r in moved[8*r +: 8]
+    // A WBL step couples into the RBL of its own column, so a column whose WBL changes while
+    // a row is read stays X until that row's RWL falls. WBL as it was in the step before,
+    // kept in settled, lets a change in the step that RWL rises count, whichever of the two
+    // this model sees first.
+    reg [63:0] moved = 64'b0;
+    reg [7:0] settled;
+    integer j, k;
+    always @(wbl) begin
+        for (j = 0; j < 8; j = j + 1)
+            if (rwl[j] !== 1'b0)
+                for (k = 0; k < 8; k = k + 1)
+                    if (wbl[k] !== settled[k])
+                        moved[8*j + k] = 1'b1;
+        settled <= wbl;
+    end
+
+    generate
+        for (r = 0; r < 8; r = r + 1) begin : read
+            integer column;
+            always @(rwl[r])
+                if (rwl[r] === 1'b0)
+                    moved[8*r +: 8] = 8'b0;
+                else
+                    for (column = 0; column < 8; column = column + 1)
+                        if (wbl[column] !== settled[column])
+                            moved[8*r + column] = 1'b1;
+        end
+    endgenerate
+
     // Read
-    integer i, selected;
+    integer i, c, selected;
     always @* begin
         rbl = 8'b0;
         selected = 0;
@@ -86,6 +117,9 @@ module gc2t_85c_array8 #(
             if (rwl[i] === 1'b1) begin
                 selected = selected + 1;
                 rbl = wwl[i] === 1'b1 ? ~bits[8*i +: 8] : 8'bx;
+                for (c = 0; c < 8; c = c + 1)
+                    if (moved[8*i + c] || ^wbl[c] === 1'bx)
+                        rbl[c] = 1'bx;
             end
         if (selected > 1 || ^rwl === 1'bx || power !== 1'b1)
             rbl = 8'bx;

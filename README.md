@@ -41,7 +41,7 @@ The model's figure is the worst retention of gc2t_85c over the five corners and 
 
 The array's lower-left corner is at the origin of its GDS. A LEF pin has the shapes of its net on the metal where the port is labelled, one PORT a piece that a straight wire on that metal can reach from the block's edge: WWL on the Metal1 contacts of the row's gate poly on the array's left and right edges, RWL on its Metal1 strap, WBL on Metal4, RBL on Metal5 and VDD on the nine Metal5 lines of the column edges. Every other shape of Metal1 to Metal5 is an obstruction. VDD is fed at the ends of its Metal5 lines on the array's top and bottom edges, because the lines are 0.2 um wide, too narrow for a TopVia1 from a grid above. Sign-off's `lef` check holds the abstract to the layout. `make test` reads it in OpenROAD with the kit's technology LEF, places it, holds its pins to the schematic's ports, and finds an access point on every signal pin (`tests/openroad_lef.sh`). OpenROAD warns that no routing track passes through the centre of the RWL, WBL and RBL pins, which lie at the cell pitch of 1.24 um by 2.52 um, no multiple of the track pitches. The case prints those 24 warnings as a listed miss, and `siret:views:lef` stays in `signoff/pending` on this item alone.
 
-In the Verilog model WWL is active low, RWL active high, RBL high when the read cell holds 0, and VDD is a port under `USE_POWER_PINS`. A bit reads X once `RETENTION_US` has passed since its write ended, until it is written again. The parameter defaults to the target's retention, which is what the specification guarantees. Two rows read at once, an RWL at X, a row read while it is written and a write from a WBL at X give X, and so does a write during which VDD was down at any time while WWL was low, even where VDD returns in the same step as WWL rises. Writes and reads take no time in the model, and RBL reads 0 between reads, as the periphery's pre-discharge holds it. The model runs the pattern test's 16 cycles from the pattern deck itself (`tclsh siret/siret.tcl stimulus`), and `tests/views.test` holds its 64 written and 64 read bits equal to those of the extracted array in the same sign-off run, at every corner (`tests/fixtures/gc2t_85c_pattern_bits.txt`, the rows that the pattern bench printed in that run).
+In the Verilog model WWL is active low, RWL active high, RBL high when the read cell holds 0, and VDD is a port under `USE_POWER_PINS`. A bit reads X once `RETENTION_US` has passed since its write ended, until it is written again. The parameter defaults to the target's retention, which is what the specification guarantees. Two rows read at once, an RWL at X, a row read while it is written and a write from a WBL at X give X, and so does a write during which VDD was down at any time while WWL was low, even where VDD returns in the same step as WWL rises. A column whose WBL changes, or is at X or Z, while a row is read reads X until that row's RWL falls, because a WBL step couples into the RBL of its own column, and the other columns keep their data. Writes and reads take no time in the model, and RBL reads 0 between reads, as the periphery's pre-discharge holds it. The model runs the pattern test's 16 cycles from the pattern deck itself (`tclsh siret/siret.tcl stimulus`), and `tests/views.test` holds its 64 written and 64 read bits equal to those of the extracted array in the same sign-off run, at every corner (`tests/fixtures/gc2t_85c_pattern_bits.txt`, the rows that the pattern bench printed in that run).
 
 ## Layout of the repository
 
