@@ -13,13 +13,13 @@ paths:
   templates: benches/gc2t_85c/cace
 pins:
   WWL:
-    description: "Write wordline, active low: VWWL_ON writes, VDD holds"
+    description: "Write wordline, active low: VWWL_ON writes, VDD holds. It must return to VDD with an edge of 1 ns from 10% to 90% or slower, the condition of the disturb figures. A faster return steps a held 1 further, and a much faster one misses the disturb row."
     direction: input
     type: signal
     Vmin: -1.2
     Vmax: 1.2
   WBL:
-    description: "Write bitline"
+    description: "Write bitline, held still while its column is read"
     direction: input
     type: signal
     Vmin: 0

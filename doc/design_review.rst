@@ -20,7 +20,8 @@ given only the work item and the plan, part of which was already in the tree whe
 built, with one fault that OpenROAD showed while the views were written (row 110), and rows 112
 to 123 the repairs of a test audit of the datasheet, the views, the LEF writer and its OpenROAD case,
 the predicted table and the CACE form check, which changed one line of product code at a time in
-copies of the tree, and row 124 a fault of the behavioural model's read. Every finding is kept
+copies of the tree, row 124 a fault of the behavioural model's read, and row 125 three statements
+of the documents that a user would act on and get wrong. Every finding is kept
 here with the case that fails, how severe it is, what was done about it, and the test or run that
 covers it. Where the covering part is not built yet, the row names the
 part that will bring it and the item in ``signoff/pending`` that stays open until then.
@@ -1132,3 +1133,9 @@ finding makes a row or a figure wrong, and a minor one affects a view or a claim
      - minor
      - Such a column reads X until its RWL falls.
      - views-3.6.
+   * - 125
+     - The datasheet omitted the disturb figures' WWL return edge and the WBL read rule, and the
+       README bounded the model by corner retention.
+     - minor
+     - Both pins state their rule, the README guarantees only 10 us.
+     - No test, a change of words.

@@ -37,8 +37,10 @@ namespace eval ::siret::datasheet {
 
     # Ports of the bit cell: direction, type and description
     variable pins {
-        WWL {input signal "Write wordline, active low: VWWL_ON writes, VDD holds"}
-        WBL {input signal "Write bitline"}
+        WWL {input signal "Write wordline, active low: VWWL_ON writes, VDD holds. It must return to VDD\
+            with an edge of 1 ns from 10% to 90% or slower, the condition of the disturb figures. A faster\
+            return steps a held 1 further, and a much faster one misses the disturb row."}
+        WBL {input signal "Write bitline, held still while its column is read"}
         RWL {input signal "Read wordline, active high"}
         RBL {output signal "Read bitline, pre-discharged to 0 V; it rises when the cell holds 0"}
         VDD {inout power "Supply and n-well of both devices"}

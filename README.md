@@ -22,7 +22,7 @@ The datasheet of a cell is a CACE datasheet, `cace/NAME.yaml`, written by `siret
     make NAME=gc2t_85c signoff       # first: the figures the datasheet is held to
     make NAME=gc2t_85c datasheet     # CACE over every row, then views/gc2t_85c_datasheet.md
 
-`make datasheet` runs CACE on the netlist that `signoff extract` writes, the one sign-off simulates, and writes `views/NAME_datasheet.md` with CACE's figures beside sign-off's at every corner, temperature, supply and sample, and its plots in `views/NAME_datasheet/`. It fails when CACE fails or leaves a result out, and after writing the view when a figure differs from sign-off's by more than 2%. CACE took 78 s on 8 cores in the run `RUN_2026-12-22_23-41-19` that wrote the committed view, and the target runs outside CI. In CI, `make datasheet-check` runs CACE's write parameter and holds its write time at ss and -40 C to `signoff sim`'s within 2%.
+`make datasheet` runs CACE on the netlist that `signoff extract` writes, the one sign-off simulates, and writes `views/NAME_datasheet.md` with CACE's figures beside sign-off's at every corner, temperature, supply and sample, and its plots in `views/NAME_datasheet/`. It fails when CACE fails or leaves a result out, and after writing the view when a figure differs from sign-off's by more than 2%. CACE took 109 s on 8 cores in the run `RUN_2026-12-23_12-22-25` that wrote the committed view, and the target runs outside CI. In CI, `make datasheet-check` runs CACE's write parameter and holds its write time at ss and -40 C to `signoff sim`'s within 2%.
 
 ![Write of 1 and then 0 at ss and -40 C: WWL, WBL and SN](views/gc2t_85c_datasheet/wave_write.png)
 
@@ -34,10 +34,10 @@ The array is handed over as its layout, a LEF abstract, a behavioural Verilog mo
 |---|---|---|---|---|
 | Layout | `build/gds/NAME_array8.gds` | `layout/array.py` (`make layout`) | KLayout | |
 | Abstract | `views/NAME_array8.lef` | `layout/lef.py` | OpenROAD, with the kit's technology LEF | |
-| Behavioural model | `views/NAME_array8.v` | `siret/views.tcl` | Icarus Verilog, Yosys | `RETENTION_US`, by default the target's 10 us; 68.97 us signed off at ff and 85 C |
+| Behavioural model | `views/NAME_array8.v` | `siret/views.tcl` | Icarus Verilog, Yosys | `RETENTION_US`, by default the target's 10 us, the only figure guaranteed |
 | Datasheet | `views/NAME_datasheet.md`, from CACE's run of `cace/NAME.yaml` | `siret/datasheet.tcl` (`make datasheet`) | a Markdown viewer | 68.97 us at ff and 85 C |
 
-The model's figure is the worst retention of gc2t_85c over the five corners and the 40 mismatch samples in the sign-off run of `make` on 2026-12-23 (values written at 00:38 UTC, verdict SIGNOFF OPEN on the two faults in `signoff/pending`). The datasheet's is that of the sign-off run it was compared with, written 2026-12-22 23:30 UTC, and the same.
+The worst retention of gc2t_85c over the five corners was 68.97 us, at ff and 85 C, in the sign-off run of `make NAME=gc2t_85c signoff` that the datasheet is compared with (values written 2026-12-23 12:15 UTC, verdict SIGNOFF OPEN on the two faults in `signoff/pending`). That run's 40 mismatch samples were at tt alone, so 68.97 us bounds no fast die with mismatch, and only the target's 10 us, the model's default, is guaranteed.
 
 The array's lower-left corner is at the origin of its GDS. A LEF pin has the shapes of its net on the metal where the port is labelled, one PORT a piece that a straight wire on that metal can reach from the block's edge: WWL on the Metal1 contacts of the row's gate poly on the array's left and right edges, RWL on its Metal1 strap, WBL on Metal4, RBL on Metal5 and VDD on the nine Metal5 lines of the column edges. Every other shape of Metal1 to Metal5 is an obstruction. VDD is fed at the ends of its Metal5 lines on the array's top and bottom edges, because the lines are 0.2 um wide, too narrow for a TopVia1 from a grid above. Sign-off's `lef` check holds the abstract to the layout. `make test` reads it in OpenROAD with the kit's technology LEF, places it, holds its pins to the schematic's ports, and finds an access point on every signal pin (`tests/openroad_lef.sh`). OpenROAD warns that no routing track passes through the centre of the RWL, WBL and RBL pins, which lie at the cell pitch of 1.24 um by 2.52 um, no multiple of the track pitches. The case prints those 24 warnings as a listed miss, and `siret:views:lef` stays in `signoff/pending` on this item alone.
 

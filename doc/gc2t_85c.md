@@ -13,7 +13,7 @@ The sizes and levels in `sizes/gc2t_85c.tcl` are written by the sizing search (s
 
 | Port | Layer | Hold | Write | Read |
 |---|---|---|---|---|
-| WWL | gate poly along the row, Metal1 jumper at each cell | VDD | VWWL_ON (-1.2 V) | VDD |
+| WWL | gate poly along the row, Metal1 jumper at each cell | VDD, returned from VWWL_ON with an edge of 1 ns from 10% to 90% or slower, the condition of the disturb figures. A faster return steps a held 1 further, and a much faster one misses the disturb row. | VWWL_ON (-1.2 V) | VDD |
 | WBL | Metal4 column | any, worst case the opposite of the stored bit | data, 0 or VDD | held still |
 | RWL | Metal1 strap along the row | 0 V | 0 V | VDD |
 | RBL | Metal5 column | 0 V | 0 V | pre-discharged to 0 V, then floating |
@@ -213,7 +213,7 @@ The datasheet in `views/gc2t_85c_datasheet.md` comes from CACE 2.13.0 running `c
 
 A CACE form is the signoff testbench with six more lines ahead of its code block (the kit's MOS models at `CACE{corner}`, the seed, `.temp`, `.param vdd` and `.include CACE{DUT_path}`) and, after its control block, the printed figures written to CACE's results file in SI units and then as printed. The other model files of the kit are left out, because the cells and the kit devices of the benches are all MOS. A figure whose measure failed would drop out of that line and shift the others, so the form counts its figures first and quits with an error when one is missing. The bench writer netlists each CACE form and holds its circuit and control block, statement for statement, to the signoff deck. Three wave forms run the write bench's transient and the retention bench with a 10 ns hold and with a hold of 100 times the target retention, for the plots.
 
-`make datasheet` copies the netlist that `signoff extract` writes into CACE's netlist folder as its parasitic netlist, newer than the GDS, so CACE simulates it without extracting one of its own. The view holds every CACE simulation's netlist, and the netlist of the sign-off run it is compared with, byte for byte to that file. In the run `RUN_2026-12-22_23-41-19` of `make datasheet`, which wrote the committed view after the sign-off run of `make` whose values were written at 23:30 UTC the same day, CACE ran 330 simulations in 78 s on 8 cores (the run `RUN_2026-12-22_22-34-05` before it, on the same netlist, took 84 s). Of the 327 figures that sign-off also printed (every row at every corner, temperature, supply and sample), the retention, write and read figures are equal to the last digit, and the disturb, leakage and `mr_stress` figures differ by 3 parts in a million at most, because CACE's results file holds five significant digits where sign-off prints more.
+`make datasheet` copies the netlist that `signoff extract` writes into CACE's netlist folder as its parasitic netlist, newer than the GDS, so CACE simulates it without extracting one of its own. The view holds every CACE simulation's netlist, and the netlist of the sign-off run it is compared with, byte for byte to that file. The committed view was written by the run `RUN_2026-12-23_12-22-25` of `make datasheet`, after the sign-off run of `make NAME=gc2t_85c signoff` whose values were written at 12:15 UTC the same day, and CACE ran 330 simulations in it in 109 s on 8 cores. Every row's worst figure was the same as in the run `RUN_2026-12-22_23-41-19` before it, which took 78 s (and `RUN_2026-12-22_22-34-05`, on the same netlist, 84 s). In that run, of the 327 figures that sign-off also printed (every row at every corner, temperature, supply and sample), the retention, write and read figures are equal to the last digit, and the disturb, leakage and `mr_stress` figures differ by 3 parts in a million at most, because CACE's results file holds five significant digits where sign-off prints more.
 
 ## Views of the array
 

@@ -1,4 +1,4 @@
-<!-- written by make datasheet with siret/datasheet.tcl from the CACE run RUN_2026-12-22_23-41-19 and the sign-off values build/signoff/gc2t_85c/spec/values.csv; do not edit -->
+<!-- written by make datasheet with siret/datasheet.tcl from the CACE run RUN_2026-12-23_12-22-25 and the sign-off values build/signoff/gc2t_85c/spec/values.csv; do not edit -->
 
 # gc2t_85c: datasheet of the 2T gain cell
 
@@ -13,15 +13,15 @@ VWWL_ON is -1.2 V, and SN holds a 1.37 um finger of a Metal2/Metal3 comb between
 
 | Pin | Direction | Levels (V) | Description |
 |---|---|---|---|
-| WWL | input | -1.2 to 1.2 | Write wordline, active low: VWWL_ON writes, VDD holds |
-| WBL | input | 0 to 1.2 | Write bitline |
+| WWL | input | -1.2 to 1.2 | Write wordline, active low: VWWL_ON writes, VDD holds. It must return to VDD with an edge of 1 ns from 10% to 90% or slower, the condition of the disturb figures. A faster return steps a held 1 further, and a much faster one misses the disturb row. |
+| WBL | input | 0 to 1.2 | Write bitline, held still while its column is read |
 | RWL | input | 0 to 1.2 | Read wordline, active high |
 | RBL | output | 0 to 1.2 | Read bitline, pre-discharged to 0 V; it rises when the cell holds 0 |
 | VDD | inout | 0 to 1.2 | Supply and n-well of both devices |
 
 ## Specification
 
-CACE 2.13.0 ran cace/gc2t_85c.yaml in its run RUN_2026-12-22_23-41-19 of `make datasheet`, with the testbenches in benches/gc2t_85c/cace/ on build/extracted/gc2t_85c_bit.spice, the netlist that `signoff extract` writes (Magic's extraction of the drawn cell with its wiring capacitance). Every CACE simulation read that netlist, byte for byte. The sign-off columns are from the sign-off run whose values are in build/signoff/gc2t_85c/spec/values.csv, written 2026-12-22 23:30 UTC. Each CACE figure is compared with sign-off's at every corner, temperature, supply and mismatch sample that sign-off ran, and the largest difference is shown.
+CACE 2.13.0 ran cace/gc2t_85c.yaml in its run RUN_2026-12-23_12-22-25 of `make datasheet`, with the testbenches in benches/gc2t_85c/cace/ on build/extracted/gc2t_85c_bit.spice, the netlist that `signoff extract` writes (Magic's extraction of the drawn cell with its wiring capacitance). Every CACE simulation read that netlist, byte for byte. The sign-off columns are from the sign-off run whose values are in build/signoff/gc2t_85c/spec/values.csv, written 2026-12-23 12:15 UTC. Each CACE figure is compared with sign-off's at every corner, temperature, supply and mismatch sample that sign-off ran, and the largest difference is shown.
 
 | Row | Limit | CACE worst | At | Sign-off worst | At | Largest difference | Compared | Status |
 |---|---|---|---|---|---|---|---|---|
@@ -55,7 +55,7 @@ CACE 2.13.0 ran cace/gc2t_85c.yaml in its run RUN_2026-12-22_23-41-19 of `make d
 | Abstract | views/gc2t_85c_array8.lef | OpenROAD, with the kit's technology LEF |
 | Behavioural model | views/gc2t_85c_array8.v | Icarus Verilog, Yosys |
 
-In the behavioural model a bit reads X once RETENTION_US has passed since its write ended. The parameter defaults to the target's 10 us, the retention that the specification guarantees. The worst retention signed off is 68.97 us at ff and 85 C, in the sign-off run written 2026-12-22 23:30 UTC.
+In the behavioural model a bit reads X once RETENTION_US has passed since its write ended. The parameter defaults to the target's 10 us, the retention that the specification guarantees. The worst retention signed off is 68.97 us at ff and 85 C, in the sign-off run written 2026-12-23 12:15 UTC.
 
 ## Plots
 
