@@ -164,27 +164,16 @@ module @NAME@ #(
     reg [@BITTOP@:0] moved = @BITS@'b0;
     reg [@COLUMNTOP@:0] settled;
     integer j, k;
-    always @(wbl) begin
+    always @(wbl, rwl) begin
         for (j = 0; j < @ROWS@; j = j + 1)
-            if (rwl[j] !== 1'b0)
+            if (rwl[j] === 1'b0)
+                moved[@COLUMNS@*j +: @COLUMNS@] = @COLUMNS@'b0;
+            else
                 for (k = 0; k < @COLUMNS@; k = k + 1)
                     if (wbl[k] !== settled[k])
                         moved[@COLUMNS@*j + k] = 1'b1;
         settled <= wbl;
     end
-
-    generate
-        for (r = 0; r < @ROWS@; r = r + 1) begin : read
-            integer column;
-            always @(rwl[r])
-                if (rwl[r] === 1'b0)
-                    moved[@COLUMNS@*r +: @COLUMNS@] = @COLUMNS@'b0;
-                else
-                    for (column = 0; column < @COLUMNS@; column = column + 1)
-                        if (wbl[column] !== settled[column])
-                            moved[@COLUMNS@*r + column] = 1'b1;
-        end
-    endgenerate
 
     // Read
     integer i, c, selected;

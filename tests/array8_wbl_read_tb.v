@@ -18,6 +18,7 @@ module array8_wbl_read_tb;
         .RBL4(rbl[4]), .RBL5(rbl[5]), .RBL6(rbl[6]), .RBL7(rbl[7])
     );
 
+    realtime risen;
     integer r;
 
     task write(input integer row, input [7:0] data);
@@ -29,11 +30,20 @@ module array8_wbl_read_tb;
         end
     endtask
 
-    // RBL 5 ns after RWL rises, the pattern test's sample, printed column 7 first
+    task rise(input integer row);
+        begin
+            rwl[row] = 1'b1;
+            risen = $realtime;
+        end
+    endtask
+
+    // RBL at the pattern test's sample, 5 ns after RWL rose, printed column 7 first; then
+    // the read and any write end, and WBL returns to 5A
     task sample(input [8*48:1] what, input integer row);
         begin
-            #5 $display("%0s: %b", what, rbl);
+            #(risen + 5 - $realtime) $display("%0s: %b", what, rbl);
             rwl[row] = 1'b0;
+            wwl = 8'hff;
             #1 wbl = 8'h5a;
             #1;
         end
@@ -41,7 +51,7 @@ module array8_wbl_read_tb;
 
     task read(input [8*48:1] what, input integer row);
         begin
-            rwl[row] = 1'b1;
+            rise(row);
             sample(what, row);
         end
     endtask
@@ -57,42 +67,44 @@ module array8_wbl_read_tb;
         #1;
 
         // WBL rises under the 1s 2 ns into the read, as the data of a write of row 5
-        rwl[0] = 1'b1;
+        rise(0);
         #1 wwl[5] = 1'b0;
         #1 wbl = 8'hff;
-        #3 $display("rising, row 5 written: %b", rbl);
-        wwl[5] = 1'b1;
-        rwl[0] = 1'b0;
-        #1 wbl = 8'h5a;
-        #1;
+        sample("rising, row 5 written", 0);
         read("row 0 again, WBL still", 0);
         read("row 5", 5);
 
         // The same rise with no write
-        rwl[0] = 1'b1;
+        rise(0);
         #2 wbl = 8'hff;
-        #3 $display("rising, no write: %b", rbl);
-        rwl[0] = 1'b0;
-        #1 wbl = 8'h5a;
-        #1;
+        sample("rising, no write", 0);
         read("row 0 again after the rise with no write", 0);
 
         // WBL falls under the 0s of columns 1, 3, 4 and 6
-        rwl[0] = 1'b1;
+        rise(0);
         #2 wbl = 8'h00;
         sample("falling", 0);
 
+        // A pulse of WBL under the 1s that is over before the sample, and a read after it
+        // with WBL still, which only the fall of RWL clears
+        rise(0);
+        #1 wbl = 8'hff;
+        #1 wbl = 8'h5a;
+        sample("pulse under the 1s", 0);
+        read("row 0 after the pulse, WBL still", 0);
+
         // WBL rises in the step RWL rises, in both orders
-        rwl[0] = 1'b1;
-        wbl = 8'hff;
+        // The #0 lets the model see the first change before the second.
+        rise(0);
+        #0 wbl = 8'hff;
         sample("rising with RWL, RWL first", 0);
         wbl = 8'hff;
-        rwl[0] = 1'b1;
+        #0 rise(0);
         sample("rising with RWL, WBL first", 0);
 
         // WBL1 goes to Z during the read, and WBL6 is at X from before it
         wbl[6] = 1'bx;
-        #1 rwl[0] = 1'b1;
+        #1 rise(0);
         #2 wbl[1] = 1'bz;
         sample("WBL1 to Z, WBL6 at X", 0);
         read("row 0 last, WBL still", 0);

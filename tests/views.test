@@ -276,6 +276,8 @@ row 5: 00000000
 rising, no write: x1x11x1x
 row 0 again after the rise with no write: 01011010
 falling: 0x0xx0x0
+pulse under the 1s: x1x11x1x
+row 0 after the pulse, WBL still: 01011010
 rising with RWL, RWL first: x1x11x1x
 rising with RWL, WBL first: x1x11x1x
 WBL1 to Z, WBL6 at X: 0x0110x0

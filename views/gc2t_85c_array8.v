@@ -86,27 +86,16 @@ module gc2t_85c_array8 #(
     reg [63:0] moved = 64'b0;
     reg [7:0] settled;
     integer j, k;
-    always @(wbl) begin
+    always @(wbl, rwl) begin
         for (j = 0; j < 8; j = j + 1)
-            if (rwl[j] !== 1'b0)
+            if (rwl[j] === 1'b0)
+                moved[8*j +: 8] = 8'b0;
+            else
                 for (k = 0; k < 8; k = k + 1)
                     if (wbl[k] !== settled[k])
                         moved[8*j + k] = 1'b1;
         settled <= wbl;
     end
-
-    generate
-        for (r = 0; r < 8; r = r + 1) begin : read
-            integer column;
-            always @(rwl[r])
-                if (rwl[r] === 1'b0)
-                    moved[8*r +: 8] = 8'b0;
-                else
-                    for (column = 0; column < 8; column = column + 1)
-                        if (wbl[column] !== settled[column])
-                            moved[8*r + column] = 1'b1;
-        end
-    endgenerate
 
     // Read
     integer i, c, selected;
